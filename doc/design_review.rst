@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan, "pairloom architecture", was examined once before any design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases at schematic level. Every finding of "Design review of
+the pairloom plan" is kept here with its fix, now part of the plan, and with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - MG-LP gain at ss_hot is short. With real spirals (Ld quality factor 13.5 at tt and 9.9 at ss_hot) and the
+       resistor mirror, tuned at typical, S21 was 10.7 dB at tt and 7.2 dB at ss_hot, under the specification's
+       8 dB. The best worst-corner tuning of Cex, C1 and C2 reached 7.8 dB, and an ideal constant-gm bias with
+       that tuning 8.5 dB.
+     - Sizing maximises the lowest MG-LP gain over every corner while S11 holds at each one. The bias is a
+       constant-gm reference, and Ld can use TopMetal1 and TopMetal2 in parallel. Every binding corner takes the
+       target TopMetal sheet resistance, and the spread moves to the crossing runs, where a miss becomes a row or
+       is listed.
+     - Not written yet: the s21_mg row at ss_hot in signoff/lna.toml, and a sizing test of MG-LP gain at ss_hot.
+   * - 2
+     - high
+     - Supply current at ff, 85 C, fast rppd (bcs) and 1.2 V with the resistor mirror was 0.591 mA in MG-LP and
+       0.773 mA in HG, over the specification's 0.55 and 0.75 mA. The first corner set paired ff only with
+       -40 C (0.505 and 0.662 mA) and hid the overrun.
+     - Binding corners now include ff_hot (ff, 85 C, low supply), ss_cold, and the corners that set passives
+       against transistors (ss_fastpass and ff_slowpass). The bias comes from a constant-gm reference whose own
+       branches draw at most 30 uA.
+     - Not written yet: the idd_mg, idd_hg and idd_ratio rows at ff_hot and ss_fastpass in signoff/lna.toml,
+       run in CI.
+   * - 3
+     - high
+     - The sketch's NF divided the total output noise by the source's share, which counts the 50 ohm load as
+       well. A matched 3 dB pad read 6.0 dB and a 6 dB pad 9.0 dB. MG-LP at ss_hot read 3.78 dB against a
+       two-port NF of 2.98 dB.
+     - The noise bench gives the two-port NF. The output termination is noiseless (or its share is subtracted),
+       the source is referred to 290 K, and the whole MG-LP circuit is simulated with M1', M3, M4 and the bias.
+     - Not written yet: a unit test of the noise bench on a matched 3 dB pad (3.0 dB within 0.1 dB), a Friis
+       hand check at tt, and the nf_mg row in signoff/lna.toml.
+   * - 4
+     - high
+     - A spiral drawn as a single TopMetal2 track with one underpass (3 turns, w 5 um, s 2 um, 3.37 nH as drawn)
+       came out of the kit's LVS deck and KLayout-PEX as nr_r 1 and d 189.79 um, because the deck counts every
+       turn as its own TopMetal2 piece. Those values give 0.59 nH.
+     - The Spiral primitive draws the kit's inductor2 geometry (one TopMetal2 ring per turn, crossings on
+       TopMetal1). The extracted w, s, d and nr_r must match the description.
+     - Not written yet: LVS of the spiral and its PCell twin in signoff/primitives.toml, and a unit test of the
+       extracted parameters.
+   * - 5
+     - high
+     - The signoff command wants our extraction to hold at least half of Magic's capacitance. Magic counts the spiral's metal
+       as wiring (145 fF on the test spiral, with LA and LB merged), while KLayout-PEX leaves out the metal under
+       the IND marker (4.5 fF).
+     - The spiral's oxide and substrate capacitance is written as explicit capacitors on its nets, in the
+       schematic and in the extraction, outside the subcircuit. The route is proved on one spiral cell and one
+       guard-ring cell with ``signoff run --only drawn`` before the LNA is laid out.
+     - Not written yet: the pex check on the spiral cell and on lna.
+   * - 6
+     - medium
+     - KLayout-PEX writes a spiral as a three-pin subcircuit named inductor (LB, LA, sub!), while the plan had a
+       two-pin model, so every post-layout run would stop in ngspice. A net carrying two labels also came out
+       with ports A and LA joined.
+     - The model takes the name and pins that the deck writes, with the substrate pin tied to VSS. Spirals are
+       placed as subcells, so only the top cell's labels name ports.
+     - Not written yet: ``signoff sim signoff/lna.toml sp --corner tt`` on the extracted netlist, printing every
+       sp figure.
+   * - 7
+     - medium
+     - The planted 2:1 M1' fault passed every row assigned to it at every corner. The steps stayed at or below
+       2.27 and 1.62 dB, HG current at or below 0.735 mA, and S11 at or below -12.1 dB. The locked pending list
+       also had no place for such a miss.
+     - A new specification row, idd_ratio, asks for 1.25 to 1.40 at 1.2 V (1.30 on the design, 1.45 with the
+       fault), and the fault's entry names it. The gain-step rows' miss is listed under ``miss:``, which the
+       locked pending list now allows. The design itself is unchanged.
+     - Not written yet: signoff's faults check with the m1_ratio fault.
+   * - 8
+     - low
+     - The start sizes could not be drawn. Fourteen fingers of 3 um have no 3:1 partner (4.67 fingers) and no 1:10
+       mirror (1.4 fingers). Rounding to one or two real fingers puts Iref at 28.6 or 57 uA, which breaks
+       either the current row or the gain row.
+     - M1 and M1' are 30 and 10 fingers of 1.4 um, and the bias devices use whole fingers of the same width.
+       Constructors refuse a ratio that the finger counts cannot give.
+     - test_partner_of_1_4_fingers_raises and test_fourteen_fingers_have_no_3_to_1_partner in
+       tests/test_pair.py, and LVS of gm_cell and gm_twin in signoff/primitives.toml.
+   * - 9
+     - low
+     - Two-tone IIP3 moved with the time step. At 5 ps and reltol 1e-5 it read -9.94 dBm at -40 dBm per tone
+       and -5.88 dBm at -30 dBm. At 1 ps and reltol 1e-9 it read -6.68, -6.50 and -6.36 dBm at -45, -40 and
+       -35 dBm. Above about -38 dBm per tone the extrapolation swings by several dB.
+     - Tones are at most -40 dBm each, with a 1 ps maximum step, reltol at most 1e-6 and a lead of at least
+       25 ns. A recorded convergence run must show that halving the step moves IM3 by less than 0.5 dB.
+     - Not written yet: the recorded convergence run at tt, and a unit test of the post script on a known cubic
+       nonlinearity.
+   * - 10
+     - low
+     - mu_min was 1.0004 at 10 GHz in every mode and corner. There C2 nearly shorts RFOUT and mu tends to 1 for
+       a reactive output, so the row would pass or fail on rounding whatever the amplifier did.
+     - The stability row spans 0.5 to 7.5 GHz, three times the top of the band.
+     - Not written yet: the stability row in signoff/lna.toml.
+
+Budgets that closed
+-------------------
+
+The review found these budgets closed with no change: headroom at 1.14 V (0.56 V across M1 at ss_hot), start-up
+of the resistor-fed diode reference, the MG-LP node between M1' and the steering cascodes (1 to 2 mV), S11 over
+the corners (worst -13.0 dB), IIP3 in HG (-9.2 to -1.3 dBm) and the gain steps (1.42 to 1.74 dB and 0.80 to
+1.12 dB, with about 0.1 dB of mismatch spread). The Ls-turn fault (S11 reaches -8.9 dB when the turn costs
+30 percent of Ls) and the steering-short fault (all three modes collapse) are both caught by their rows. Two
+figures did not fail but are watched: the area stretch row, because the two spirals alone take 116,800 of the
+120,000 um2, and the CI time, because the two-tone bench needs about 70 s per level on a finger-by-finger netlist.
+These are the review's figures, and we have not run them again.

@@ -1,0 +1,221 @@
+"""Cells of the LNA's core: the M1 and M1' pair in its guard ring, and its PCell twin."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from functools import cached_property
+
+import klayout.db as db
+import pint
+
+from . import units
+from .pair import RatioedPair
+from .pcell import PCellRequest, PCellRunner
+from .primitive import Canvas, Pin, Primitive
+from .ring import GuardRing
+from .units import Q_
+
+
+def bbox(boxes) -> tuple[int, int, int, int]:
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+@dataclass(frozen=True)
+class RingedCell(Primitive):
+    """A core drawn inside a guard ring, with its lower-left corner at the origin."""
+
+    name: str = "ringed"
+    clearance: pint.Quantity = Q_(1.0, "um")
+    ring_width: pint.Quantity = Q_(0.5, "um")
+
+    def __post_init__(self):
+        set_ = lambda key, value: object.__setattr__(self, key, value)
+        set_("clearance", units.length("clearance", self.clearance, minimum=Q_(0.5, "um")))
+        set_("ring_width", units.length("ring_width", self.ring_width))
+
+    def core_box(self) -> tuple[int, int, int, int]:
+        raise NotImplementedError
+
+    def ring(self) -> GuardRing:
+        left, bottom, right, top = self.core_box()
+        gap = units.nm(self.clearance)
+        return GuardRing(name=f"{self.name}_ring", inner_width=Q_(right - left + 2 * gap, "nm"),
+                         inner_height=Q_(top - bottom + 2 * gap, "nm"), width=self.ring_width, net="VSS")
+
+    def core_offset(self) -> tuple[int, int]:
+        """Where the core's own origin lands in this cell."""
+        left, bottom, _, _ = self.core_box()
+        edge = self.ring_offset()[0] + units.nm(self.clearance)
+        return edge - left, edge - bottom
+
+    def ring_offset(self) -> tuple[int, int]:
+        """The ring's implant edge sits on the origin."""
+        edge = units.nm(self.ring_width) + self.technology().nm("pSD_c1")
+        return edge, edge
+
+    def ring_pins(self) -> list[Pin]:
+        dx, dy = self.ring_offset()
+        return [pin.moved(dx, dy) for pin in self.ring().pins()]
+
+
+@dataclass(frozen=True)
+class GmCell(RingedCell):
+    """M1 and M1' as one RatioedPair inside a ptap ring."""
+
+    name: str = "gm_cell"
+    pair: RatioedPair = field(default_factory=lambda: RatioedPair(name="gm_pair"))
+
+    def ports(self):
+        return self.pair.ports()
+
+    def devices(self):
+        return self.pair.devices()
+
+    def core_box(self):
+        pair = self.pair
+        bottom, _ = pair.gate_bar()
+        top = max(pin.box[3] for pin in pair.pins())
+        right = pair.total_fingers * pair.grid["pitch"] + pair.grid["diffusion"]
+        return (0, bottom, right, top)
+
+    def pins(self):
+        dx, dy = self.core_offset()
+        inner = [pin.moved(dx, dy) for pin in self.pair.pins()]
+        order = {name: index for index, name in enumerate(self.port_names())}
+        return tuple(sorted(inner + self.ring_pins(), key=lambda pin: order[pin.port]))
+
+    def draw_shapes(self, canvas: Canvas):
+        layout = canvas.layout
+        pair_cell = self.pair.draw(layout, labels=False)
+        ring_cell = self.ring().draw(layout, labels=False)
+        canvas.cell.insert(db.CellInstArray(pair_cell.cell_index(), db.Trans(*self.core_offset())))
+        canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*self.ring_offset())))
+
+
+@dataclass(frozen=True)
+class GmTwin(RingedCell):
+    """gm_cell's two devices as plain SG13_dev nmos PCells side by side, strapped on M1 and M2."""
+
+    name: str = "gm_twin"
+    pair: RatioedPair = field(default_factory=lambda: RatioedPair(name="gm_pair"))
+    spacing: pint.Quantity = Q_(1.0, "um")
+    runner: PCellRunner | None = field(default=None, compare=False, repr=False)
+
+    def __post_init__(self):
+        super().__post_init__()
+        object.__setattr__(self, "spacing", units.length("spacing", self.spacing, minimum=Q_(0.5, "um")))
+
+    def ports(self):
+        return self.pair.ports()
+
+    def devices(self):
+        return self.pair.devices()
+
+    def requests(self) -> list[PCellRequest]:
+        pair = self.pair
+        return [PCellRequest.make("nmos", w=units.spice_um(pair.finger_width * fingers),
+                                  l=units.spice_um(pair.length), ng=str(fingers))
+                for fingers in (pair.fingers_a, pair.fingers_b)]
+
+    @cached_property
+    def drawn(self) -> list[dict]:
+        """Each PCell device as drawn by the kit: its layout, strips and gates, nm."""
+        runner = self.runner or PCellRunner()
+        files = runner.run(self.requests())
+        tech = self.technology()
+        metal = tech.layer("Metal1")
+        poly = tech.layer("GatPoly")
+        devices = []
+        for request in self.requests():
+            layout = db.Layout()
+            layout.read(str(files[request]))
+            top = layout.top_cell()
+            strips = sorted(_box(shape.box) for shape in top.shapes(layout.layer(metal.layer, metal.datatype)).each())
+            gates = sorted(_box(shape.box) for shape in top.shapes(layout.layer(poly.layer, poly.datatype)).each())
+            devices.append({"layout": layout, "cell": top, "strips": strips, "gates": gates, "bbox": _box(top.bbox())})
+        return devices
+
+    def placements(self) -> list[int]:
+        """x of each device's origin in the core."""
+        gap = units.nm(self.spacing)
+        first = self.drawn[0]["bbox"]
+        return [-first[0], -first[0] + first[2] + gap - self.drawn[1]["bbox"][0]]
+
+    def core_box(self):
+        pair = self.pair
+        bottom, _ = pair.gate_bar()
+        top = max(pin.box[3] for pin in pair.pins())
+        last = self.drawn[1]["bbox"]
+        return (0, bottom, self.placements()[1] + last[2], top)
+
+    def pins(self):
+        pair = self.pair
+        dx, dy = self.core_offset()
+        right = self.core_box()[2]
+        width = units.nm(pair.bus_width)
+        pins = [Pin(net, "Metal2", (0, bottom, right, bottom + width)).moved(dx, dy)
+                for net, bottom in pair.bus_y().items()]
+        bottom, top = self.gate_bar_box()[1], self.gate_bar_box()[3]
+        tech = self.technology()
+        left, right = self.gate_bar_box()[0], self.gate_bar_box()[2]
+        pins.append(Pin("G", "Metal1", (left, bottom + tech.nm("Cnt_d") - tech.nm("M1_c1"),
+                                        right, top - tech.nm("Cnt_d") + tech.nm("M1_c1"))).moved(dx, dy))
+        order = {name: index for index, name in enumerate(self.port_names())}
+        return tuple(sorted(pins + self.ring_pins(), key=lambda pin: order[pin.port]))
+
+    def gate_bar_box(self) -> tuple[int, int, int, int]:
+        """Poly strap under every gate finger, in core coordinates."""
+        bottom, top = self.pair.gate_bar()
+        gates = [(x + g[0], x + g[2]) for x, device in zip(self.placements(), self.drawn) for g in device["gates"]]
+        pad = self.technology().nm("Cnt_a") // 2 + self.technology().nm("Cnt_d")
+        middle_first = (gates[0][0] + gates[0][1]) // 2
+        middle_last = (gates[-1][0] + gates[-1][1]) // 2
+        return (middle_first - pad, bottom, middle_last + pad, top)
+
+    def draw_shapes(self, canvas: Canvas):
+        tech = canvas.tech
+        pair = self.pair
+        layout = canvas.layout
+        dx, dy = self.core_offset()
+
+        # kit devices, copied in as subcells
+        for index, (x, device) in enumerate(zip(self.placements(), self.drawn)):
+            sub = layout.create_cell(f"{self.name}_{'ab'[index]}")
+            sub.copy_tree(device["cell"])
+            canvas.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x + dx, dy)))
+
+        # gate strap
+        left, bottom, right, top = self.gate_bar_box()
+        canvas.box("GatPoly", left + dx, bottom + dy, right + dx, top + dy)
+        contact = tech.nm("Cnt_a")
+        for x, device in zip(self.placements(), self.drawn):
+            for gate in device["gates"]:
+                middle = x + (gate[0] + gate[2]) // 2 + dx
+                y = bottom + tech.nm("Cnt_d") + dy
+                canvas.box("Cont", middle - contact // 2, y, middle + contact // 2, y + contact)
+        for pin in self.pins():
+            if pin.metal == "Metal1" and pin.port == "G":
+                canvas.box("Metal1", *pin.box)
+
+        # strips up to the buses, sources on even strips
+        buses = pair.bus_y()
+        width = units.nm(pair.bus_width)
+        for (x, device), drain in zip(zip(self.placements(), self.drawn), (pair.drain_a, pair.drain_b)):
+            for index, strip in enumerate(device["strips"]):
+                net = "S" if index % 2 == 0 else drain
+                middle = x + (strip[0] + strip[2]) // 2 + dx
+                half = (strip[2] - strip[0]) // 2
+                canvas.strap(middle, half, strip[3] + dy - 10, buses[net] + dy, width)
+
+        for pin in self.pins():
+            if pin.metal == "Metal2":
+                canvas.box("Metal2", *pin.box)
+
+        ring_cell = self.ring().draw(layout, labels=False)
+        canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*self.ring_offset())))
+
+
+def _box(box: db.Box) -> tuple[int, int, int, int]:
+    return (box.left, box.bottom, box.right, box.top)
+
