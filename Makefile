@@ -1,15 +1,17 @@
 # pairloom: every view into build/, then tests and sign-off
 
 PYTHON ?= python3
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 BIN := $(VENV)/bin
+PAIRLOOM := $(BIN)/python -m pairloom
 export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SOURCES := $(wildcard pairloom/*.py) pyproject.toml
 
-.PHONY: all views test unit signoff doc clean commit-views
+.PHONY: all views extracted test unit signoff doc clean commit-views check-layout kit-lvs
 
 all: views
 
@@ -20,21 +22,43 @@ $(BIN)/pairloom: pyproject.toml
 	touch $@
 
 build/.views: $(BIN)/pairloom $(SOURCES)
-	$(BIN)/pairloom build --build build
+	$(PAIRLOOM) build --build build
 	touch $@
 
 views: build/.views
 
-unit: $(BIN)/pairloom
+# KLayout-PEX needs Python 3.12, so it lives in a virtual environment of its own
+.venv-pex/bin/kpex:
+	$(PYTHON312) -m venv .venv-pex
+	.venv-pex/bin/pip install --quiet --upgrade pip
+	.venv-pex/bin/pip install --quiet klayout-pex==0.11.1
+	touch $@
+
+build/.extracted: build/.views .venv-pex/bin/kpex
+	$(PAIRLOOM) extract --build build
+	touch $@
+
+extracted: build/.extracted
+
+unit: $(BIN)/pairloom .venv-pex/bin/kpex
 	$(BIN)/python -m pytest -q
 
-signoff: views
+signoff: extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+check-layout: views
+	@status=0; for cell in $$($(PAIRLOOM) cells); do \
+	  $(PAIRLOOM) check-layout build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
+
+# stands in for signoff's lvs on cells with an isolbox (see signoff/pending)
+kit-lvs: views
+	$(PAIRLOOM) kit-lvs --build build
+
+test: unit check-layout kit-lvs signoff
 
 doc: views
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \

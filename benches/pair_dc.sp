@@ -4,16 +4,17 @@
 Vg g 0 {vgate}
 Vs s 0 0
 Vss vss 0 0
+Vdd vdd 0 {vdd}
 
 * gm_cell
 Vd1 d1 0 {vdd/2}
 Vd1p d1p 0 {vdd/2}
-Xcell d1 d1p g s vss gm_cell
+Xcell d1 d1p g s vss vdd gm_cell
 
 * PCell twin
 Vt1 t1 0 {vdd/2}
 Vt1p t1p 0 {vdd/2}
-Xtwin t1 t1p g s vss gm_twin
+Xtwin t1 t1p g s vss vdd gm_twin
 
 .control
 set num_threads=1

@@ -10,15 +10,15 @@ import pint
 
 from . import units
 from .pair import RatioedPair
+from .layout_check import CentroidRule, LayoutRules, RingRule
 from .pcell import PCellRequest, PCellRunner
-from .primitive import Canvas, Pin, Primitive
+from .primitive import Canvas, Pin, Port, Primitive
 from .ring import GuardRing
 from .units import Q_
 
 
-def bbox(boxes) -> tuple[int, int, int, int]:
-    boxes = list(boxes)
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+# one grid step; a common-centroid pair drawn by the generator is exact
+CENTROID_TOLERANCE_NM = 5
 
 
 @dataclass(frozen=True)
@@ -28,20 +28,50 @@ class RingedCell(Primitive):
     name: str = "ringed"
     clearance: pint.Quantity = Q_(1.0, "um")
     ring_width: pint.Quantity = Q_(0.5, "um")
+    isolated: bool = False
+    opening: tuple | None = None
 
     def __post_init__(self):
         set_ = lambda key, value: object.__setattr__(self, key, value)
         set_("clearance", units.length("clearance", self.clearance, minimum=Q_(0.5, "um")))
         set_("ring_width", units.length("ring_width", self.ring_width))
 
+    def core_ports(self) -> tuple[Port, ...]:
+        raise NotImplementedError
+
+    def core_devices(self) -> list[str]:
+        raise NotImplementedError
+
+    def ports(self):
+        names = {port.name for port in self.core_ports()}
+        return self.core_ports() + tuple(port for port in self.ring().ports() if port.name not in names)
+
+    def devices(self):
+        return self.core_devices() + self.ring().devices()
+
+    def ordered(self, pins) -> tuple[Pin, ...]:
+        order = {name: index for index, name in enumerate(self.port_names())}
+        return tuple(sorted(pins, key=lambda pin: order[pin.port]))
+
     def core_box(self) -> tuple[int, int, int, int]:
         raise NotImplementedError
 
-    def ring(self) -> GuardRing:
+    def ring_opening(self) -> tuple[int, int]:
+        """Width and height inside the ring, nm: the core and its clearance, or `opening` where that is larger.
+
+        A cell and its twin take the larger opening of the two, so that their rings and isolbox are one size.
+        """
         left, bottom, right, top = self.core_box()
         gap = units.nm(self.clearance)
-        return GuardRing(name=f"{self.name}_ring", inner_width=Q_(right - left + 2 * gap, "nm"),
-                         inner_height=Q_(top - bottom + 2 * gap, "nm"), width=self.ring_width, net="VSS")
+        width, height = right - left + 2 * gap, top - bottom + 2 * gap
+        if self.opening is not None:
+            width, height = max(width, self.opening[0]), max(height, self.opening[1])
+        return width, height
+
+    def ring(self) -> GuardRing:
+        width, height = self.ring_opening()
+        return GuardRing(name=f"{self.name}_ring", inner_width=Q_(width, "nm"), inner_height=Q_(height, "nm"),
+                         width=self.ring_width, net="VSS", isolated=self.isolated)
 
     def core_offset(self) -> tuple[int, int]:
         """Where the core's own origin lands in this cell."""
@@ -50,9 +80,35 @@ class RingedCell(Primitive):
         return edge - left, edge - bottom
 
     def ring_offset(self) -> tuple[int, int]:
-        """The ring's implant edge sits on the origin."""
-        edge = units.nm(self.ring_width) + self.technology().nm("pSD_c1")
-        return edge, edge
+        """The ring's outermost edge sits on the origin."""
+        left, bottom, _, _ = self.ring().outline()
+        return -left, -bottom
+
+    def layout_rules(self) -> LayoutRules:
+        """What check-layout holds this cell's GDS to: the core inside each ring of its guard ring."""
+        left, bottom, right, top = self.core_box()
+        dx, dy = self.core_offset()
+        box = (left + dx, bottom + dy, right + dx, top + dy)
+        group = f"{self.name}_core"
+        rings = [RingRule(group, box, "ptap")]
+        if self.isolated:
+            rings.append(RingRule(group, box, "nwell"))
+        return LayoutRules(self.name, tuple(rings), self.centroid_rules())
+
+    def centroid_rules(self) -> tuple[CentroidRule, ...]:
+        return ()
+
+    def outside_capacitors(self) -> list[tuple[str, str, float]]:
+        """Capacitors that the description adds to the extracted netlist (net, net, farads)."""
+        return []
+
+    def resistive_nets(self) -> tuple[str, ...]:
+        """Nets whose wiring must come out of extraction with resistance."""
+        return ()
+
+    def shorted_dummies(self) -> list[str]:
+        """Dummy devices that the layout holds and the schematic leaves out, as SPICE lines."""
+        return []
 
     def ring_pins(self) -> list[Pin]:
         dx, dy = self.ring_offset()
@@ -66,10 +122,10 @@ class GmCell(RingedCell):
     name: str = "gm_cell"
     pair: RatioedPair = field(default_factory=lambda: RatioedPair(name="gm_pair"))
 
-    def ports(self):
+    def core_ports(self):
         return self.pair.ports()
 
-    def devices(self):
+    def core_devices(self):
         return self.pair.devices()
 
     def core_box(self):
@@ -81,9 +137,17 @@ class GmCell(RingedCell):
 
     def pins(self):
         dx, dy = self.core_offset()
-        inner = [pin.moved(dx, dy) for pin in self.pair.pins()]
-        order = {name: index for index, name in enumerate(self.port_names())}
-        return tuple(sorted(inner + self.ring_pins(), key=lambda pin: order[pin.port]))
+        return self.ordered([pin.moved(dx, dy) for pin in self.pair.pins()] + self.ring_pins())
+
+    def resistive_nets(self):
+        return (self.pair.drain_a, self.pair.drain_b, "G", "S", "VSS")
+
+    def shorted_dummies(self):
+        return self.pair.dummy_devices()
+
+    def centroid_rules(self):
+        pair = self.pair
+        return (CentroidRule(self.pair.name, (pair.drain_a, pair.drain_b), CENTROID_TOLERANCE_NM),)
 
     def draw_shapes(self, canvas: Canvas):
         layout = canvas.layout
@@ -106,11 +170,14 @@ class GmTwin(RingedCell):
         super().__post_init__()
         object.__setattr__(self, "spacing", units.length("spacing", self.spacing, minimum=Q_(0.5, "um")))
 
-    def ports(self):
+    def core_ports(self):
         return self.pair.ports()
 
-    def devices(self):
+    def core_devices(self):
         return self.pair.devices()
+
+    def resistive_nets(self):
+        return (self.pair.drain_a, self.pair.drain_b, "G", "S", "VSS")
 
     def requests(self) -> list[PCellRequest]:
         pair = self.pair
@@ -122,14 +189,11 @@ class GmTwin(RingedCell):
     def drawn(self) -> list[dict]:
         """Each PCell device as drawn by the kit: its layout, strips and gates, nm."""
         runner = self.runner or PCellRunner()
-        files = runner.run(self.requests())
         tech = self.technology()
         metal = tech.layer("Metal1")
         poly = tech.layer("GatPoly")
         devices = []
-        for request in self.requests():
-            layout = db.Layout()
-            layout.read(str(files[request]))
+        for layout in runner.load(self.requests()):
             top = layout.top_cell()
             strips = sorted(_box(shape.box) for shape in top.shapes(layout.layer(metal.layer, metal.datatype)).each())
             gates = sorted(_box(shape.box) for shape in top.shapes(layout.layer(poly.layer, poly.datatype)).each())
@@ -161,8 +225,7 @@ class GmTwin(RingedCell):
         left, right = self.gate_bar_box()[0], self.gate_bar_box()[2]
         pins.append(Pin("G", "Metal1", (left, bottom + tech.nm("Cnt_d") - tech.nm("M1_c1"),
                                         right, top - tech.nm("Cnt_d") + tech.nm("M1_c1"))).moved(dx, dy))
-        order = {name: index for index, name in enumerate(self.port_names())}
-        return tuple(sorted(pins + self.ring_pins(), key=lambda pin: order[pin.port]))
+        return self.ordered(pins + self.ring_pins())
 
     def gate_bar_box(self) -> tuple[int, int, int, int]:
         """Poly strap under every gate finger, in core coordinates."""
@@ -181,8 +244,7 @@ class GmTwin(RingedCell):
 
         # kit devices, copied in as subcells
         for index, (x, device) in enumerate(zip(self.placements(), self.drawn)):
-            sub = layout.create_cell(f"{self.name}_{'ab'[index]}")
-            sub.copy_tree(device["cell"])
+            sub = copy_cell(layout, device["cell"], f"{self.name}_{'ab'[index]}")
             canvas.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x + dx, dy)))
 
         # gate strap
@@ -214,6 +276,13 @@ class GmTwin(RingedCell):
 
         ring_cell = self.ring().draw(layout, labels=False)
         canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*self.ring_offset())))
+
+
+def copy_cell(layout: db.Layout, source: db.Cell, name: str) -> db.Cell:
+    """A flat copy of a cell from another layout, under a name of ours."""
+    cell = layout.create_cell(name)
+    cell.copy_tree(source)
+    return cell
 
 
 def _box(box: db.Box) -> tuple[int, int, int, int]:

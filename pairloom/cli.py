@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import library
+from . import layout_check, library
 from .pcell import PCellError, PCellRunner
 from .tech import KitError
 from .units import ParameterError
@@ -27,6 +27,65 @@ def build(arguments) -> int:
     return 0
 
 
+def extract_cells(arguments) -> int:
+    from . import extract
+
+    out = Path(arguments.build)
+    chosen = [cell for cell in library.cells(PCellRunner(out / "pcells"))
+              if not arguments.only or cell.name in arguments.only]
+    for cell in chosen:
+        target = out / "extracted" / f"{cell.name}.spice"
+        try:
+            extract.extract(out / "gds" / f"{cell.name}.gds", cell.name, cell.port_names(), target,
+                            cell.outside_capacitors())
+            text = target.read_text()
+            missing = [net for net in cell.resistive_nets() if not extract.has_resistor(text, net)]
+        except (extract.ExtractionError, OSError) as error:
+            print(f"pairloom: {cell.name}: {error}", file=sys.stderr)
+            return 1
+        if missing:
+            print(f"pairloom: {cell.name}: no wiring resistance on {', '.join(missing)} in {target}", file=sys.stderr)
+            return 1
+        print(f"{cell.name}: {target}")
+    return 0
+
+
+def kit_lvs_cells(arguments) -> int:
+    """The kit's own LVS, standing in where signoff's lvs can't take the isolbox."""
+    from . import kit_lvs
+
+    out = Path(arguments.build)
+    status = 0
+    for cell in library.cells(PCellRunner(out / "pcells")):
+        if not any(" isolbox " in line for line in cell.devices()):
+            continue
+        try:
+            result = kit_lvs.run_kit_lvs(out / "gds" / f"{cell.name}.gds", out / "spice" / f"{cell.name}.spice",
+                                         cell.name, cell.shorted_dummies(), out / "kit_lvs" / cell.name)
+        except kit_lvs.KitLvsError as error:
+            print(f"kit-lvs: ERROR {cell.name}: {error}", file=sys.stderr)
+            return 2
+        for change in result.deck.changes:
+            print(f"kit-lvs: {cell.name}: change {change}")
+        if result.matched:
+            print(f"kit-lvs: PASS {cell.name}")
+        else:
+            for item in result.unmatched:
+                print(f"kit-lvs: {cell.name}: unmatched {item}")
+            print(f"kit-lvs: FAIL {cell.name}: the kit's netlists do not match")
+            status = 1
+    return status
+
+
+def list_cells(arguments) -> int:
+    print("\n".join(cell.name for cell in library.cells()))
+    return 0
+
+
+def check_layout(arguments) -> int:
+    return layout_check.run(arguments, library.rules_for)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="pairloom")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -34,6 +93,18 @@ def main(argv=None) -> int:
     command.add_argument("--build", default="build", help="output folder (default build)")
     command.add_argument("--only", nargs="*", help="cell names")
     command.set_defaults(run=build)
+    command = commands.add_parser("extract", help="KLayout-PEX netlists of every cell into build/extracted")
+    command.add_argument("--build", default="build", help="folder of the views (default build)")
+    command.add_argument("--only", nargs="*", help="cell names")
+    command.set_defaults(run=extract_cells)
+    command = commands.add_parser("kit-lvs", help="the kit's own LVS of every cell that holds an isolbox")
+    command.add_argument("--build", default="build", help="folder of the views (default build)")
+    command.set_defaults(run=kit_lvs_cells)
+    command = commands.add_parser("cells", help="names of the cells that build writes")
+    command.set_defaults(run=list_cells)
+    command = commands.add_parser("check-layout", help="guard rings and common centroids of a cell's GDS")
+    layout_check.add_arguments(command)
+    command.set_defaults(run=check_layout)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)

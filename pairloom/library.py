@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from dataclasses import replace
+
 from .cells import GmCell, GmTwin
 from .pair import RatioedPair
 from .pcell import PCellRunner
@@ -13,6 +15,21 @@ def m1_pair() -> RatioedPair:
                        device_a="M1", device_b="M1P", drain_a="D1", drain_b="D1P")
 
 
+def twins(cell, twin) -> list:
+    """A cell and its PCell twin in rings of one size, so that they share one schematic."""
+    size = [max(a, b) for a, b in zip(cell.ring_opening(), twin.ring_opening())]
+    return [replace(cell, opening=tuple(size)), replace(twin, opening=tuple(size))]
+
+
 def cells(runner: PCellRunner | None = None) -> list:
     pair = m1_pair()
-    return [GmCell(name="gm_cell", pair=pair), GmTwin(name="gm_twin", pair=pair, runner=runner)]
+    return twins(GmCell(name="gm_cell", pair=pair, isolated=True),
+                 GmTwin(name="gm_twin", pair=pair, isolated=True, runner=runner))
+
+
+def rules_for(name: str):
+    """check-layout's rules for a cell of this library, or None."""
+    for cell in cells():
+        if cell.name == name:
+            return cell.layout_rules()
+    return None

@@ -142,6 +142,17 @@ class RatioedPair(Primitive):
                         w=units.spice_um(width * self.fingers_b), l=length, ng=self.fingers_b),
         ]
 
+    def dummy_devices(self) -> list[str]:
+        """The shorted dummy fingers as SPICE lines, for an LVS that keeps them."""
+        width, length = units.spice_um(self.finger_width), units.spice_um(self.length)
+        drains = self.diffusion_nets()
+        lines = []
+        for side, (fingers, diffusions) in zip("LR", self.dummy_straps()):
+            net = drains[diffusions[0]]
+            for index, _ in enumerate(fingers):
+                lines.append(f"XDUMMY{side}{index} {net} {net} {net} VSS {self.model} w={width} l={length} ng=1")
+        return lines
+
     # geometry, nm
 
     @property

@@ -58,8 +58,9 @@ class PCellRequest:
     @classmethod
     def make(cls, pcell: str, library: str = LIBRARY, **params) -> "PCellRequest":
         for name, value in params.items():
-            if not isinstance(value, str):
-                raise PCellError(f"PCell {pcell}: parameter {name} must be a string such as '1.4u', not {value!r}")
+            if not isinstance(value, (str, int)) or isinstance(value, bool):
+                raise PCellError(f"PCell {pcell}: parameter {name} must be a string such as '1.4u' "
+                                 f"or a whole number, not {value!r}")
         return cls(pcell, tuple(sorted(params.items())), library)
 
     @property
@@ -87,6 +88,18 @@ class PCellRunner:
         if missing:
             self._draw(missing, kit)
         return {request: self.path(request) for request in requests}
+
+    def load(self, requests: list[PCellRequest]) -> list:
+        """Each request's cell as a klayout.db Layout, in order."""
+        import klayout.db as db
+
+        files = self.run(requests)
+        layouts = []
+        for request in requests:
+            layout = db.Layout()
+            layout.read(str(files[request]))
+            layouts.append(layout)
+        return layouts
 
     def _draw(self, requests: list[PCellRequest], kit: Path):
         with tempfile.TemporaryDirectory(dir=self.cache) as work:

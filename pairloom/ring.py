@@ -1,25 +1,53 @@
-"""GuardRing: a closed ptap ring tied to one net."""
+"""GuardRing: a closed ptap ring, and its isolated variant on nBuLay."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
 import pint
 
 from . import units
 from .primitive import Canvas, Pin, Port, Primitive
 from .units import ParameterError, Q_
 
+Box = tuple[int, int, int, int]
+NBL_INSET = 400
+
+
+def grown(box: Box, by: int) -> Box:
+    left, bottom, right, top = box
+    return (left - by, bottom - by, right + by, top + by)
+
+
+def frame(inner: Box, width: int) -> list[Box]:
+    """Four boxes that close a ring of `width` around `inner`: bottom, top, left, right."""
+    left, bottom, right, top = grown(inner, width)
+    return [
+        (left, bottom, right, inner[1]),
+        (left, inner[3], right, top),
+        (left, inner[1], inner[0], inner[3]),
+        (inner[2], inner[1], right, inner[3]),
+    ]
+
 
 @dataclass(frozen=True)
 class GuardRing(Primitive):
-    """A ptap ring whose inner opening is `inner_width` by `inner_height`, lower-left corner at the origin."""
+    """A ptap ring around an opening of `inner_width` by `inner_height` whose lower-left corner is the origin.
+
+    With `isolated`, the opening also sits on nBuLay inside an NWell ring (an ntap ring on `well_net`), and a
+    second ptap ring outside it ties the substrate. The schematic then holds the kit's isolbox.
+    """
 
     name: str = "guard_ring"
     inner_width: pint.Quantity = Q_(10, "um")
     inner_height: pint.Quantity = Q_(10, "um")
     width: pint.Quantity = Q_(0.5, "um")
     net: str = "VSS"
+    isolated: bool = False
+    well_net: str = "VDD"
+    well_width: pint.Quantity = Q_(1.05, "um")
+    gap: pint.Quantity = Q_(1.0, "um")
 
     def __post_init__(self):
         tech = self.technology()
@@ -28,56 +56,134 @@ class GuardRing(Primitive):
         set_("inner_height", units.length("inner_height", self.inner_height))
         minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
         set_("width", units.length("width", self.width, minimum=Q_(minimum, "um")))
-        if not self.net.isidentifier():
-            raise ParameterError(f"net: {self.net!r} is not a net name")
+        well_minimum = minimum + 2 * tech.rule("NW_e")
+        set_("well_width", units.length("well_width", self.well_width, minimum=Q_(well_minimum, "um")))
+        set_("gap", units.length("gap", self.gap, minimum=Q_(tech.rule("NW_c") + tech.rule("pSD_c1"), "um")))
+        for field_name in ("net", "well_net"):
+            if not getattr(self, field_name).isidentifier():
+                raise ParameterError(f"{field_name}: {getattr(self, field_name)!r} is not a net name")
+        if not isinstance(self.isolated, bool):
+            raise ParameterError(f"isolated: {self.isolated!r} is not true or false")
+        if self.isolated and self.well_net == self.net:
+            raise ParameterError("well_net: the NWell ring must not sit on the ptap ring's net")
+
+    # geometry, nm
+
+    @property
+    def opening(self) -> Box:
+        return (0, 0, units.nm(self.inner_width), units.nm(self.inner_height))
+
+    def ptap_rings(self) -> list[Box]:
+        """Inner edge of each ptap ring: the first around the opening, the second outside the well."""
+        rings = [self.opening]
+        if self.isolated:
+            rings.append(grown(self.well_opening(), units.nm(self.well_width) + units.nm(self.gap)))
+        return rings
+
+    def well_opening(self) -> Box:
+        return grown(self.opening, units.nm(self.width) + units.nm(self.gap))
+
+    def outline(self) -> Box:
+        """Outermost drawn edge, implant included."""
+        implant = self.technology().nm("pSD_c1")
+        return grown(self.ptap_rings()[-1], units.nm(self.width) + implant)
+
+    def ntap_ring(self) -> Box:
+        """Inner edge of the ntap active inside the NWell ring."""
+        return grown(self.well_opening(), self.technology().nm("NW_e"))
+
+    def ntap_width(self) -> int:
+        return units.nm(self.well_width) - 2 * self.technology().nm("NW_e")
+
+    def well_outer(self) -> Box:
+        return grown(self.well_opening(), units.nm(self.well_width))
+
+    # views
 
     def ports(self):
-        return (Port(self.net, "INOUT", "GROUND"),)
+        ports = [Port(self.net, "INOUT", "GROUND")]
+        if self.isolated:
+            ports.append(Port(self.well_net, "INOUT", "POWER"))
+        return tuple(ports)
 
     def devices(self):
-        return []
-
-    def outline(self) -> tuple[int, int, int, int]:
-        """Outer edge of the ring's active, nm."""
-        ring = units.nm(self.width)
-        return (-ring, -ring, units.nm(self.inner_width) + ring, units.nm(self.inner_height) + ring)
-
-    def sides(self) -> list[tuple[int, int, int, int]]:
-        left, bottom, right, top = self.outline()
-        ring = units.nm(self.width)
-        return [
-            (left, bottom, right, bottom + ring),
-            (left, top - ring, right, top),
-            (left, bottom + ring, left + ring, top - ring),
-            (right - ring, bottom + ring, right, top - ring),
-        ]
+        if not self.isolated:
+            return []
+        left, bottom, right, top = self.well_outer()
+        width = units.spice_um(Q_(right - left, "nm"))
+        length = units.spice_um(Q_(top - bottom, "nm"))
+        return [f"XISO {self.net} {self.well_net} {self.net} isolbox w={width} l={length}"]
 
     def pins(self):
-        return (Pin(self.net, "Metal1", self.sides()[0]),)
+        ring = units.nm(self.width)
+        pins = [Pin(self.net, "Metal1", frame(inner, ring)[0]) for inner in self.ptap_rings()]
+        if self.isolated:
+            pins.append(Pin(self.well_net, "Metal1", frame(self.ntap_ring(), self.ntap_width())[0]))
+        return tuple(pins)
 
     def draw_shapes(self, canvas: Canvas):
         tech = canvas.tech
         implant = tech.nm("pSD_c1")
-        contact, space, enclosure = tech.nm("Cnt_a"), tech.nm("Cnt_b"), tech.nm("Cnt_c")
-        left, bottom, right, top = self.outline()
         ring = units.nm(self.width)
-        for side in self.sides():
-            canvas.box("Activ", *side)
-            canvas.box("Metal1", *side)
-        canvas.box("pSD", left - implant, bottom - implant, right + implant, bottom + ring + implant)
-        canvas.box("pSD", left - implant, top - ring - implant, right + implant, top + implant)
-        canvas.box("pSD", left - implant, bottom + ring + implant, left + ring + implant, top - ring - implant)
-        canvas.box("pSD", right - ring - implant, bottom + ring + implant, right + implant, top - ring - implant)
+        for inner in self.ptap_rings():
+            for side in frame(inner, ring):
+                canvas.box("Activ", *side)
+                canvas.box("Metal1", *side)
+            for side in frame(grown(inner, -implant), ring + 2 * implant):
+                canvas.box("pSD", *side)
+            self.contacts(canvas, inner, ring)
 
-        # one row of contacts along the ring's centre line
+        if self.isolated:
+            well = units.nm(self.well_width)
+            for side in frame(self.well_opening(), well):
+                canvas.box("NWell", *side)
+                canvas.box("Recog.diode", *side)
+            for side in frame(self.ntap_ring(), self.ntap_width()):
+                canvas.box("Activ", *side)
+                canvas.box("Metal1", *side)
+            self.contacts(canvas, self.ntap_ring(), self.ntap_width())
+
+            self.straps(canvas)
+
+            # buried layer, its edge 0.4 um inside the NWell ring's outer edge as the kit's isolbox draws it
+            canvas.box("nBuLay", *grown(self.well_opening(), well - NBL_INSET))
+            left, bottom, right, _ = self.well_outer()
+            label = db.Text("isolbox", db.Trans((left + right) // 2, bottom + well // 2))
+            canvas.cell.shapes(canvas.index("TEXT")).insert(label)
+
+    def straps(self, canvas: Canvas):
+        """Metal2 straps that join the two ptap rings across the NWell ring, at the middle of each side."""
+        tech = canvas.tech
+        ring = units.nm(self.width)
+        via, space = tech.nm("V1_a"), tech.nm("V1_b")
+        inner, outer = self.ptap_rings()
+        middle = (inner[1] + inner[3]) // 2
+        half = via + space // 2 + tech.nm("Mn_c1")
+        for near, far in ((inner[0] - ring, outer[0] - ring), (inner[2], outer[2])):
+            left, right = sorted((near, far))
+            canvas.box("Metal2", left, middle - half, right + ring, middle + half)
+            for x in (near, far):
+                centre = x + ring // 2
+                for y in (middle - space // 2 - via, middle + space // 2):
+                    canvas.box("Via1", centre - via // 2, y, centre + via // 2, y + via)
+                    canvas.box("Metal1", centre - ring // 2, y - tech.nm("V1_c1"), centre + ring // 2,
+                               y + via + tech.nm("V1_c1"))
+
+    def contacts(self, canvas: Canvas, inner: Box, ring: int):
+        """One row of contacts along the middle of a ring of width `ring` around `inner`."""
+        tech = canvas.tech
+        contact, space, enclosure = tech.nm("Cnt_a"), tech.nm("Cnt_b"), tech.nm("Cnt_c")
+        left, bottom, right, top = grown(inner, ring)
         offset = (ring - contact) // 2
+        offset -= offset % tech.grid_nm
         pitch = contact + space
-        for start, stop, fixed, horizontal in (
+        runs = (
             (left + enclosure, right - enclosure, bottom + offset, True),
             (left + enclosure, right - enclosure, top - ring + offset, True),
-            (bottom + ring + space - offset, top - ring - space + offset, left + offset, False),
-            (bottom + ring + space - offset, top - ring - space + offset, right - ring + offset, False),
-        ):
+            (inner[1] + space - offset, inner[3] - space + offset, left + offset, False),
+            (inner[1] + space - offset, inner[3] - space + offset, right - ring + offset, False),
+        )
+        for start, stop, fixed, horizontal in runs:
             count = (stop - start + space) // pitch
             if count < 1:
                 continue

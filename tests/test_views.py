@@ -39,7 +39,7 @@ def spice_ports(path):
 def test_ports_labels_and_pins_are_one_list(built, name):
     cell, views = built[name]
     ports = spice_ports(views["spice"])
-    assert ports == ["D1", "D1P", "G", "S", "VSS"]
+    assert ports == ["D1", "D1P", "G", "S", "VSS", "VDD"]
     assert lef_pins(views["lef"]) == ports
     assert gds_labels(views["gds"]) == set(ports)
 
@@ -48,6 +48,7 @@ def test_twin_shares_the_schematic(built):
     cell_lines = built["gm_cell"][1]["spice"].read_text().splitlines()
     twin_lines = built["gm_twin"][1]["spice"].read_text().splitlines()
     assert cell_lines[2:-1] == twin_lines[2:-1]
+    assert any(line.startswith("XISO VSS VDD VSS isolbox") for line in cell_lines)
 
 
 def test_two_builds_give_identical_gds(tmp_path):
