@@ -69,4 +69,4 @@ clean:
 
 # committed copies of the small views, compared by signoff's rebuilt check
 commit-views: views
-	cp build/lef/gm_cell.lef build/lef/gm_twin.lef views/lef/
+	cp build/lef/*.lef views/lef/

@@ -98,8 +98,8 @@ class RingedCell(Primitive):
     def centroid_rules(self) -> tuple[CentroidRule, ...]:
         return ()
 
-    def outside_capacitors(self) -> list[tuple[str, str, float]]:
-        """Capacitors that the description adds to the extracted netlist (net, net, farads)."""
+    def outside_elements(self) -> list[tuple[str, str, float]]:
+        """Elements that the description adds to the extracted netlist (name, kind, net, net, value)."""
         return []
 
     def resistive_nets(self) -> tuple[str, ...]:

@@ -156,7 +156,7 @@ def element_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def postprocess(text: str, cell: str, schematic_ports, extra_capacitors=(), source: str = "KLayout-PEX") -> str:
+def postprocess(text: str, cell: str, schematic_ports, extra_elements=(), source: str = "KLayout-PEX") -> str:
     subcircuits = parse(text)
     if len(subcircuits) != 1:
         raise ExtractionError(f"expected the top subcircuit alone, found {[each.name for each in subcircuits]}")
@@ -199,15 +199,19 @@ def postprocess(text: str, cell: str, schematic_ports, extra_capacitors=(), sour
             continue
         lines.append(" ".join([name, *renamed, *words[1 + count:]]))
 
-    # capacitors from the description
-    for index, (first, second, farads) in enumerate(extra_capacitors, start=1):
-        for net in (first, second):
-            if net.lower() not in nodes:
-                raise ExtractionError(f"{cell}: capacitor on {net}, which isn't a net of the extracted netlist")
-        value = capacitance(farads)
+    # capacitors and resistors from the description; a node that the extraction lacks is the description's own
+    for name, kind, first, second, amount in extra_elements:
+        if kind not in ("C", "R") or not name.upper().startswith(kind):
+            raise ExtractionError(f"{cell}: added element {name} is not a capacitor or resistor named as one")
+        if name.lower() in names:
+            raise ExtractionError(f"{cell}: two elements named {name}")
+        names.add(name.lower())
+        if first.lower() not in nodes and second.lower() not in nodes:
+            raise ExtractionError(f"{cell}: {name} touches no net of the extracted netlist ({first}, {second})")
+        value = capacitance(amount) if kind == "C" else float(amount)
         if not value > 0:
-            raise ExtractionError(f"{cell}: capacitor {first} {second} of {value} F is not positive")
-        lines.append(f"{ADDED_PREFIX}{index} {first} {second} {value:.6g}")
+            raise ExtractionError(f"{cell}: {name} of {value} is not positive")
+        lines.append(f"{name} {first} {second} {value:.6g}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -286,7 +290,7 @@ def run_kpex(gds: Path, cell: str, work: Path, *, kpex: Path = KPEX, timeout: fl
     return netlist, version
 
 
-def extract(gds, cell: str, schematic_ports, out_path, extra_capacitors=(), *, kpex: Path = KPEX,
+def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, kpex: Path = KPEX,
             timeout: float = TIMEOUT) -> Path:
     """Extract the cell with the 2.5D engine (R and C), then write it for signoff as `extracted`."""
     out_path = Path(out_path)
@@ -295,7 +299,7 @@ def extract(gds, cell: str, schematic_ports, out_path, extra_capacitors=(), *, k
     work = out_path.parent / f"{cell}.kpex"
     netlist, version = run_kpex(Path(gds), cell, work, kpex=kpex, timeout=timeout)
     source = f"{version} (2.5D engine, R and C) on {Path(gds).name}"
-    text = postprocess(netlist.read_text(), cell, schematic_ports, extra_capacitors, source)
+    text = postprocess(netlist.read_text(), cell, schematic_ports, extra_elements, source)
     atomic_write(out_path, text.encode())
     return out_path
 
@@ -321,7 +325,8 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         ports = read_ports(arguments.schematic, arguments.cell)
-        capacitors = [(first, second, spice_number(value)) for first, second, value in arguments.capacitor]
+        capacitors = [(f"{ADDED_PREFIX}{index}", "C", first, second, spice_number(value))
+                      for index, (first, second, value) in enumerate(arguments.capacitor, start=1)]
         path = extract(arguments.gds, arguments.cell, ports, arguments.out, capacitors, timeout=arguments.timeout)
     except (ExtractionError, OSError) as error:
         print(f"pairloom.extract: {error}", file=sys.stderr)

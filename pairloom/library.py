@@ -7,12 +7,24 @@ from dataclasses import replace
 from .cells import GmCell, GmTwin
 from .pair import RatioedPair
 from .pcell import PCellRunner
+from .spiral import Spiral
+from .spiral_cells import SpiralCell, SpiralTwin
 
 
 def m1_pair() -> RatioedPair:
     """M1 (30 fingers) and M1' (10 fingers) of 1.4/0.13 um."""
     return RatioedPair(name="gm_pair", fingers_a=30, ratio=3, finger_width="1.4 um", length="0.13 um",
                        device_a="M1", device_b="M1P", drain_a="D1", drain_b="D1P")
+
+
+def ls_spiral() -> Spiral:
+    """Ls at the plan's start value, about 2.38 nH."""
+    return Spiral(name="ls_spiral", width="8.2 um", spacing="2.1 um", diameter="127.07 um", turns=3)
+
+
+def ld_spiral() -> Spiral:
+    """Ld at the plan's start value, about 10.5 nH."""
+    return Spiral(name="ld_spiral", width="9.8 um", spacing="2.1 um", diameter="148.43 um", turns=6)
 
 
 def twins(cell, twin) -> list:
@@ -23,8 +35,12 @@ def twins(cell, twin) -> list:
 
 def cells(runner: PCellRunner | None = None) -> list:
     pair = m1_pair()
-    return twins(GmCell(name="gm_cell", pair=pair, isolated=True),
-                 GmTwin(name="gm_twin", pair=pair, isolated=True, runner=runner))
+    built = twins(GmCell(name="gm_cell", pair=pair, isolated=True),
+                  GmTwin(name="gm_twin", pair=pair, isolated=True, runner=runner))
+    for name, spiral in (("ls", ls_spiral()), ("ld", ld_spiral())):
+        built += twins(SpiralCell(name=f"{name}_cell", spiral=spiral),
+                       SpiralTwin(name=f"{name}_twin", spiral=spiral, runner=runner))
+    return built
 
 
 def rules_for(name: str):

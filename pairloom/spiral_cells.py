@@ -12,6 +12,7 @@ from .cells import RingedCell, copy_cell
 from .pcell import PCellRequest, PCellRunner
 from .primitive import Canvas, Pin, Port
 from .spiral import PIN_DEPTH, Spiral
+from .spiral_model import SpiralModel
 
 
 @dataclass(frozen=True)
@@ -28,6 +29,13 @@ class SpiralCell(RingedCell):
         spiral = self.spiral
         return [f"XL1 LA LB VSS inductor w={units.spice_um(spiral.width)} s={units.spice_um(spiral.spacing)} "
                 f"d={units.spice_um(spiral.diameter)} nr_r={spiral.turns}"]
+
+    def model(self) -> SpiralModel:
+        spiral = self.spiral
+        return SpiralModel(spiral.width, spiral.spacing, spiral.diameter, spiral.turns)
+
+    def outside_elements(self):
+        return self.model().outside_elements("LA", "LB", "VSS", prefix="L1")
 
     def core_box(self):
         half = self.spiral.marker // 2

@@ -89,23 +89,36 @@ def test_garbled_netlist_fails(name):
         postprocess(case(name), "ind_pc", SPIRAL_PORTS)
 
 
-def test_extra_capacitors_are_plain_lines():
-    capacitors = [("LA", "VSS", 20e-15), ("LB", "VSS", Q_(21, "fF"))]
-    text = postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, capacitors)
+def test_extra_elements_are_plain_lines():
+    elements = [("Cdescribed_1", "C", "LA", "VSS", 20e-15), ("Cox_b", "C", "LB", "LB_substrate", Q_(21, "fF")),
+                ("Rsub_b", "R", "LB_substrate", "VSS", 1742.0)]
+    text = postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, elements)
     lines = text.splitlines()
-    assert lines[-3:] == ["Cdescribed_1 LA VSS 2e-14", "Cdescribed_2 LB VSS 2.1e-14", ".ends ind_pc"]
+    assert lines[-4:] == ["Cdescribed_1 LA VSS 2e-14", "Cox_b LB LB_substrate 2.1e-14", "Rsub_b LB_substrate VSS 1742",
+                          ".ends ind_pc"]
     parse(text)
+
+
+@pytest.mark.parametrize("element", [
+    ("Cox", "C", "LX", "LY", 20e-15),
+    ("Rsub", "C", "LA", "VSS", 20e-15),
+    ("Cox", "L", "LA", "VSS", 1e-9),
+    ("Rsub", "R", "LA", "VSS", -5.0),
+])
+def test_bad_added_element_fails(element):
+    with pytest.raises(ExtractionError):
+        postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, [element])
 
 
 def test_extra_capacitor_on_an_unknown_net_fails():
     with pytest.raises(ExtractionError, match="LX"):
-        postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, [("LX", "VSS", 20e-15)])
+        postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, [("Cdescribed_1", "C", "LX", "LX2", 20e-15)])
 
 
 @pytest.mark.parametrize("farads", [0.0, -1e-15])
 def test_extra_capacitor_must_be_positive(farads):
     with pytest.raises(ExtractionError, match="not positive"):
-        postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, [("LA", "VSS", farads)])
+        postprocess(case("kpex_spiral.spice"), "ind_pc", SPIRAL_PORTS, [("Cdescribed_1", "C", "LA", "VSS", farads)])
 
 
 # Resistance
@@ -184,7 +197,7 @@ def test_run_writes_the_processed_netlist(tmp_path):
     gds = tmp_path / "cell.gds"
     gds.write_bytes(b"")
     kpex = fake_kpex(tmp_path, WRITE_NETLIST.format(source=CASES / "kpex_spiral.spice"))
-    out = extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", [("LA", "VSS", 20e-15)], kpex=kpex)
+    out = extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", [("Cdescribed_1", "C", "LA", "VSS", 20e-15)], kpex=kpex)
     text = out.read_text()
     assert subckt_line(text) == ".subckt ind_pc LA LB VSS"
     assert "Cdescribed_1 LA VSS 2e-14" in text

@@ -45,6 +45,16 @@ def test_kit_deck_reads_the_description(tmp_path, width, spacing, diameter, turn
     assert d == pytest.approx(spiral.diameter.magnitude, abs=0.005)
 
 
+@pytest.mark.parametrize("name", ["ls_cell", "ld_cell"])
+def test_kit_deck_reads_each_library_spiral(built, tmp_path, name):
+    cell, views = built[name]
+    spiral = cell.spiral
+    [(w, s, d, n)] = kit_extraction(views["gds"], name, tmp_path)
+    assert (n, w, s) == (spiral.turns, pytest.approx(spiral.width.magnitude, abs=0.005),
+                         pytest.approx(spiral.spacing.magnitude, abs=0.005))
+    assert d == pytest.approx(spiral.diameter.magnitude, abs=0.005)
+
+
 def test_turns_are_separate_topmetal2_pieces():
     spiral = Spiral(turns=3, diameter="90 um")
     layout, cell = spiral.layout()
