@@ -51,8 +51,10 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
        turn as its own TopMetal2 piece. Those values give 0.59 nH.
      - The Spiral primitive draws the kit's inductor2 geometry (one TopMetal2 ring per turn, crossings on
        TopMetal1). The extracted w, s, d and nr_r must match the description.
-     - Not written yet: LVS of the spiral and its PCell twin in signoff/primitives.toml, and a unit test of the
-       extracted parameters.
+     - LVS of ls_cell and ld_cell and their inductor2 PCell twins in signoff/primitives.toml, and
+       test_kit_deck_reads_the_description and test_kit_deck_reads_each_library_spiral in tests/test_spiral.py,
+       which run the kit's LVS deck on generated spirals of one to six turns and require w, s and d within 5 nm
+       and nr_r equal.
    * - 5
      - high
      - The signoff command wants our extraction to hold at least half of Magic's capacitance. Magic counts the spiral's metal
@@ -61,7 +63,8 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
      - The spiral's oxide and substrate capacitance is written as explicit capacitors on its nets, in the
        schematic and in the extraction, outside the subcircuit. The route is proved on one spiral cell and one
        guard-ring cell with ``signoff run --only drawn`` before the LNA is laid out.
-     - Not written yet: the pex check on the spiral cell and on lna.
+     - The pex check on ls_cell, ld_cell and their twins in signoff/primitives.toml. Not written yet: the pex
+       check on lna.
    * - 6
      - medium
      - KLayout-PEX writes a spiral as a three-pin subcircuit named inductor (LB, LA, sub!), while the plan had a
@@ -69,8 +72,9 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
        with ports A and LA joined.
      - The model takes the name and pins that the deck writes, with the substrate pin tied to VSS. Spirals are
        placed as subcells, so only the top cell's labels name ports.
-     - Not written yet: ``signoff sim signoff/lna.toml sp --corner tt`` on the extracted netlist, printing every
-       sp figure.
+     - The spiral_ac bench in signoff/primitives.toml, which simulates the extracted spiral cells with
+       models/spiral.lib at three corners. Not written yet: ``signoff sim signoff/lna.toml sp --corner tt`` on the
+       LNA's extracted netlist.
    * - 7
      - medium
      - The planted 2:1 M1' fault passed every row assigned to it at every corner. The steps stayed at or below
@@ -104,6 +108,50 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
        a reactive output, so the row would pass or fail on rounding whatever the amplifier did.
      - The stability row spans 0.5 to 7.5 GHz, three times the top of the band.
      - Not written yet: the stability row in signoff/lna.toml.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases. Nothing was simulated in it, so
+each was checked against what is built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - high
+     - Lg is off chip, so RFIN passes a bond pad and its ESD protection. With 100 fF from RFIN to ground, a match
+       that is perfect without it (gate side 45.7 - j172 ohm, Lg adding 4.3 + j172 ohm) moves to about
+       33 + j34 ohm, so S11 is about -7 dB. No bench holds that capacitance, so every S11 row would still pass.
+     - Every LNA bench will hold a stated pad and ESD capacitance at RFIN and RFOUT, between the lna cell and the
+       off-chip parts, and the sizing will include it. The datasheet will give the allowed range.
+     - Not built yet: the LNA benches and the sizing. The S11 rows stand in signoff/pending with this reason.
+   * - 12
+     - high
+     - A post-layout netlist with capacitance alone passes sign-off with zero-ohm wires. At ss_hot Ld has
+       16.3 ohm in series (Q 9.9), and 2.2 ohm of routing and vias in the tank loop costs about 0.55 dB, enough to
+       take 8.5 dB under the 8 dB limit unseen.
+     - Our extraction runs KLayout-PEX's 2.5D engine with resistance and capacitance, and ``pairloom extract``
+       fails when a net that the description names (D1, D1P, G, S and VSS on gm_cell) carries no resistor.
+     - test_net_without_resistor_fails and test_net_with_resistors in tests/test_extract.py, and
+       ``make extracted`` in CI, which stops on a net without resistance.
+   * - 13
+     - high
+     - The spiral model's substrate loss (a resistor in series with each half of the oxide capacitance) had no
+       place in the netlists, which were to carry the capacitance alone. For Ld, 50 fF with 500 ohm in series at
+       the drain end adds about 3.9 kohm across a 1.6 kohm tank, about 1.6 dB of gain that no row would see.
+     - The oxide capacitance and the substrate resistor are written in series, outside the subcircuit, at each
+       end of every spiral: the same elements in the extracted netlist as in the Python model that sizing will
+       use.
+     - test_spice_model_matches_python_at_every_corner in tests/test_spiral_model.py holds ngspice (model and
+       outside elements) to the Python impedance within 1 percent at all seven corners. Not built yet: the
+       LNA's schematic-level simulation view.
 
 Budgets that closed
 -------------------

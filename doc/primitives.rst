@@ -41,9 +41,12 @@ The gates are strapped by a poly bar below the active with one contact per finge
 (pin G). Every source and drain diffusion has a Metal1 strip that runs up to its Metal2 bus, in the order S,
 D1 and D1P from the active outwards, with two Via1 cuts at each crossing. The buses are 0.8 um wide.
 
-A closed ptap ring, 0.5 um wide with one row of contacts, surrounds the pair at 1 um and is the VSS pin. It
-ties the substrate next to every NMOS finger, which the kit's latch-up rule LU.b needs. The buried-layer
-isolation is not drawn yet, so the pending row unbuilt:primitive:guard_ring stays open.
+The pair sits in an isolated guard ring. A ptap ring, 0.5 um wide with one row of contacts, surrounds it at
+1 um and ties the isolated p-well to VSS. Around that, an NWell ring 1.05 um wide holds an ntap ring on VDD,
+and nBuLay fills the whole opening with its edge 0.4 um inside the NWell ring's outer edge, as the kit's own
+isolbox draws it. A second ptap ring outside ties the substrate to VSS, and Metal2 straps on the left and
+right join the two ptap rings across the NWell ring. The schematic holds the kit's isolbox
+(``XISO VSS VDD VSS isolbox``) sized to the NWell ring's outer edge.
 
 .. list-table:: gm_cell ports
    :header-rows: 1
@@ -65,27 +68,137 @@ isolation is not drawn yet, so the pending row unbuilt:primitive:guard_ring stay
      - common source
    * - VSS
      - Metal1
-     - guard ring and substrate
+     - both ptap rings, the isolated p-well and the substrate
+   * - VDD
+     - Metal1
+     - ntap ring, NWell and nBuLay
 
-The cell is 24.78 by 8.78 um. Its SPICE subcircuit, GDS and LEF are written by ``pairloom build`` from the
+The cell is 32.16 by 15.88 um. Its SPICE subcircuit, GDS and LEF are written by ``pairloom build`` from the
 description in ``pairloom/library.py``.
 
 gm_twin: the PCell twin
 -----------------------
 
 gm_twin holds the same two devices drawn by the kit's SG13_dev nmos PCell (w 42u, ng 30 and w 14u, ng 10),
-side by side and strapped the plain way with the same buses, poly bar and ring. It shares gm_cell's devices
+side by side and strapped the plain way with the same buses, poly bar and isolated ring. Both cells take the
+larger of their two ring openings, so that their isolbox, and with it their schematic, is the same. It shares gm_cell's devices
 and ports in its schematic, so both cells passing LVS against the same device list shows that the generated
 pair is the same circuit, with the same sizes, as the kit's own device.
+
+Spirals
+-------
+
+Ls and Ld are octagonal spirals in the kit's inductor2 geometry, drawn by pairloom with klayout.db. Each turn is
+one TopMetal2 ring, cut at the top or the bottom where it crosses to the next turn. A crossing is a 45 degree
+TopMetal2 band one way and a TopMetal1 band the other, with a square TopVia2 array at each end of the TopMetal1
+band. Crossings alternate between the top (inner turn even) and the bottom, and the outermost turn is closed by
+its own metal. LA (left) and LB leave the innermost turn at the bottom on TopMetal1 leads that pass under the
+other turns, and cross the IND marker's edge where their pins sit. The marker is a regular octagon 30 um
+outside the winding, repeated on the fill-blocking layers, PWell.block and NoRCX, and holds the inductor2 text
+that the kit's LVS deck looks for.
+
+The kit's deck measures the least width and space it finds, counts TopMetal2 pieces as turns, and derives d from
+the outer extent. We therefore grow each octagon's flat side from the one inside it by the rounded-up 45 degree
+step, so that no diagonal is narrower than w or closer than s, and round the crossings' half-run up. The deck
+then reads back w, s and d within 1 nm for every spiral we tried, from one to six turns.
+
+.. list-table:: The library's spirals (s is 2.1 um for both)
+   :header-rows: 1
+
+   * - Spiral
+     - w (um)
+     - d (um)
+     - Turns
+     - Outer diameter (um)
+     - Cell size (um)
+   * - Ls
+     - 8.2
+     - 127.07
+     - 3
+     - 184.67
+     - 247.73 by 248.73
+   * - Ld
+     - 9.8
+     - 148.43
+     - 6
+     - 287.03
+     - 350.09 by 351.09
+
+Each spiral cell holds the spiral as a subcell inside a ptap ring on VSS, which ties the substrate under the
+marker, and labels LA and LB on TopMetal1 in the top cell. ls_twin and ld_twin hold the kit's inductor2 PCell at
+the same w, s, d and turns in the same ring, and share the schematic ``XL1 LA LB VSS inductor w= s= d= nr_r=``.
+
+The spiral model
+~~~~~~~~~~~~~~~~
+
+The kit has no inductor model, so ``models/spiral.lib`` holds ours, written from the same description by
+``pairloom/spiral_model.py``. It is a model, not a measurement. The subcircuit ``inductor LA LB SUB`` takes the
+name and pin order that the kit's deck and KLayout-PEX write, and holds the series inductance (the current-sheet
+expression of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", Section III, octagon)
+and the series resistance (TopMetal sheet resistance from the corner's rsh_tm1 and rsh_tm2 with the temperature
+coefficients of the SG13G2 process specification, section 2.13, a skin factor at 2.44 GHz, and the TopVia2
+cuts). A deck that lacks rsh_tm1 or rsh_tm2 stops in ngspice.
+
+The oxide capacitance and the substrate loss are not inside the subcircuit. At each end, half the oxide
+capacitance in series with a substrate resistor goes from LA or LB to VSS, and ``pairloom extract`` writes
+these four elements into the extracted netlist. The same network is what the Python model's impedance uses, so
+sizing and extraction see one spiral. The oxide capacitance counts each metal's area over its height and the
+fringe of its edges with the kit's Magic coefficients. Edges that face the next turn across s count half, which
+is our choice. Held against KLayout-PEX's 2.5D extraction of the bare metal (the spiral with its IND marker
+removed, so that it is extracted as wiring), in runs of 2026-12-23 under /tmp, the model gives 330 fF against
+298 fF for Ld and 121 fF against 116 fF for Ls. The test test_model_oxide_capacitance_against_kpex_on_bare_metal
+repeats the Ls comparison in CI and allows 15 percent. The substrate resistor, the resistivity over the outer diameter, is also our
+choice, and it dominates the loss: with metal alone Ld's Q would be about 14 at 27 C.
+
+A Greenhouse sum of partial inductances over the spiral's centreline segments, 45 degree pairs included, comes
+out 4.8 percent under the current-sheet value for Ls, 2.0 percent under for Ld and 5.2 percent under for the
+5/2.1/60 um, two-turn check geometry; tests/test_spiral_model.py requires 10 percent. With the parallel pairs
+alone the sum falls about 30 percent short, so the 45 degree pairs matter. That centreline is the model's own, whose lengths agree with the drawn metal within
+0.1 percent; the test does not read the GDS.
+
+Extraction
+----------
+
+signoff can't extract the isolbox or the spirals with Magic, so every cell's ``extracted`` netlist is our own.
+``make extracted`` runs KLayout-PEX 0.11.1 (its 2.5D engine, resistance and capacitance) in a Python 3.12
+virtual environment, maps the substrate to VSS, puts the ports in the schematic's order, adds the spirals'
+outside elements, and fails when D1, D1P, G, S or VSS of gm_cell carries no wiring resistance. On gm_cell,
+``signoff run signoff/primitives.toml`` of 2026-12-23 counted 39.42 fF of wiring in our netlist, and Magic's
+extraction of the same GDS in that run holds 37.54 fF (gm_twin: 38.75 and 37.23 fF).
+
+KLayout-PEX leaves the isolated NWell ring as a net of its own with only capacitors on it, so ngspice's
+operating point of the pair bench converges only through its transient fallback, which signoff notes.
+
+LVS of the isolated cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's lvs does not accept the kit's isolbox in a schematic, so gm_cell's and gm_twin's lvs items stand
+open as ``tool:`` rows in signoff/pending. ``make kit-lvs`` stands in: it runs the kit's own KLayout LVS
+(run_lvs.py) on each cell with an isolbox, against a copy of the schematic in the form the kit's deck can
+match, and passes only on the kit's "Netlists match". The copy differs from the schematic in three ways, each
+printed with its reason. Kit devices are written with the letter the kit's reader expects (M, D). The two
+shorted dummies are listed, because the kit's compare keeps them. The isolbox's NWell terminal is moved to a net
+of its own, because the kit's deck joins that terminal to nBuLay and never nBuLay to NWell. This stand-in does
+not see an open ntap ring or an unlabelled VDD, and it can't check the contact between nBuLay and NWell.
+
+Layout check
+------------
+
+``pairloom check-layout GDS --cell NAME`` takes its rules from the cell's description. It fails when a core that
+the description puts in a ring has no closed ptap ring (Activ under pSD), or for an isolated cell no closed
+NWell ring, around it. It also extracts every finger of a pair from the drawn geometry, drops the shorted
+dummies, and fails when either device's centroid lies more than 5 nm from the common centre. On gm_cell both
+offsets are 0 nm. The planted bug tests/faults/remove_guard_ring.patch removes gm_cell's ring, and signoff's
+faults check requires check-layout to report "no closed ptap ring" on the patched copy.
 
 Bench results
 -------------
 
 The bench ``benches/pair_dc.sp`` biases both cells' extracted netlists with 0.55 V on the gate, the source at
-0 V and both drains at half the supply, and prints the ratio of the M1 and M1' drain currents. The figures
-below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 (its report is
-build/signoff/primitives/report.json, and the per-corner values are in the run logs under
-build/signoff/primitives/spec/pair_dc).
+0 V and both drains at half the supply, and prints the ratio of the M1 and M1' drain currents. The bench
+``benches/spiral_ac.sp`` drives LA of each spiral cell with LB and VSS grounded and prints L and Q at 2.44 GHz.
+The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on the commit that added the
+spiral cells (values from its spec/values.csv and run logs under build/signoff/primitives/spec).
 
 .. list-table:: Drain currents and ratio at equal bias
    :header-rows: 1
@@ -95,31 +208,65 @@ build/signoff/primitives/spec/pair_dc).
      - M1 current, gm_twin (uA)
      - Ratio, gm_cell
      - Ratio, gm_twin
-     - Specification's range
    * - tt
-     - 472.6
-     - 472.6
-     - 3.000
-     - 3.000
-     - 2.94 to 3.06
+     - 469.5
+     - 469.6
+     - 2.9991
+     - 3.0014
    * - ss_hot
-     - 332.6
-     - 332.6
-     - 3.000
-     - 3.000
-     - 2.94 to 3.06
+     - 330.9
+     - 331.0
+     - 2.9993
+     - 3.0011
    * - ff_cold
-     - 620.2
-     - 620.2
-     - 3.000
-     - 3.000
-     - 2.94 to 3.06
+     - 615.2
+     - 615.4
+     - 2.9989
+     - 3.0018
 
-The nominal ratio is 3 to the six digits that ngspice prints, because the extracted netlist holds identical
-fingers and its wiring capacitance plays no part at DC. The check by hand is 30 fingers over 10.
+The specification's range for the ratio is 2.94 to 3.06. The check by hand is 30 fingers over 10; the small
+departures come from the wiring resistance that the extraction now carries, which differs between the
+interdigitated pair and the twin's two separate devices.
 
-The mismatch rows run 40 fixed-seed samples at tt. The mean plus and minus three sigma of the ratio spans 2.664
-to 3.315 for gm_cell (sigma about 0.11) and 2.601 to 3.410 for gm_twin (sigma about 0.13), so both stretch rows
+.. list-table:: Spirals at 2.44 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Ls (nH)
+     - Ls Q
+     - Ld (nH)
+     - Ld Q
+     - Ls twin (nH)
+     - Ld twin (nH)
+   * - tt
+     - 2.384
+     - 6.72
+     - 10.519
+     - 6.24
+     - 2.385
+     - 10.532
+   * - ss_hot
+     - 2.383
+     - 5.95
+     - 10.500
+     - 5.86
+     - 2.384
+     - 10.512
+   * - ff_cold
+     - 2.385
+     - 7.96
+     - 10.543
+     - 6.76
+     - 2.387
+     - 10.555
+
+The inductance rows hold each spiral within 5 percent of the plan's start value. The stretch row for Ld's Q
+(at least 9.9, the figure the plan's review assumed at ss_hot) is missed at every corner: our substrate
+resistor halves Q. That is the largest open question for the sizing, which must take these figures rather than
+the plan's.
+
+The mismatch rows run 40 fixed-seed samples at tt. The mean plus and minus three sigma of the ratio spans 2.631
+to 3.380 for gm_cell (sigma about 0.12) and 2.706 to 3.309 for gm_twin (sigma about 0.10), so both stretch rows
 are missed against the 2.94 to 3.06 range. This spread is random mismatch of devices of this area at this
 bias, which no finger order can remove. Common centroid cancels gradients, and the extracted netlists carry no
 gradient, so this bench cannot show that benefit. The stretch rows gate nothing and stay as a record of the

@@ -215,8 +215,6 @@ def test_command_line_reads_the_schematic_ports(tmp_path, capsys):
 
 # KLayout-PEX itself
 
-@pytest.mark.skipif(not extract.KPEX.exists(),
-                    reason=f".venv-pex does not exist ({extract.KPEX} is missing), so KLayout-PEX can't run")
 def test_kpex_extracts_gm_cell(tmp_path):
     from pairloom.cells import GmCell
     from pairloom.library import m1_pair
@@ -239,3 +237,28 @@ def test_kpex_extracts_gm_cell(tmp_path):
     # Magic finds 37.5 fF of wiring on this layout, and signoff needs at least half of that
     farads = sum(extract.spice_number(words[3]) for words in lines if words[0].startswith("C"))
     assert 18.8e-15 < farads < 75e-15
+
+
+def test_model_oxide_capacitance_against_kpex_on_bare_metal(tmp_path):
+    """Ls's metal extracted as wiring (IND marker and recognition removed) holds the model's oxide capacitance."""
+    import klayout.db as db
+
+    from pairloom.library import ls_spiral
+    from pairloom.spiral_cells import SpiralCell
+    from pairloom.writers import gds_bytes
+
+    cell = SpiralCell(name="ls_bare", spiral=ls_spiral())
+    layout, top = cell.layout()
+    top.flatten(True)
+    for name in ("IND", "IND.pin", "IND.text", "NoRCX", "TEXT", "PWell.block"):
+        layer = cell.technology().layer(name)
+        index = layout.find_layer(layer.layer, layer.datatype)
+        if index is not None:
+            top.clear(index)
+    gds = tmp_path / "ls_bare.gds"
+    gds.write_bytes(gds_bytes(layout, top))
+    netlist, _ = extract.run_kpex(gds, "ls_bare", tmp_path / "kpex", timeout=120)
+    lines = [line.split() for line in netlist.read_text().splitlines() if line[:1] in ("C", "c")]
+    total = sum(extract.capacitance(words[3]) for words in lines)
+    model = cell.model().oxide_capacitance().to("F").magnitude
+    assert total == pytest.approx(model, rel=0.15)
