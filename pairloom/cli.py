@@ -13,15 +13,19 @@ from .units import ParameterError
 from .writers import write_views
 
 
-def build(arguments) -> int:
-    out = Path(arguments.build)
-    runner = PCellRunner(out / "pcells")
-    chosen = [cell for cell in library.cells(runner) if not arguments.only or cell.name in arguments.only]
+def chosen_cells(arguments) -> list:
+    """The library's cells, or those named by --only; an unknown name is an error."""
+    cells = library.cells(PCellRunner(Path(arguments.build) / "pcells"))
+    chosen = [cell for cell in cells if not arguments.only or cell.name in arguments.only]
     unknown = set(arguments.only or []) - {cell.name for cell in chosen}
     if unknown:
-        print(f"pairloom: no cell named {', '.join(sorted(unknown))}", file=sys.stderr)
-        return 2
-    for cell in chosen:
+        raise ParameterError(f"--only: no cell named {', '.join(sorted(unknown))}")
+    return chosen
+
+
+def build(arguments) -> int:
+    out = Path(arguments.build)
+    for cell in chosen_cells(arguments):
         views = write_views(cell, out)
         print(f"{cell.name}: " + " ".join(str(path) for path in views.values()))
     return 0
@@ -31,9 +35,7 @@ def extract_cells(arguments) -> int:
     from . import extract
 
     out = Path(arguments.build)
-    chosen = [cell for cell in library.cells(PCellRunner(out / "pcells"))
-              if not arguments.only or cell.name in arguments.only]
-    for cell in chosen:
+    for cell in chosen_cells(arguments):
         target = out / "extracted" / f"{cell.name}.spice"
         try:
             extract.extract(out / "gds" / f"{cell.name}.gds", cell.name, cell.port_names(), target,

@@ -13,6 +13,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spice
 from .writers import atomic_write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,18 +54,10 @@ def spice_number(text: str) -> float:
 # Netlist text
 
 def logical_lines(text: str) -> list[tuple[int, str]]:
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExtractionError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except spice.SpiceError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def parse(text: str) -> list[Subcircuit]:

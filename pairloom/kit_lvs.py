@@ -14,6 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import spice
 from .tech import KitError, kit_path
 
 TIMEOUT = 300.0
@@ -113,17 +114,10 @@ def parse_device(line: str, where: str) -> Device:
 
 
 def logical_lines(text: str) -> list[tuple[int, str]]:
-    """Lines with SPICE continuations joined, each with the number of its first physical line."""
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.strip()
-        if stripped.startswith("+"):
-            if not lines or not lines[-1][1] or lines[-1][1].startswith("*"):
-                raise DeckFormError(f"line {number}: continuation with no line to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {stripped[1:].strip()}")
-        else:
-            lines.append((number, stripped))
-    return lines
+    try:
+        return spice.logical_lines(text, keep_comments=True)
+    except spice.SpiceError as error:
+        raise DeckFormError(str(error)) from None
 
 
 def deck_form(spice: str, dummies: list[str] | tuple[str, ...] = (),
