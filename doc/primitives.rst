@@ -179,17 +179,71 @@ match, and passes only on the kit's "Netlists match". The copy differs from the 
 printed with its reason. Kit devices are written with the letter the kit's reader expects (M, D). The two
 shorted dummies are listed, because the kit's compare keeps them. The isolbox's NWell terminal is moved to a net
 of its own, because the kit's deck joins that terminal to nBuLay and never nBuLay to NWell. This stand-in does
-not see an open ntap ring or an unlabelled VDD, and it can't check the contact between nBuLay and NWell.
+not see an open ntap ring or an unlabelled VDD, and it can't check the contact between nBuLay and NWell. The
+layout check below follows VDD to the NWell ring and checks nBuLay under it.
 
 Layout check
 ------------
 
-``pairloom check-layout GDS --cell NAME`` takes its rules from the cell's description. It fails when a core that
-the description puts in a ring has no closed ptap ring (Activ under pSD), or for an isolated cell no closed
-NWell ring, around it. It also extracts every finger of a pair from the drawn geometry, drops the shorted
-dummies, and fails when either device's centroid lies more than 5 nm from the common centre. On gm_cell both
-offsets are 0 nm. The planted bug tests/faults/remove_guard_ring.patch removes gm_cell's ring, and signoff's
-faults check requires check-layout to report "no closed ptap ring" on the patched copy.
+``pairloom check-layout GDS --cell NAME`` measures a cell's GDS against rules made from its description. The
+description says which rings must guard which kind of device, and the check finds those devices in the drawing.
+A MOS device is a gate (Activ AND GatPoly), so every finger counts, gm_cell's two shorted dummies included. An
+inductor is its IND marker together with the IND.pin boxes of its leads. Every such device must lie in the
+opening of a closed ptap ring (Activ under pSD), and in an isolated cell also in the opening of a closed NWell
+ring. The check prints the least clearance when all devices are inside, and otherwise the largest overhang. A
+cell in which no device of the kind is drawn can't be judged, and the check ends with exit 2.
+
+In an isolated cell the check also follows the well tie. Every VDD label (on Metal1.text or Metal2.text) must
+reach, through metal, vias and contacts, an ntap (Activ without pSD) that lies on the NWell ring around the
+devices, and its net must carry no other label. nBuLay must cover the ring's opening and reach under the ring
+itself. A cell without a VDD label can't be judged. Note that the ntap ring need not be closed, since one
+contact ties the well.
+
+For each pair the check extracts every finger from the drawn geometry, drops the shorted dummies, and fails
+when either device's centroid lies more than 5 nm from the common centre. On gm_cell both offsets are 0 nm.
+The table gives the other figures that ``make check-layout`` prints for the library's cells.
+
+.. list-table:: check-layout on the library's cells
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Clearance to the ptap ring (nm)
+     - Clearance to the NWell ring (nm)
+     - nBuLay under the NWell ring (nm)
+   * - gm_cell
+     - 42 gates
+     - 1340
+     - 2840
+     - 650
+   * - gm_twin
+     - 40 gates
+     - 1340
+     - 2840
+     - 650
+   * - ls_cell, ld_cell
+     - 1 inductor
+     - 1000
+     -
+     -
+   * - ls_twin
+     - 1 inductor
+     - 940
+     -
+     -
+   * - ld_twin
+     - 1 inductor
+     - 880
+     -
+     -
+
+The twins keep less clearance because the kit's inductor2 draws its IND marker 60 nm (Ls) and 120 nm (Ld)
+wider and taller than ours, while both cells share one ring. The test case
+tests/cases/layout_check/make_outside_fingers.py draws two extra fingers outside a ring, placed so that both
+centroids stay at the centre, and the ring rule must fail on it. Two planted bugs are applied by signoff's
+faults check. tests/faults/remove_guard_ring.patch removes gm_cell's ring, and check-layout must report "no
+closed ptap ring". tests/faults/vdd_pin_off_ntap.patch draws the VDD pin on the outer ptap ring, and
+check-layout must report that the label "reaches no ntap".
 
 Bench results
 -------------

@@ -10,7 +10,7 @@ import pint
 
 from . import units
 from .pair import RatioedPair
-from .layout_check import CentroidRule, LayoutRules, RingRule
+from .layout_check import CentroidRule, LayoutRules, RingRule, WellTieRule
 from .pcell import PCellRequest, PCellRunner
 from .primitive import Canvas, Pin, Port, Primitive
 from .ring import GuardRing
@@ -85,15 +85,20 @@ class RingedCell(Primitive):
         return -left, -bottom
 
     def layout_rules(self) -> LayoutRules:
-        """What check-layout holds this cell's GDS to: the core inside each ring of its guard ring."""
-        left, bottom, right, top = self.core_box()
-        dx, dy = self.core_offset()
-        box = (left + dx, bottom + dy, right + dx, top + dy)
+        """What check-layout holds this cell's GDS to: every drawn device inside each ring of its guard ring,
+        and for an isolated ring the NWell ring over nBuLay and tied to its well net."""
         group = f"{self.name}_core"
-        rings = [RingRule(group, box, "ptap")]
+        devices = self.guarded_devices()
+        rings = [RingRule(group, "ptap", devices)]
+        ties = []
         if self.isolated:
-            rings.append(RingRule(group, box, "nwell"))
-        return LayoutRules(self.name, tuple(rings), self.centroid_rules())
+            rings.append(RingRule(group, "nwell", devices))
+            ties.append(WellTieRule(group, self.ring().well_net, devices))
+        return LayoutRules(self.name, tuple(rings), self.centroid_rules(), tuple(ties))
+
+    def guarded_devices(self) -> str:
+        """The kind of drawn device that the guard ring must hold."""
+        return "mos"
 
     def centroid_rules(self) -> tuple[CentroidRule, ...]:
         return ()

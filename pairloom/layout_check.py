@@ -1,4 +1,4 @@
-"""pairloom check-layout: guard rings and common centroids, measured on a cell's GDS."""
+"""pairloom check-layout: guard rings, well ties and common centroids, measured on a cell's GDS."""
 
 from __future__ import annotations
 
@@ -16,6 +16,7 @@ import klayout.db as db
 from .tech import sg13g2
 
 RING_KINDS = {"ptap": "Activ AND pSD", "nwell": "NWell"}
+DEVICE_KINDS = {"mos": "Activ AND GatPoly", "inductor": "IND and IND.pin"}
 METALS = ("Metal1", "Metal2")
 
 
@@ -35,24 +36,40 @@ def _integer(field: str, value) -> int:
     return value
 
 
+def _device_kind(group: str, kind) -> str:
+    if kind not in DEVICE_KINDS:
+        raise LayoutCheckError(f"{group}: device kind {kind!r} is not one of {sorted(DEVICE_KINDS)}")
+    return kind
+
+
 @dataclass(frozen=True)
 class RingRule:
-    """Devices inside `box` (nm, top-cell coordinates) must sit in a hole of a closed ring of `kind`."""
+    """Every drawn device of kind `devices` must sit in an opening of a closed ring of `kind`."""
 
     group: str
-    box: tuple[int, int, int, int]
     kind: str
+    devices: str
 
     def __post_init__(self):
         _name("group", self.group)
-        if not isinstance(self.box, (tuple, list)) or len(self.box) != 4:
-            raise LayoutCheckError(f"{self.group}: box {self.box!r} is not (left, bottom, right, top)")
-        box = tuple(_integer(f"{self.group}: box", value) for value in self.box)
-        if box[2] <= box[0] or box[3] <= box[1]:
-            raise LayoutCheckError(f"{self.group}: box {box} is empty")
-        object.__setattr__(self, "box", box)
         if self.kind not in RING_KINDS:
             raise LayoutCheckError(f"{self.group}: ring kind {self.kind!r} is not one of {sorted(RING_KINDS)}")
+        _device_kind(self.group, self.devices)
+
+
+@dataclass(frozen=True)
+class WellTieRule:
+    """The NWell ring around the devices of kind `devices` must sit over nBuLay, and every `net` label must
+    reach an ntap on that ring through metal and contacts."""
+
+    group: str
+    net: str
+    devices: str
+
+    def __post_init__(self):
+        _name("group", self.group)
+        _name(f"{self.group}: net", self.net)
+        _device_kind(self.group, self.devices)
 
 
 @dataclass(frozen=True)
@@ -80,10 +97,11 @@ class LayoutRules:
     cell: str
     rings: tuple[RingRule, ...] = ()
     centroids: tuple[CentroidRule, ...] = ()
+    well_ties: tuple[WellTieRule, ...] = ()
 
     def __post_init__(self):
         _name("cell", self.cell)
-        for field, kind in (("rings", RingRule), ("centroids", CentroidRule)):
+        for field, kind in (("rings", RingRule), ("centroids", CentroidRule), ("well_ties", WellTieRule)):
             rules = tuple(getattr(self, field))
             if not all(isinstance(rule, kind) for rule in rules):
                 raise LayoutCheckError(f"{self.cell}: {field} must hold {kind.__name__} entries")
@@ -132,7 +150,8 @@ def rules_from_json(text: str) -> LayoutRules:
         rings = tuple(RingRule(**_fields(RingRule, ring, "rings")) for ring in data.get("rings", []))
         centroids = tuple(CentroidRule(**_fields(CentroidRule, rule, "centroids"))
                           for rule in data.get("centroids", []))
-        return LayoutRules(cell=data.get("cell"), rings=rings, centroids=centroids)
+        ties = tuple(WellTieRule(**_fields(WellTieRule, rule, "well_ties")) for rule in data.get("well_ties", []))
+        return LayoutRules(cell=data.get("cell"), rings=rings, centroids=centroids, well_ties=ties)
     except TypeError as error:
         raise LayoutCheckError(f"the rules can't be read: {error}") from None
 
@@ -166,6 +185,31 @@ def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
     return db.Region(cell.begin_shapes_rec(layer_index(layout, name)))
 
 
+# drawn devices
+
+def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
+    """Each drawn device of `kind` (a gate, or an inductor's marker with its pins) as its bounding box."""
+    if kind == "mos":
+        shapes = region(layout, cell, "Activ") & region(layout, cell, "GatPoly")
+    else:
+        shapes = region(layout, cell, "IND") + region(layout, cell, "IND.pin")
+    boxes = [polygon.bbox() for polygon in shapes.merged().each()]
+    return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
+
+
+def counted(number: int, noun: str) -> str:
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def describe(box: db.Box) -> str:
+    return f"({box.left}, {box.bottom}, {box.right}, {box.top})"
+
+
+def no_devices(group: str, check: str, kind: str) -> Finding:
+    return Finding(group, check, "error", None,
+                   f"no {kind} device ({DEVICE_KINDS[kind]}) is drawn, so there is nothing to check")
+
+
 # guard rings
 
 def ring_region(layout: db.Layout, cell: db.Cell, kind: str) -> db.Region:
@@ -182,8 +226,10 @@ def openings(ring: db.Region) -> list[db.Polygon]:
     return holes
 
 
-def inside(box: db.Box, area: db.Region) -> bool:
-    return (db.Region(box) - area).is_empty()
+def inside(shape, area: db.Region) -> bool:
+    if not isinstance(shape, db.Region):
+        shape = db.Region(shape)
+    return (shape - area).is_empty()
 
 
 def largest(fits, high: int) -> int:
@@ -198,58 +244,66 @@ def largest(fits, high: int) -> int:
     return low
 
 
-def check_ring(rule: RingRule, ring: db.Region) -> Finding:
-    box = db.Box(*rule.box)
+def span(*boxes: db.Box) -> int:
+    frame = db.Box()
+    for box in boxes:
+        frame += box
+    return max(frame.width(), frame.height())
+
+
+def clearance(box: db.Box, area: db.Region) -> int:
+    return largest(lambda d: inside(box.enlarged(d, d), area), span(area.bbox()))
+
+
+def overhang(box: db.Box, area: db.Region) -> int:
+    """How far `area` must grow before it holds `box`; square-cornered sizing makes this the largest
+    overhang past any side of a rectangular opening."""
+    return largest(lambda d: not inside(box, area.sized(d, d, 5)), span(area.bbox(), box)) + 1
+
+
+def check_ring(rule: RingRule, ring: db.Region, devices: list[db.Box]) -> Finding:
+    if not devices:
+        return no_devices(rule.group, "ring", rule.devices)
     layers = RING_KINDS[rule.kind]
+    what = f"{counted(len(devices), rule.devices + ' device')} ({DEVICE_KINDS[rule.devices]})"
     holes = openings(ring)
     if not holes:
         return Finding(rule.group, "ring", "fail", None,
-                       f"no closed {rule.kind} ring ({layers}) around {rule.box}; the ring layer has no opening")
+                       f"no closed {rule.kind} ring ({layers}) around {what}; the ring layer has no opening")
 
-    around = [hole for hole in holes if inside(box, db.Region(hole))]
-    if around:
-        def clearance(hole):
-            span = max(hole.bbox().width(), hole.bbox().height())
-            return largest(lambda d: inside(box.enlarged(d, d), db.Region(hole)), span)
+    # The ring's own islands inside an opening (an inner ring) are no place for a device.
+    areas = [db.Region(hole) - ring for hole in holes]
+    held, loose = [], []
+    for box in devices:
+        around = [area for area in areas if inside(box, area)]
+        if around:
+            held.append((min(clearance(box, area) for area in around), box))
+        else:
+            loose.append((min(overhang(box, area) for area in areas), box))
 
-        figure = min(clearance(hole) for hole in around)
-        return Finding(rule.group, "ring", "pass", float(figure),
-                       f"closed {rule.kind} ring ({layers}) around {rule.box}, clearance {figure} nm to the nearest")
-
-    # Square-cornered sizing makes the figure the largest overhang past any side of a rectangular opening.
-    def overhang(hole):
-        frame = hole.bbox()
-        reach = max(frame.width(), frame.height()) + max(frame.left - box.left, box.right - frame.right,
-                                                         frame.bottom - box.bottom, box.top - frame.top, 0)
-        return largest(lambda d: not inside(box, db.Region(hole).sized(d, d, 5)), reach) + 1
-
-    figure = min(overhang(hole) for hole in holes)
-    return Finding(rule.group, "ring", "fail", float(figure),
-                   f"{rule.box} is not inside a closed {rule.kind} ring ({layers}); it sticks out of the "
-                   f"closest opening by {figure} nm")
+    if loose:
+        figure, box = max(loose, key=lambda item: item[0])
+        verb = "lies" if len(loose) == 1 else "lie"
+        return Finding(rule.group, "ring", "fail", float(figure),
+                       f"of {what}, {len(loose)} {verb} outside every closed {rule.kind} ring ({layers}); "
+                       f"the one at {describe(box)} sticks out of the closest opening by {figure} nm")
+    figure, box = min(held, key=lambda item: item[0])
+    return Finding(rule.group, "ring", "pass", float(figure),
+                   f"closed {rule.kind} ring ({layers}) around {what}, clearance {figure} nm to the nearest, "
+                   f"at {describe(box)}")
 
 
-# centroids
+# wiring
 
 @dataclass(frozen=True)
-class Finger:
-    x: Fraction
-    y: Fraction
-    sides: tuple[frozenset[str], frozenset[str]]
-    shorted: bool
+class Wiring:
+    """The cell's nets from diffusion and poly up to Metal2, with one MOS device per gate."""
 
-    @property
-    def where(self) -> str:
-        return f"({float(self.x):.0f}, {float(self.y):.0f}) nm"
+    l2n: db.LayoutToNetlist
+    layers: dict
 
 
-def net_names(net) -> frozenset[str]:
-    if net is None or not net.name:
-        return frozenset()
-    return frozenset(part.strip() for part in net.name.split(",") if part.strip())
-
-
-def extract_fingers(layout: db.Layout, cell: db.Cell) -> list[Finger]:
+def extract_wiring(layout: db.Layout, cell: db.Cell) -> Wiring:
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
     make = lambda name: l2n.make_polygon_layer(layer_index(layout, name), name)
@@ -272,7 +326,31 @@ def extract_fingers(layout: db.Layout, cell: db.Cell) -> list[Finger]:
     l2n.connect(metal1, texts["Metal1"])
     l2n.connect(metal2, texts["Metal2"])
     l2n.extract_netlist()
+    return Wiring(l2n, {"diffusion": diffusion, "Metal1": metal1, "Metal2": metal2})
 
+
+# centroids
+
+@dataclass(frozen=True)
+class Finger:
+    x: Fraction
+    y: Fraction
+    sides: tuple[frozenset[str], frozenset[str]]
+    shorted: bool
+
+    @property
+    def where(self) -> str:
+        return f"({float(self.x):.0f}, {float(self.y):.0f}) nm"
+
+
+def net_names(net) -> frozenset[str]:
+    if net is None or not net.name:
+        return frozenset()
+    return frozenset(part.strip() for part in net.name.split(",") if part.strip())
+
+
+def extract_fingers(layout: db.Layout, cell: db.Cell, wiring: Wiring | None = None) -> list[Finger]:
+    l2n = (wiring or extract_wiring(layout, cell)).l2n
     fingers = []
     for circuit in l2n.netlist().each_circuit():
         for device in circuit.each_device():
@@ -342,20 +420,102 @@ def check_centroid(rule: CentroidRule, fingers: list[Finger]) -> Finding:
                    f"({each}; {centre})")
 
 
+# well ties
+
+def labels(layout: db.Layout, cell: db.Cell, net: str) -> list[tuple[str, db.Point]]:
+    found = []
+    for metal in METALS:
+        for text in db.Texts(cell.begin_shapes_rec(layer_index(layout, f"{metal}.text"))).each():
+            if text.string == net:
+                found.append((metal, db.Point(text.x, text.y)))
+    return found
+
+
+def well_ring(wells: db.Region, devices: list[db.Box]) -> tuple[db.Region, db.Region] | None:
+    """The NWell ring whose opening holds every device, and that opening."""
+    for polygon in wells.each():
+        for index in range(polygon.holes()):
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            if all(inside(box, opening) for box in devices):
+                return db.Region(polygon), opening
+    return None
+
+
+def check_well_tie(rule: WellTieRule, layout: db.Layout, cell: db.Cell, wiring: Wiring,
+                   devices: list[db.Box]) -> Finding:
+    if not devices:
+        return no_devices(rule.group, "tie", rule.devices)
+    marks = labels(layout, cell, rule.net)
+    if not marks:
+        layers = " or ".join(f"{metal}.text" for metal in METALS)
+        return Finding(rule.group, "tie", "error", None,
+                       f"no {rule.net} label on {layers}, so the tie of the NWell ring can't be followed")
+    found = well_ring(region(layout, cell, "NWell").merged(), devices)
+    if found is None:
+        return Finding(rule.group, "tie", "fail", None,
+                       f"no closed NWell ring holds all {counted(len(devices), rule.devices + ' device')}")
+    ring, opening = found
+    problems = []
+
+    # each label down to an ntap on the ring
+    implant = region(layout, cell, "pSD")
+    for metal, point in marks:
+        where = f"the {rule.net} label at ({point.x}, {point.y}) on {metal}"
+        net = wiring.l2n.probe_net(wiring.layers[metal], point)
+        if net is None:
+            problems.append(f"{where} sits on no {metal}")
+            continue
+        faults = []
+        others = net_names(net) - {rule.net}
+        if others:
+            faults.append(f"is on one net with {', '.join(sorted(others))}")
+        taps = (wiring.l2n.shapes_of_net(net, wiring.layers["diffusion"], True) & ring) - implant
+        if taps.is_empty():
+            faults.append("reaches no ntap (Activ without pSD) on the NWell ring through contacts")
+        if faults:
+            problems.append(f"{where} {' and '.join(faults)}")
+
+    # buried layer under the opening and the ring
+    buried = region(layout, cell, "nBuLay").merged()
+    bare = opening - buried
+    reach = None
+    if not bare.is_empty():
+        problems.append(f"nBuLay leaves {bare.area() * layout.dbu ** 2:.3f} um2 of the NWell ring's opening bare")
+    else:
+        reach = largest(lambda d: inside(opening.sized(d, d, 5), buried), span(ring.bbox()))
+        if reach == 0:
+            problems.append("nBuLay covers the NWell ring's opening but reaches under none of the ring")
+
+    figure = None if reach is None else float(reach)
+    if problems:
+        return Finding(rule.group, "tie", "fail", figure, "; ".join(problems))
+    return Finding(rule.group, "tie", "pass", figure,
+                   f"{counted(len(marks), rule.net + ' label')} on an ntap of the NWell ring around "
+                   f"{counted(len(devices), rule.devices + ' device')}; nBuLay covers its opening and reaches "
+                   f"{reach} nm under the ring")
+
+
 def check_layout(gds_path, rules: LayoutRules) -> list[Finding]:
-    """Findings of every ring and centroid rule; raises LayoutCheckError when the cell can't be read."""
-    if not rules.rings and not rules.centroids:
-        raise LayoutCheckError(f"no ring or centroid rule is given for {rules.cell}")
+    """Findings of every rule; raises LayoutCheckError when the cell can't be read."""
+    if not rules.rings and not rules.centroids and not rules.well_ties:
+        raise LayoutCheckError(f"no ring, centroid or well tie rule is given for {rules.cell}")
     layout, cell = read_cell(gds_path, rules.cell)
+    kinds = {rule.devices for rule in rules.rings + rules.well_ties}
+    devices = {kind: device_boxes(layout, cell, kind) for kind in kinds}
     findings = []
+
     rings = {}
     for rule in rules.rings:
         if rule.kind not in rings:
             rings[rule.kind] = ring_region(layout, cell, rule.kind)
-        findings.append(check_ring(rule, rings[rule.kind]))
+        findings.append(check_ring(rule, rings[rule.kind], devices[rule.devices]))
+
+    wiring = extract_wiring(layout, cell) if rules.centroids or rules.well_ties else None
     if rules.centroids:
-        fingers = extract_fingers(layout, cell)
+        fingers = extract_fingers(layout, cell, wiring)
         findings.extend(check_centroid(rule, fingers) for rule in rules.centroids)
+    for rule in rules.well_ties:
+        findings.append(check_well_tie(rule, layout, cell, wiring, devices[rule.devices]))
     return findings
 
 

@@ -37,6 +37,9 @@ class SpiralCell(RingedCell):
     def outside_elements(self):
         return self.model().outside_elements("LA", "LB", "VSS", prefix="L1")
 
+    def guarded_devices(self):
+        return "inductor"
+
     def core_box(self):
         half = self.spiral.marker // 2
         return (-half, -PIN_DEPTH, half, self.spiral.marker)

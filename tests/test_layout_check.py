@@ -1,13 +1,16 @@
 import random
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from pairloom.cells import GmCell
-from pairloom.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, main,
+from pairloom.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, WellTieRule, main,
                                    rules_from_json, rules_to_json)
 from pairloom.tech import sg13g2
-from pairloom.writers import write_views
+
+CASES = Path(__file__).parent / "cases" / "layout_check"
 
 # ring opening of the synthetic cells, nm
 OPENING = (0, 0, 10000, 6000)
@@ -42,15 +45,16 @@ def ring_sides(gap=False):
     return sides
 
 
-def draw_ring(cell, kind="ptap", gap=False, implant=True):
+def draw_ring(cell, kind="ptap", gap=False, implant=30):
+    """The ring around OPENING; a ptap ring's pSD overlaps its Activ by `implant` nm, or is left out with None."""
     for side in ring_sides(gap):
         if kind == "nwell":
             draw(cell, "NWell", side)
             continue
         draw(cell, "Activ", side)
-        if implant:
+        if implant is not None:
             left, bottom, right, top = side
-            draw(cell, "pSD", (left - 30, bottom - 30, right + 30, top + 30))
+            draw(cell, "pSD", (left - implant, bottom - implant, right + implant, top + implant))
 
 
 def draw_finger(cell, x, y, drain, source="S"):
@@ -62,6 +66,12 @@ def draw_finger(cell, x, y, drain, source="S"):
         draw(cell, "Cont", (middle - 80, y - 80, middle + 80, y + 80))
         draw(cell, "Metal1", (middle - 120, y - 300, middle + 120, y + 300))
         label(cell, "Metal1.text", net, middle, y)
+
+
+def draw_gate(cell, box):
+    """A bare gate: Activ and GatPoly on one box."""
+    draw(cell, "Activ", box)
+    draw(cell, "GatPoly", box)
 
 
 def write(layout, path):
@@ -77,8 +87,8 @@ def run(tmp_path, gds, rules, capsys):
     return status, captured.out.splitlines(), captured.err
 
 
-def ring_rules(box, kind="ptap"):
-    return LayoutRules("top", rings=(RingRule("core", box, kind),))
+def ring_rules(kind="ptap", devices="mos"):
+    return LayoutRules("top", rings=(RingRule("core", kind, devices),))
 
 
 def centroid_rules(*groups):
@@ -87,49 +97,134 @@ def centroid_rules(*groups):
 
 # guard rings
 
+def ring_cell(tmp_path, *gates, kind="ptap", gap=False, implant=30):
+    layout, cell = new_cell()
+    draw_ring(cell, kind, gap, implant)
+    for box in gates:
+        draw_gate(cell, box)
+    return write(layout, tmp_path / "ring.gds")
+
+
 @pytest.mark.parametrize("kind", ["ptap", "nwell"])
 def test_closed_ring_passes(tmp_path, capsys, kind):
-    layout, cell = new_cell()
-    draw_ring(cell, kind)
-    status, lines, _ = run(tmp_path, write(layout, tmp_path / "ring.gds"), ring_rules((1000, 1000, 9000, 5000), kind),
-                           capsys)
+    gds = ring_cell(tmp_path, (1000, 1000, 9000, 5000), kind=kind)
+    status, lines, _ = run(tmp_path, gds, ring_rules(kind), capsys)
     assert status == 0
     assert lines == [f"PASS core ring: closed {kind} ring ({'Activ AND pSD' if kind == 'ptap' else 'NWell'}) "
-                     "around (1000, 1000, 9000, 5000), clearance 1000 nm to the nearest"]
+                     "around 1 mos device (Activ AND GatPoly), clearance 1000 nm to the nearest, "
+                     "at (1000, 1000, 9000, 5000)"]
 
 
 @pytest.mark.parametrize("kind", ["ptap", "nwell"])
 def test_ring_with_one_gap_fails(tmp_path, capsys, kind):
-    layout, cell = new_cell()
-    draw_ring(cell, kind, gap=True)
-    status, lines, _ = run(tmp_path, write(layout, tmp_path / "ring.gds"), ring_rules((1000, 1000, 9000, 5000), kind),
-                           capsys)
+    gds = ring_cell(tmp_path, (1000, 1000, 9000, 5000), kind=kind, gap=True)
+    status, lines, _ = run(tmp_path, gds, ring_rules(kind), capsys)
     assert status == 1
     assert len(lines) == 1 and lines[0].startswith(f"FAIL core ring: no closed {kind} ring")
 
 
 def test_active_ring_without_implant_fails(tmp_path, capsys):
-    layout, cell = new_cell()
-    draw_ring(cell, implant=False)
-    status, lines, _ = run(tmp_path, write(layout, tmp_path / "ring.gds"), ring_rules((1000, 1000, 9000, 5000)),
-                           capsys)
+    gds = ring_cell(tmp_path, (1000, 1000, 9000, 5000), implant=None)
+    status, lines, _ = run(tmp_path, gds, ring_rules(), capsys)
     assert status == 1
     assert lines[0].startswith("FAIL core ring: no closed ptap ring")
 
 
 @pytest.mark.parametrize("box, status, figure", [
-    (OPENING, 0, "clearance 0 nm to the nearest"),
-    ((0, 0, 10001, 6000), 1, "sticks out of the closest opening by 1 nm"),
-    ((-1, 0, 10000, 6000), 1, "sticks out of the closest opening by 1 nm"),
+    (OPENING, 0, "clearance 0 nm to the nearest, at (0, 0, 10000, 6000)"),
+    ((0, 0, 10001, 6000), 1, "the one at (0, 0, 10001, 6000) sticks out of the closest opening by 1 nm"),
+    ((-1, 0, 10000, 6000), 1, "the one at (-1, 0, 10000, 6000) sticks out of the closest opening by 1 nm"),
     ((2000, 2000, 8000, 6300), 1, "sticks out of the closest opening by 300 nm"),
 ])
-def test_box_against_the_opening(tmp_path, capsys, box, status, figure):
-    layout, cell = new_cell()
-    draw_ring(cell)
-    result, lines, _ = run(tmp_path, write(layout, tmp_path / "ring.gds"), ring_rules(box), capsys)
+def test_device_against_the_opening(tmp_path, capsys, box, status, figure):
+    # pSD flush with the ring's Activ, so that a gate's Activ touching the ring stays out of the ptap
+    result, lines, _ = run(tmp_path, ring_cell(tmp_path, box, implant=0), ring_rules(), capsys)
     assert result == status
     assert len(lines) == 1 and lines[0].startswith("PASS core ring" if status == 0 else "FAIL core ring")
     assert lines[0].endswith(figure)
+
+
+@pytest.mark.parametrize("left, right", [(200, 700), (700, 200)])
+def test_least_clearance_is_named(tmp_path, capsys, left, right):
+    near = min(left, right)
+    gates = [(left, 1000, 3000, 5000), (7000, 1000, 10000 - right, 5000)]
+    status, lines, _ = run(tmp_path, ring_cell(tmp_path, *gates), ring_rules(), capsys)
+    assert status == 0
+    nearest = gates[0] if left == near else gates[1]
+    assert lines == [f"PASS core ring: closed ptap ring (Activ AND pSD) around 2 mos devices (Activ AND GatPoly), "
+                     f"clearance {near} nm to the nearest, at ({', '.join(map(str, nearest))})"]
+
+
+@pytest.mark.parametrize("left, right", [(300, 700), (700, 300)])
+def test_two_devices_outside_fail_on_the_larger_overhang(tmp_path, capsys, left, right):
+    # beyond the ring on either side, reaching 1000 nm plus `left` or `right` past the opening
+    gates = [(-1000 - left, 1000, -800, 5000), (10800, 1000, 11000 + right, 5000), (4000, 1000, 6000, 5000)]
+    status, lines, _ = run(tmp_path, ring_cell(tmp_path, *gates), ring_rules(), capsys)
+    assert status == 1
+    far = gates[0] if left > right else gates[1]
+    assert lines == ["FAIL core ring: of 3 mos devices (Activ AND GatPoly), 2 lie outside every closed ptap ring "
+                     f"(Activ AND pSD); the one at ({', '.join(map(str, far))}) sticks out of the closest opening "
+                     "by 1700 nm"]
+
+
+def test_one_device_outside_a_full_ring_fails(tmp_path, capsys):
+    gates = [(1000, 1000, 9000, 5000), (12000, 1000, 13000, 5000)]
+    status, lines, _ = run(tmp_path, ring_cell(tmp_path, *gates), ring_rules(), capsys)
+    assert status == 1
+    assert lines[0].startswith("FAIL core ring: of 2 mos devices (Activ AND GatPoly), 1 lies outside")
+    assert lines[0].endswith("the one at (12000, 1000, 13000, 5000) sticks out of the closest opening by 3000 nm")
+
+
+@pytest.mark.parametrize("pin_bottom, status", [(0, 0), (-1, 1)])
+def test_inductor_marker_and_pins_must_be_inside(tmp_path, capsys, pin_bottom, status):
+    layout, cell = new_cell()
+    draw_ring(cell)
+    draw(cell, "IND", (1000, 1000, 9000, 5000))
+    draw(cell, "IND.pin", (2000, pin_bottom, 3000, 1500))
+    # a gate outside the ring, which the inductor rule does not hold
+    draw_gate(cell, (12000, 1000, 13000, 5000))
+    result, lines, _ = run(tmp_path, write(layout, tmp_path / "spiral.gds"), ring_rules(devices="inductor"), capsys)
+    assert result == status
+    if status:
+        assert lines[0].endswith("sticks out of the closest opening by 1 nm")
+    else:
+        assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD) around 1 inductor device "
+                                   "(IND and IND.pin), clearance 0 nm")
+
+
+@pytest.mark.parametrize("devices, gates", [("mos", []), ("inductor", [(1000, 1000, 9000, 5000)])])
+def test_ring_without_devices_fails(tmp_path, capsys, devices, gates):
+    status, lines, _ = run(tmp_path, ring_cell(tmp_path, *gates), ring_rules(devices=devices), capsys)
+    assert status == 2
+    assert lines == [f"ERROR core ring: no {devices} device "
+                     f"({'Activ AND GatPoly' if devices == 'mos' else 'IND and IND.pin'}) is drawn, "
+                     "so there is nothing to check"]
+
+
+def outside_fingers(tmp_path, *options):
+    script = CASES / "make_outside_fingers.py"
+    gds = tmp_path / "outside_fingers.gds"
+    subprocess.run([sys.executable, str(script), str(gds), *options], check=True, capture_output=True)
+    return gds, gds.with_suffix(".json")
+
+
+def test_fingers_outside_the_ring_fail(tmp_path, capsys):
+    gds, rules = outside_fingers(tmp_path)
+    status = main([str(gds), "--rules", str(rules)])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 1
+    assert lines[0] == ("FAIL core ring: of 6 mos devices (Activ AND GatPoly), 2 lie outside every closed ptap "
+                        "ring (Activ AND pSD); the one at (-5065, 2500, -4935, 3500) sticks out of the closest "
+                        "opening by 5065 nm")
+    # both centroids stay at x = 5 um, so only the ring rule sees the two fingers
+    assert lines[1].startswith("PASS pair centroid: largest offset 0.0 nm")
+
+
+def test_fingers_inside_the_ring_pass(tmp_path, capsys):
+    gds, rules = outside_fingers(tmp_path, "--outside")
+    assert main([str(gds), "--rules", str(rules)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD) around 4 mos devices")
 
 
 # centroids
@@ -197,24 +292,192 @@ def test_two_groups_fail_on_the_larger_offset(tmp_path, capsys, order):
     assert by_group["far"].startswith("FAIL far centroid: FA is 30.0 nm from the common centre")
 
 
+# well ties
+
+TIE_ROW = -525
+
+
+def frame(inner, width):
+    left, bottom, right, top = inner
+    return [(left - width, bottom - width, right + width, bottom), (left - width, top, right + width, top + width),
+            (left - width, bottom, left, top), (right, bottom, right + width, top)]
+
+
+def grown(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def isolated_cell(overlap=650, buried=None, contacts=True, vdd=(5000, TIE_ROW), well_gap=False, gate=True):
+    """A gate in the opening of an NWell ring 1050 nm wide, whose ntap (Activ and Metal1 from 200 to 850 nm out)
+    takes VDD through a row of contacts on its bottom side; nBuLay reaches `overlap` nm under the ring."""
+    layout, cell = new_cell()
+    sides = frame(OPENING, 1050)
+    if well_gap:
+        sides[3] = (10000, 0, 11050, 2900)
+        sides.append((10000, 3100, 11050, 6000))
+    for side in sides:
+        draw(cell, "NWell", side)
+    for side in frame(grown(OPENING, 200), 650):
+        draw(cell, "Activ", side)
+        draw(cell, "Metal1", side)
+    if contacts:
+        for x in range(1000, 10000, 2000):
+            draw(cell, "Cont", (x - 80, TIE_ROW - 80, x + 80, TIE_ROW + 80))
+    draw(cell, "nBuLay", buried or grown(OPENING, overlap))
+    if vdd:
+        label(cell, "Metal1.text", "VDD", *vdd)
+    if gate:
+        draw_gate(cell, (1000, 1000, 9000, 5000))
+    return layout, cell
+
+
+def tie_rules():
+    return LayoutRules("top", well_ties=(WellTieRule("core", "VDD", "mos"),))
+
+
+def check_tie(tmp_path, capsys, layout):
+    return run(tmp_path, write(layout, tmp_path / "tie.gds"), tie_rules(), capsys)
+
+
+@pytest.mark.parametrize("overlap, status, ending", [
+    (650, 0, "nBuLay covers its opening and reaches 650 nm under the ring"),
+    (1, 0, "nBuLay covers its opening and reaches 1 nm under the ring"),
+    (0, 1, "nBuLay covers the NWell ring's opening but reaches under none of the ring"),
+])
+def test_buried_layer_under_the_ring(tmp_path, capsys, overlap, status, ending):
+    layout, _ = isolated_cell(overlap)
+    result, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert result == status
+    assert len(lines) == 1 and lines[0].endswith(ending)
+    if status == 0:
+        assert lines[0].startswith("PASS core tie: 1 VDD label on an ntap of the NWell ring around 1 mos device;")
+
+
+@pytest.mark.parametrize("buried, area", [((1, -650, 10650, 6650), "0.006"), ((0, -650, 10650, 5999), "0.010"),
+                                          ((20000, 0, 21000, 1000), "60.000")])
+def test_opening_not_covered_by_buried_layer_fails(tmp_path, capsys, buried, area):
+    layout, _ = isolated_cell(buried=buried)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == [f"FAIL core tie: nBuLay leaves {area} um2 of the NWell ring's opening bare"]
+
+
+def test_ntap_without_contacts_fails(tmp_path, capsys):
+    layout, _ = isolated_cell(contacts=False)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == [f"FAIL core tie: the VDD label at (5000, {TIE_ROW}) on Metal1 reaches no ntap (Activ without "
+                     "pSD) on the NWell ring through contacts"]
+
+
+def test_label_on_other_metal_fails(tmp_path, capsys):
+    layout, cell = isolated_cell(vdd=(12500, 3000))
+    draw(cell, "Metal1", (12000, 2000, 13000, 4000))
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines[0].startswith("FAIL core tie: the VDD label at (12500, 3000) on Metal1 reaches no ntap")
+
+
+def test_label_on_no_metal_fails(tmp_path, capsys):
+    layout, _ = isolated_cell(vdd=(12500, 3000))
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == ["FAIL core tie: the VDD label at (12500, 3000) on Metal1 sits on no Metal1"]
+
+
+@pytest.mark.parametrize("first", ["good", "stray"])
+def test_one_stray_label_of_two_fails(tmp_path, capsys, first):
+    layout, cell = isolated_cell(vdd=None)
+    draw(cell, "Metal1", (12000, 2000, 13000, 4000))
+    places = {"good": (5000, TIE_ROW), "stray": (12500, 3000)}
+    for name in (first, "stray" if first == "good" else "good"):
+        label(cell, "Metal1.text", "VDD", *places[name])
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == ["FAIL core tie: the VDD label at (12500, 3000) on Metal1 reaches no ntap (Activ without pSD) "
+                     "on the NWell ring through contacts"]
+
+
+def test_ntap_on_another_well_fails(tmp_path, capsys):
+    layout, cell = isolated_cell(vdd=(15000, 3000))
+    draw(cell, "NWell", (14000, 2000, 16000, 4000))
+    draw(cell, "Activ", (14500, 2500, 15500, 3500))
+    draw(cell, "Cont", (14920, 2920, 15080, 3080))
+    draw(cell, "Metal1", (14500, 2500, 15500, 3500))
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines[0].startswith("FAIL core tie: the VDD label at (15000, 3000) on Metal1 reaches no ntap")
+
+
+def test_ptap_in_the_well_is_no_tie(tmp_path, capsys):
+    layout, cell = isolated_cell()
+    for side in frame(grown(OPENING, 200), 650):
+        draw(cell, "pSD", side)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert "reaches no ntap (Activ without pSD)" in lines[0]
+
+
+def test_label_shorted_to_another_net_fails(tmp_path, capsys):
+    layout, cell = isolated_cell()
+    label(cell, "Metal1.text", "VSS", 5000, 6525)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == [f"FAIL core tie: the VDD label at (5000, {TIE_ROW}) on Metal1 is on one net with VSS"]
+
+
+def test_label_on_metal2_through_a_via_passes(tmp_path, capsys):
+    layout, cell = isolated_cell(vdd=None)
+    draw(cell, "Via1", (2920, TIE_ROW - 80, 3080, TIE_ROW + 80))
+    draw(cell, "Metal2", (2500, -3000, 3500, TIE_ROW + 200))
+    label(cell, "Metal2.text", "VDD", 3000, -2500)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 0
+    assert lines[0].startswith("PASS core tie: 1 VDD label on an ntap")
+
+
+def test_open_well_ring_fails(tmp_path, capsys):
+    layout, _ = isolated_cell(well_gap=True)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 1
+    assert lines == ["FAIL core tie: no closed NWell ring holds all 1 mos device"]
+
+
+def test_missing_label_cannot_be_decided(tmp_path, capsys):
+    layout, _ = isolated_cell(vdd=None)
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 2
+    assert lines == ["ERROR core tie: no VDD label on Metal1.text or Metal2.text, so the tie of the NWell ring "
+                     "can't be followed"]
+
+
+def test_tie_without_devices_cannot_be_decided(tmp_path, capsys):
+    layout, cell = isolated_cell(gate=False)
+    # poly without Activ under it is no gate
+    draw(cell, "GatPoly", (1000, 1000, 9000, 5000))
+    status, lines, _ = check_tie(tmp_path, capsys, layout)
+    assert status == 2
+    assert lines[0].startswith("ERROR core tie: no mos device")
+
+
 # inputs the check can't decide on
 
 def test_missing_gds_fails(tmp_path, capsys):
-    status, lines, error = run(tmp_path, tmp_path / "absent.gds", ring_rules(OPENING), capsys)
+    status, lines, error = run(tmp_path, tmp_path / "absent.gds", ring_rules(), capsys)
     assert status == 2 and lines == [] and "no GDS" in error
 
 
 def test_garbled_gds_fails(tmp_path, capsys):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(7).randbytes(4096))
-    status, lines, error = run(tmp_path, path, ring_rules(OPENING), capsys)
+    status, lines, error = run(tmp_path, path, ring_rules(), capsys)
     assert status == 2 and lines == [] and "can't be read" in error
 
 
 def test_missing_top_cell_fails(tmp_path, capsys):
     layout, cell = new_cell("other")
     draw_ring(cell)
-    status, lines, error = run(tmp_path, write(layout, tmp_path / "other.gds"), ring_rules(OPENING), capsys)
+    status, lines, error = run(tmp_path, write(layout, tmp_path / "other.gds"), ring_rules(), capsys)
     assert status == 2 and lines == [] and "no cell 'top'" in error
 
 
@@ -238,7 +501,7 @@ def test_rules_that_check_nothing_fail(tmp_path, capsys):
     layout, cell = new_cell()
     draw_ring(cell)
     status, lines, error = run(tmp_path, write(layout, tmp_path / "ring.gds"), LayoutRules("top"), capsys)
-    assert status == 2 and lines == [] and "no ring or centroid rule" in error
+    assert status == 2 and lines == [] and "no ring, centroid or well tie rule" in error
 
 
 @pytest.mark.parametrize("text", [
@@ -246,8 +509,17 @@ def test_rules_that_check_nothing_fail(tmp_path, capsys):
     "{",
     '{"cell": "top", "ring": []}',
     '{"cell": "top", "rings": [{"group": "core"}]}',
-    '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 0, 5], "kind": "ptap"}]}',
-    '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 9, 5], "kind": "ntap"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 9, 5], "kind": "ptap"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 9, 5], "kind": "ptap", "devices": "mos"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "ntap", "devices": "mos"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "ptap", "devices": "bjt"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "ptap"}]}',
+    '{"cell": "top", "rings": {"group": "core", "kind": "ptap", "devices": "mos"}}',
+    '{"cell": "top", "well_ties": [{"group": "core", "net": "", "devices": "mos"}]}',
+    '{"cell": "top", "well_ties": [{"group": "core", "net": "VDD"}]}',
+    '{"cell": "top", "well_ties": [{"group": "core", "net": "VDD", "devices": "mos", "well": "NWell"}]}',
+    '{"cell": "top", "well_ties": [{"group": "core", "net": 5, "devices": "mos"}]}',
+    '{"cell": "top", "well_ties": 7}',
     '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA"], "tolerance_nm": 5}]}',
     '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA", "DB"], "tolerance_nm": 2.5}]}',
 ])
@@ -266,28 +538,89 @@ def test_rules_by_cell_name(tmp_path, capsys):
     layout, cell = new_cell()
     draw_ring(cell)
     gds = str(write(layout, tmp_path / "ring.gds"))
-    library = {"top": ring_rules((1000, 1000, 9000, 5000))}
+    draw_gate(cell, (1000, 1000, 9000, 5000))
+    gds = str(write(layout, tmp_path / "ring.gds"))
+    library = {"top": ring_rules()}
     assert main([gds, "--cell", "top"], rules_for=library.__getitem__) == 0
     assert main([gds, "--cell", "nocell"], rules_for=library.__getitem__) == 2
     assert main([gds, "--cell", "top"]) == 2
 
 
-# the real cell
+# the library's cells
 
-def test_gm_cell_passes(tmp_path, capsys):
-    cell = GmCell()
-    gds = write_views(cell, tmp_path)["gds"]
-    dx, dy = cell.core_offset()
-    left, bottom, right, top = cell.core_box()
-    box = (left + dx, bottom + dy, right + dx, top + dy)
-    rules = LayoutRules("gm_cell", rings=(RingRule("gm_pair", box, "ptap"),),
-                        centroids=(CentroidRule("gm_pair", ("D1", "D1P"), 5),))
+@pytest.mark.parametrize("name", ["gm_cell", "gm_twin", "ls_cell", "ls_twin", "ld_cell", "ld_twin"])
+def test_library_cell_passes(built, tmp_path, capsys, name):
+    cell, views = built[name]
+    rules = cell.layout_rules()
     assert rules_from_json(rules_to_json(rules)) == rules
-    status, lines, _ = run(tmp_path, gds, rules, capsys)
+    status, lines, _ = run(tmp_path, views["gds"], rules, capsys)
     assert status == 0
-    assert lines[0].startswith("PASS gm_pair ring: closed ptap ring")
-    assert lines[1].startswith("PASS gm_pair centroid: largest offset 0.0 nm")
-    assert "D1 0.0 nm over 30 fingers, D1P 0.0 nm over 10 fingers" in lines[1]
+    assert lines[0].startswith(f"PASS {name}_core ring: closed ptap ring")
+    if name == "gm_cell":
+        assert "around 42 mos devices" in lines[0]
+        assert lines[2].startswith("PASS gm_pair centroid: largest offset 0.0 nm")
+        assert "D1 0.0 nm over 30 fingers, D1P 0.0 nm over 10 fingers" in lines[2]
+        assert lines[3] == ("PASS gm_cell_core tie: 1 VDD label on an ntap of the NWell ring around 42 mos devices; "
+                            "nBuLay covers its opening and reaches 650 nm under the ring")
+    if name.startswith("l"):
+        assert lines[0].count("around 1 inductor device (IND and IND.pin)") == 1 and len(lines) == 1
+
+
+def layer_shapes(cell, name):
+    return cell.shapes(cell.layout().layer(*sg13g2().layer(name).spec))
+
+
+def texts(cell, name):
+    return {shape.text.string: shape for shape in layer_shapes(cell, name).each() if shape.is_text()}
+
+
+def move_vdd(target):
+    def edit(cell):
+        labels = texts(cell, "Metal1.text")
+        place = labels[target].text
+        labels["VDD"].text = db.Text("VDD", db.Trans(place.x + 200, place.y))
+    return edit
+
+
+def remove_vdd(cell):
+    layer_shapes(cell, "Metal1.text").erase(texts(cell, "Metal1.text")["VDD"])
+
+
+def remove_tap_contacts(cell):
+    taps = db.Region(layer_shapes(cell, "Activ")) & db.Region(layer_shapes(cell, "NWell"))
+    contacts = db.Region(layer_shapes(cell, "Cont"))
+    kept = contacts.not_inside(taps)
+    assert 0 < kept.count() < contacts.count()
+    layer_shapes(cell, "Cont").clear()
+    layer_shapes(cell, "Cont").insert(kept)
+
+
+def remove_buried_layer(cell):
+    layer_shapes(cell, "nBuLay").clear()
+
+
+@pytest.mark.parametrize("edit, status, message", [
+    (move_vdd("VSS"), 1, "the VDD label at (16280, 280) on Metal1 is on one net with VSS and reaches no ntap"),
+    (move_vdd("G"), 1, "the VDD label at (16140, 5230) on Metal1 is on one net with G and reaches no ntap"),
+    (remove_tap_contacts, 1, "the VDD label at (16080, 2055) on Metal1 reaches no ntap (Activ without pSD) on the "
+                             "NWell ring through contacts"),
+    (remove_buried_layer, 1, "nBuLay leaves"),
+    (remove_vdd, 2, "no VDD label on Metal1.text or Metal2.text"),
+], ids=["vdd_on_vss_ring", "vdd_on_gate", "no_tap_contacts", "no_nbulay", "no_vdd_label"])
+def test_gm_cell_tie_faults(built, tmp_path, capsys, edit, status, message):
+    cell, views = built["gm_cell"]
+    layout = db.Layout()
+    layout.read(str(views["gds"]))
+    top = layout.cell("gm_cell")
+    top.flatten(True)
+    edit(top)
+    result, lines, _ = run(tmp_path, write(layout, tmp_path / "edited.gds"), cell.layout_rules(), capsys)
+    assert result == status
+    tie = [line for line in lines if " tie: " in line]
+    assert len(tie) == 1 and tie[0].startswith("FAIL" if status == 1 else "ERROR")
+    assert message in tie[0]
+    # the rest of the cell still passes
+    assert all(line.startswith("PASS") for line in lines if line not in tie)
 
 
 def test_finger_between_two_drains_fails(tmp_path, capsys):
