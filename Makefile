@@ -1,7 +1,15 @@
 # pairloom: every view into build/, then tests and sign-off
 
-PYTHON ?= python3
-PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+# The first interpreter of a Python version that runs, from PATH and then from pyenv. A pyenv shim is on PATH
+# for every installed version but fails unless that version is selected, so each candidate is run.
+find_python = $(shell for candidate in python$(1) \
+    $$(pyenv prefix $(1) 2>/dev/null | sed 's|$$|/bin/python$(1)|') \
+    $$(ls -d $${PYENV_ROOT:-$$HOME/.pyenv}/versions/$(1).*/bin/python$(1) 2>/dev/null | sort -rV); do \
+  found=$$("$$candidate" -c 'import sys; print(sys.executable) if "%d.%d" % sys.version_info[:2] == "$(1)" else sys.exit(1)' 2>/dev/null) \
+    && { echo "$$found"; break; }; done)
+
+PYTHON ?= $(call find_python,3.11)
+PYTHON312 ?= $(call find_python,3.12)
 VENV := .venv
 BIN := $(VENV)/bin
 PAIRLOOM := $(BIN)/python -m pairloom
@@ -13,12 +21,16 @@ SOURCES := $(wildcard pairloom/*.py) pyproject.toml
 
 .PHONY: all views extracted test unit signoff doc clean commit-views check-layout kit-lvs
 
-all: views
+all: views extracted
 
-$(BIN)/pairloom: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e .
+# every package, and setuptools for the editable build, pinned in constraints.txt
+$(BIN)/pairloom: pyproject.toml constraints.txt
+	@"$(PYTHON)" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null || \
+	  { echo "pairloom needs Python 3.11; none found (looked for python3.11 on PATH and 3.11 in pyenv," \
+	    "PYTHON is '$(PYTHON)'). Install one, or name it with make PYTHON=/path/to/python3.11" >&2; exit 1; }
+	"$(PYTHON)" -m venv $(VENV)
+	$(BIN)/pip install --quiet -c constraints.txt --upgrade pip setuptools
+	$(BIN)/pip install --quiet -c constraints.txt --build-constraint constraints.txt -e .
 	touch $@
 
 build/.views: $(BIN)/pairloom $(SOURCES)
@@ -28,10 +40,13 @@ build/.views: $(BIN)/pairloom $(SOURCES)
 views: build/.views
 
 # KLayout-PEX needs Python 3.12, so it lives in a virtual environment of its own
-.venv-pex/bin/kpex:
-	$(PYTHON312) -m venv .venv-pex
-	.venv-pex/bin/pip install --quiet --upgrade pip
-	.venv-pex/bin/pip install --quiet klayout-pex==0.11.1
+.venv-pex/bin/kpex: constraints.txt
+	@"$(PYTHON312)" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+	  { echo "KLayout-PEX needs Python 3.12; none found (looked for python3.12 on PATH and 3.12 in pyenv," \
+	    "PYTHON312 is '$(PYTHON312)'). Install one, or name it with make PYTHON312=/path/to/python3.12" >&2; exit 1; }
+	"$(PYTHON312)" -m venv .venv-pex
+	.venv-pex/bin/pip install --quiet -c constraints.txt --upgrade pip
+	.venv-pex/bin/pip install --quiet -c constraints.txt klayout-pex==0.11.1
 	touch $@
 
 build/.extracted: build/.views .venv-pex/bin/kpex

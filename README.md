@@ -10,13 +10,29 @@ description. Its first user is a programmable inductively degenerated common-sou
 On a fresh machine of our kind, two commands do all the set-up:
 
 ```
-make          # builds every view into build/ (SPICE, GDS, LEF), creating .venv first
-make test     # unit tests, the layout check, the kit-LVS stand-in, extraction, then `signoff run` on every configuration
+make          # creates .venv and .venv-pex, then builds every view into build/ (SPICE, GDS, LEF, KLayout-PEX netlists)
+make test     # unit tests, the layout check, the kit-LVS stand-in, then `signoff run` on every configuration
 ```
 
-Other targets: `make extracted` writes the KLayout-PEX netlists into build/extracted (creating .venv-pex first),
-`make check-layout` runs `pairloom check-layout` on every cell, `make kit-lvs` runs the kit's own LVS on the
-cells that hold an isolbox, and `make commit-views` copies the built LEF views into views/lef.
+After `make`, `signoff run signoff/primitives.toml` finds every file it reads. make looks for Python 3.11 (.venv)
+and Python 3.12 (.venv-pex, for KLayout-PEX) as python3.11 and python3.12 on PATH and then among the pyenv
+versions, and stops with a message when one is missing. Either can be named on the command line, for example
+`make PYTHON312=/path/to/python3.12`.
+
+Both environments are installed from PyPI with the pins in constraints.txt, every package and its dependencies
+included. The one file serves both Pythons, so a package that needs another version on 3.12 has two pins with
+environment markers. To move a pin, install into fresh environments without the file, take `pip freeze` of both
+and merge it in.
+
+The klayout module is pinned to 0.30.8 in .venv, the release of the klayout binary, because the generator, the
+PCell runner and the kit's LVS script pass layouts between the module and the binary. In .venv-pex it is pinned
+to 0.30.14, because KLayout-PEX 0.11.1 needs at least 0.30.12 of the module, which runs its 2.5D engine and
+resistance extraction, and recommends the fixes of 0.30.13, a release that PyPI doesn't serve here. KLayout-PEX
+calls the binary only for the LVS deck, so its warning that the executable 0.30.8 is older than 0.30.13 is expected.
+
+Other targets: `make views` builds the views alone, `make extracted` writes the KLayout-PEX netlists into
+build/extracted, `make check-layout` runs `pairloom check-layout` on every cell, `make kit-lvs` runs the kit's own
+LVS on the cells that hold an isolbox, and `make commit-views` copies the built LEF views into views/lef.
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test` with an empty HOME, prints
 `signoff/pending` and fails when a test or a signoff run fails. `make doc` renders the layout pictures of the
@@ -27,10 +43,10 @@ design notes.
 | Tool | Used for |
 |---|---|
 | `signoff` (installed on the machine) | sign-off of every cell: the kit's DRC, LVS, extraction, LEF and the benches over corners |
-| KLayout (`klayout` on PATH) | the SG13_dev PCells in batch mode, and layout pictures |
+| KLayout 0.30.8 (`klayout` on PATH) | the SG13_dev PCells in batch mode, and layout pictures |
 | ngspice, Magic and Netgen | called by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | layers, rules, PCells and models |
-| Python 3.11 with pint, klayout, numpy, scipy, pandas, matplotlib and pytest | the generator and its tests, installed from PyPI into .venv |
+| Python 3.11 with pint, klayout, numpy, scipy, pandas, matplotlib, scikit-rf and pytest | the generator and its tests, installed from PyPI into .venv |
 | KLayout-PEX 0.11.1 (klayout-pex) in Python 3.12 | our own extraction of the cells that Magic can't extract, installed from PyPI into .venv-pex |
 
 Sign-off is the `signoff` command alone, and only its last line `SIGNOFF PASS` counts as signed off. What is not
