@@ -14,6 +14,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 PAIRLOOM := $(BIN)/python -m pairloom
 export PDK_ROOT ?= /opt/pdk
+# The spiral model's crowding solution is many small matrix solves, which BLAS threads only slow down.
+export OMP_NUM_THREADS ?= 1
+export OPENBLAS_NUM_THREADS ?= 1
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -82,6 +85,8 @@ doc: views
 clean:
 	rm -rf build
 
-# committed copies of the small views, compared by signoff's rebuilt check
+# committed copies of the small views, compared by signoff's rebuilt check, and the spiral model for the
+# library's spirals, compared by tests/test_spiral_model.py
 commit-views: views
 	cp build/lef/*.lef views/lef/
+	$(BIN)/python -m pairloom.spiral_model models/spiral.lib

@@ -18,13 +18,13 @@ def m1_pair() -> RatioedPair:
 
 
 def ls_spiral() -> Spiral:
-    """Ls at the plan's start value, about 2.38 nH."""
-    return Spiral(name="ls_spiral", width="8.2 um", spacing="2.1 um", diameter="127.07 um", turns=3)
+    """Ls at the plan's start value, 2.38 nH at 2.44 GHz and 27 C with its model and LB grounded."""
+    return Spiral(name="ls_spiral", width="8.2 um", spacing="2.1 um", diameter="127.65 um", turns=3)
 
 
 def ld_spiral() -> Spiral:
-    """Ld at the plan's start value, about 10.5 nH."""
-    return Spiral(name="ld_spiral", width="9.8 um", spacing="2.1 um", diameter="148.43 um", turns=6)
+    """Ld at the plan's start value, 10.5 nH at 2.44 GHz and 27 C with its model and LB grounded."""
+    return Spiral(name="ld_spiral", width="8 um", spacing="2.1 um", diameter="141.58 um", turns=6)
 
 
 def twins(cell, twin) -> list:

@@ -2,10 +2,15 @@
 
 from __future__ import annotations
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from .units import Q_, ParameterError, count, length, quantity
 
@@ -20,6 +25,7 @@ TC_TM1 = 3700e-6
 TC_TM2 = 3800e-6
 NOMINAL_TEMPERATURE = 27.0
 SUBSTRATE_RESISTIVITY = 0.50  # ohm m, 50 ohm cm
+SILICON_PERMITTIVITY = 11.9
 
 # Process specification, section 2.14 (RTV2 target, ohm per via)
 TOPVIA2_RESISTANCE = 1.1
@@ -84,15 +90,89 @@ def vias_per_side(width: float) -> int:
     return round((width + 0.06) / 1.96 - 0.5)
 
 
-def skin_factor(thickness: float, resistivity: float, frequency: float) -> float:
-    """R_ac / R_dc with the current in one skin depth under the trace.
+# Current crowding in the winding's cross-section
 
-    From Yue and Wong, "Physical Modeling of Spiral Inductors on Silicon" (IEEE Trans. Electron Devices, 2000),
-    where the effective thickness is delta * (1 - exp(-t / delta)).
+# Filaments across the width and the thickness of one turn, spaced more densely towards the edges
+FILAMENTS = (24, 8)
+# The ladder is fitted over this band at the target sheet resistance. It reaches well past the stability
+# range's 7.5 GHz, because a hot or cold sheet shifts the whole response in frequency.
+LADDER_BAND = np.geomspace(0.02e9, 20e9, 28)
+LADDER_SECTIONS = 2
+
+
+def _graded(size: float, count: int) -> np.ndarray:
+    return size * (1 - np.cos(np.pi * np.arange(count + 1) / count)) / 2
+
+
+def crowding(width: float, spacing: float, thickness: float, diameter: float, turns: int, sheet: float,
+             frequencies) -> np.ndarray:
+    """Series impedance per unit length of the winding over its DC resistance, from a 2D filament solution.
+
+    The turns of one side of the octagon are straight parallel bars, all carrying the same current, and the
+    opposite side carries it back at the same distance from the axis (lengths in m, sheet in ohm). The result
+    depends on the frequency times mu0 * width / sheet and on the shape alone. Skin effect on every face, edge
+    crowding and proximity between the turns all come out of the solution.
     """
-    depth = math.sqrt(resistivity / (math.pi * frequency * MU0))
-    ratio = thickness / depth
-    return ratio / (1 - math.exp(-ratio))
+    across, through = FILAMENTS
+    edges_x, edges_y = _graded(width, across), _graded(thickness, through)
+    centre_x, size_x = (edges_x[1:] + edges_x[:-1]) / 2, np.diff(edges_x)
+    centre_y, size_y = (edges_y[1:] + edges_y[:-1]) / 2, np.diff(edges_y)
+    x, y, dx, dy, turn = [], [], [], [], []
+    for ring in range(turns):
+        left = diameter / 2 + ring * (width + spacing)
+        grid_x, grid_y = np.meshgrid(left + centre_x, centre_y, indexing="ij")
+        grid_dx, grid_dy = np.meshgrid(size_x, size_y, indexing="ij")
+        x.append(grid_x.ravel()), y.append(grid_y.ravel())
+        dx.append(grid_dx.ravel()), dy.append(grid_dy.ravel())
+        turn.append(np.full(grid_x.size, ring))
+    x, y, dx, dy, turn = map(np.concatenate, (x, y, dx, dy, turn))
+
+    # partial inductance per unit length, the returning side folded in by its mirror image
+    distance = np.hypot(x[:, None] - x[None, :], y[:, None] - y[None, :])
+    np.fill_diagonal(distance, 0.2235 * (dx + dy))
+    mirror = np.hypot(x[:, None] + x[None, :], y[:, None] - y[None, :])
+    inductance = -MU0 / (2 * math.pi) * np.log(distance / mirror)
+    resistance = np.diag(sheet * thickness / (dx * dy))
+    incidence = np.zeros((x.size, turns))
+    incidence[np.arange(x.size), turn] = 1
+
+    values = []
+    for frequency in np.atleast_1d(frequencies):
+        impedance = resistance + 2j * math.pi * frequency * inductance
+        admittance = incidence.T @ np.linalg.solve(impedance, incidence)
+        values.append(np.linalg.solve(admittance, np.ones(turns)).sum())
+    return np.array(values) / (turns * sheet / width)
+
+
+@lru_cache(maxsize=None)
+def ladder(width: float, spacing: float, thickness: float, diameter: float, turns: int, sheet: float) -> tuple:
+    """R || L sections (a, b) that follow crowding(): each has R = a * Rdc and L/R = b * mu0 * width / sheet.
+
+    The sections sit in series with the DC resistance, and the main inductance is lowered by their sum, so
+    the DC inductance stays the current-sheet value. Lengths in m.
+    """
+    omega = 2 * math.pi * LADDER_BAND
+    solved = crowding(width, spacing, thickness, diameter, turns, sheet, LADDER_BAND)
+    static = crowding(width, spacing, thickness, diameter, turns, sheet, [1e3])[0].imag / (2 * math.pi * 1e3)
+    target = solved - 1 - 1j * omega * static
+    scale = MU0 * width / sheet
+
+    def sections(parameters):
+        total = np.zeros_like(omega, dtype=complex)
+        for a, b in np.exp(parameters).reshape(-1, 2):
+            total += a * 1j * omega * b * scale / (1 + 1j * omega * b * scale) - 1j * omega * a * b * scale
+        return total
+
+    def residual(parameters):
+        error = (sections(parameters) - target) / np.abs(solved)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([0.3, 0.07, 1.5, 0.01][:2 * LADDER_SECTIONS])
+    fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.01:
+        raise ParameterError(f"the crowding ladder of w {width * 1e6:g} um, {turns} turns does not fit its "
+                             f"cross-section within 1 percent ({np.max(np.abs(fit.fun)):.3g})")
+    return tuple(tuple(float(value) for value in pair) for pair in np.exp(fit.x).reshape(-1, 2))
 
 
 def spiral_centreline(width: float, spacing: float, diameter: float, turns: int) -> list:
@@ -356,23 +436,53 @@ class SpiralModel:
             return 0
         return 2 * self.turns * vias_per_side(self.width.magnitude) ** 2
 
-    def resistance(self, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> Q_:
-        """Series resistance at the band centre."""
+    def dc_resistances(self, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> dict:
+        """DC resistance of each metal's trace, and of the TopVia2 cuts under "TopVia2", in ohm."""
         celsius = _temperature(temperature)
         sheets = {"TopMetal1": (_sheet("rsh_tm1", rsh_tm1), TC_TM1), "TopMetal2": (_sheet("rsh_tm2", rsh_tm2), TC_TM2)}
         w = self.width.magnitude
-        total = 0.0
+        values = {}
         for metal, trace in self.trace_lengths().items():
             sheet, coefficient = sheets[metal]
-            sheet *= 1 + coefficient * (celsius - NOMINAL_TEMPERATURE)
-            factor = skin_factor(THICKNESS[metal], sheet * THICKNESS[metal], BAND_CENTRE.to("Hz").magnitude)
-            total += trace / w * sheet * factor
+            values[metal] = trace / w * sheet * (1 + coefficient * (celsius - NOMINAL_TEMPERATURE))
         # No temperature coefficient for TopVia2 is given in the specification, so the vias stay at 27 C.
         vias = self.via_count()
-        if vias:
-            landings = 2 * self.turns
-            total += landings * TOPVIA2_RESISTANCE / (vias / landings)
-        return Q_(total, "ohm")
+        landings = 2 * self.turns
+        values["TopVia2"] = landings * TOPVIA2_RESISTANCE / (vias / landings) if vias else 0.0
+        return values
+
+    def resistance(self, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> Q_:
+        """DC series resistance."""
+        return Q_(sum(self.dc_resistances(temperature, rsh_tm1, rsh_tm2).values()), "ohm")
+
+    def ladders(self) -> dict:
+        """Crowding sections of each metal: the TopMetal2 winding, and TopMetal1 as one strip on its own."""
+        w, s, d = (value.to("m").magnitude for value in (self.width, self.spacing, self.diameter))
+        n = self.turns
+        return {"TopMetal2": ladder(w, s, THICKNESS["TopMetal2"], d, n, RSH_TM2.magnitude),
+                "TopMetal1": ladder(w, s, THICKNESS["TopMetal1"], d, 1, RSH_TM1.magnitude)}
+
+    def ladder_inductance(self) -> Q_:
+        """Inductance held in the crowding sections at DC, taken off the main inductance."""
+        lengths = self.trace_lengths()
+        total = sum(a * b * MU0 * lengths[metal] * 1e-6 for metal, sections in self.ladders().items()
+                    for a, b in sections)
+        return Q_(total, "H").to("nH")
+
+    def series_impedance(self, frequency, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> complex:
+        """Ohms from LA to LB inside the subcircuit: main inductance, DC resistance and the crowding sections."""
+        omega = 2 * math.pi * quantity("frequency", frequency, "Hz", minimum=0, strict_minimum=True).magnitude
+        resistances = self.dc_resistances(temperature, rsh_tm1, rsh_tm2)
+        lengths = self.trace_lengths()
+        main = (self.inductance() - self.ladder_inductance()).to("H").magnitude
+        total = complex(sum(resistances.values()), omega * main)
+        for metal, sections in self.ladders().items():
+            for a, b in sections:
+                resistance = a * resistances[metal]
+                inductance = a * b * MU0 * lengths[metal] * 1e-6
+                if resistance > 0:
+                    total += 1j * omega * inductance * resistance / (resistance + 1j * omega * inductance)
+        return total
 
     # Substrate
 
@@ -398,7 +508,7 @@ class SpiralModel:
         return Q_(value, "F").to("fF")
 
     def substrate_resistance(self) -> Q_:
-        """Series resistor under each half of the oxide capacitance.
+        """Resistor under each half of the oxide capacitance.
 
         We take the spreading resistance of a disc of the outer diameter on a half-space of the specified
         resistivity, rho / (2 dout), and give each end twice that, as each end sees half the spiral.
@@ -406,29 +516,200 @@ class SpiralModel:
         outer = self.outer_diameter.to("m").magnitude
         return Q_(SUBSTRATE_RESISTIVITY / outer, "ohm")
 
+    def substrate_capacitance(self) -> Q_:
+        """Capacitor beside each substrate resistor: the same region of silicon, so R times C is rho times epsilon."""
+        time = SUBSTRATE_RESISTIVITY * SILICON_PERMITTIVITY * EPSILON0
+        return Q_(time / self.substrate_resistance().magnitude, "F").to("fF")
+
     def outside_elements(self, la: str = "LA", lb: str = "LB", ground: str = "VSS", prefix: str = "L1") -> list:
-        """Half the oxide capacitance and the substrate resistor in series at each end, written beside the
-        subcircuit as (element name, kind, net, net, value in farads or ohms)."""
-        capacitance = self.oxide_capacitance().to("F").magnitude / 2
+        """Half the oxide capacitance, then the substrate resistor and capacitor side by side, at each end.
+
+        They are written beside the subcircuit as (element name, kind, net, net, value in farads or ohms).
+        """
+        oxide = self.oxide_capacitance().to("F").magnitude / 2
         resistance = self.substrate_resistance().magnitude
+        capacitance = self.substrate_capacitance().to("F").magnitude
         elements = []
         for end in (la, lb):
             node = f"{prefix}_{end}_substrate"
-            elements.append((f"C{prefix}_{end}_oxide", "C", end, node, capacitance))
+            elements.append((f"C{prefix}_{end}_oxide", "C", end, node, oxide))
             elements.append((f"R{prefix}_{end}_substrate", "R", node, ground, resistance))
+            elements.append((f"C{prefix}_{end}_substrate", "C", node, ground, capacitance))
         return elements
 
     # Terminal behaviour
 
-    def impedance(self, frequency, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> complex:
-        """Ohms from LA to LB, with LB and the substrate at VSS, for the netlist form (subcircuit and outside elements)."""
+    def shunt_impedance(self, frequency) -> complex:
+        """Ohms from one end to VSS through its outside elements."""
         omega = 2 * math.pi * quantity("frequency", frequency, "Hz", minimum=0, strict_minimum=True).magnitude
-        series = complex(self.resistance(temperature, rsh_tm1, rsh_tm2).magnitude,
-                         omega * self.inductance().to("H").magnitude)
-        branch = self.substrate_resistance().magnitude + 1 / (1j * omega * self.oxide_capacitance().to("F").magnitude / 2)
-        return 1 / (1 / series + 1 / branch)
+        resistance = self.substrate_resistance().magnitude
+        silicon = resistance / (1 + 1j * omega * resistance * self.substrate_capacitance().to("F").magnitude)
+        return silicon + 1 / (1j * omega * self.oxide_capacitance().to("F").magnitude / 2)
+
+    def impedance(self, frequency, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2) -> complex:
+        """Ohms from LA with LB and the substrate at VSS, for the netlist form (subcircuit and outside elements)."""
+        series = self.series_impedance(frequency, temperature, rsh_tm1, rsh_tm2)
+        return 1 / (1 / series + 1 / self.shunt_impedance(frequency))
+
+    def differential_impedance(self, frequency, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1,
+                               rsh_tm2=RSH_TM2) -> complex:
+        """Ohms from LA to LB with neither end grounded, the substrate at VSS."""
+        series = self.series_impedance(frequency, temperature, rsh_tm1, rsh_tm2)
+        return 1 / (1 / series + 1 / (2 * self.shunt_impedance(frequency)))
 
     def quality_factor(self, frequency=BAND_CENTRE, temperature=Q_(27, "degC"), rsh_tm1=RSH_TM1,
                        rsh_tm2=RSH_TM2) -> float:
         value = self.impedance(frequency, temperature, rsh_tm1, rsh_tm2)
         return value.imag / value.real
+
+
+# SPICE model
+
+LIBRARY_HEAD = """\
+* Generated by pairloom.spiral_model for the spirals of pairloom.library; a model, not a measurement.
+* Rebuild it with `python -m pairloom.spiral_model models/spiral.lib`, don't edit it.
+* Needs .param rsh_tm1 and rsh_tm2 (TopMetal1 and TopMetal2, ohm per square at 27 C), which every corner sets.
+* The oxide capacitance and the substrate resistor and capacitor stay outside: each netlist writes them from
+* LA and from LB to VSS, as SpiralModel.outside_elements gives them.
+
+.subckt inductor LA LB SUB w=0 s=0 d=0 nr_r=0
+
+* geometry in um
+.param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}
+.param pitch={wu+su}
+.param outer={du+2*n*wu+2*(n-1)*su}
+.param root2={sqrt(2)}
+.param cross={wu/root2+0.9143*su+0.02}
+.param lead_x={n<=2 ? pitch/2 : cross+su+1.5*wu}
+
+* centreline lengths on each metal, um
+.param rings={8*(root2-1)*(n*(du+wu)+pitch*n*(n-1))}
+.param leads={2*(30+(n-1)*pitch+wu/2)}
+.param cross_tm2={2*cross-pitch+root2*pitch}
+.param cross_tm1={2*cross+wu-pitch+root2*pitch}
+.param len_tm2={rings-2*lead_x-(n-1)*(4*cross+wu)+(n-1)*cross_tm2+(n<2 ? leads : 0)}
+.param len_tm1={(n-1)*cross_tm1+(n<2 ? 0 : leads)}
+
+* Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", section III, octagon
+* (c1 1.07, c2 2.29, c3 0, c4 0.19)
+.param fill={(outer-du)/(outer+du)}
+.param inductance={4e-7*3.14159265358979*n*n*(outer+du)/2*1e-6*1.07/2*(log(2.29/fill)+0.19*fill*fill)}
+
+* DC resistance at 27 C: sheet resistance times squares, and TopVia2 at 1.1 ohm per cut (RTV2, section 2.14)
+* in a square array at each of the 2*nr_r landings. TC1RSTM1 3700 and TC1RSTM2 3800 ppm/K (section 2.13)
+* are exact as a linear tc1, and the vias have none.
+.param vias={nint((wu+0.06)/1.96-0.5)}
+.param via_r={n<2 ? 0 : 2*n*1.1/(vias*vias)}
+.param r_tm2={len_tm2/wu*rsh_tm2}
+.param r_tm1={len_tm1/wu*rsh_tm1}
+.param r_dc={r_tm2+r_tm1+via_r}
+.param tc_dc={(3.8e-3*r_tm2+3.7e-3*r_tm1)/r_dc}
+.param mu_tm2={4e-7*3.14159265358979*len_tm2*1e-6}
+.param mu_tm1={4e-7*3.14159265358979*len_tm1*1e-6}
+
+"""
+
+LIBRARY_TAIL = """\
+* A missing geometry, a geometry without crowding sections, turns that are not whole, or a sheet
+* resistance of zero or less make every element below infinite or NaN, which stops ngspice with an error.
+.param valid={(known==1)*(wu>0)*(su>0)*(du>0)*(n>=1)*(n==floor(n))*(rsh_tm1>0)*(rsh_tm2>0)}
+
+* Each section is R || L. R follows the sheet and the temperature, L does not, so its corner frequency
+* moves with the sheet resistance as the crowding does. A one-turn spiral has no TopMetal1, and its
+* TopMetal1 sections are left as a negligible 1 nohm.
+.param l_sections={wa1*wb1*mu_tm2+wa2*wb2*mu_tm2+ua1*ub1*mu_tm1+ua2*ub2*mu_tm1}
+L1 LA n1 {(inductance-l_sections)/valid}
+R1 n1 n2 {r_dc/valid} tc1={tc_dc}
+RW1 n2 n3 {wa1*r_tm2/valid} tc1=3.8e-3
+LW1 n2 n3 {wa1*wb1*mu_tm2/valid}
+RW2 n3 n4 {wa2*r_tm2/valid} tc1=3.8e-3
+LW2 n3 n4 {wa2*wb2*mu_tm2/valid}
+RU1 n4 n5 {max(ua1*r_tm1, 1e-9)/valid} tc1=3.7e-3
+LU1 n4 n5 {max(ua1*ub1*mu_tm1, 1e-18)/valid}
+RU2 n5 LB {max(ua2*r_tm1, 1e-9)/valid} tc1=3.7e-3
+LU2 n5 LB {max(ua2*ub2*mu_tm1, 1e-18)/valid}
+.ends inductor
+"""
+
+SECTION_NAMES = (("wa1", "wb1", "wa2", "wb2"), ("ua1", "ub1", "ua2", "ub2"))
+# um in w and s, and in d
+KEY_TOLERANCE = (0.01, 0.2)
+
+
+def same_key(first: "SpiralModel", second: "SpiralModel") -> bool:
+    """True when the model can't tell the two geometries apart."""
+    (w1, s1, d1, n1), (w2, s2, d2, n2) = first._um, second._um
+    near, far = KEY_TOLERANCE
+    return n1 == n2 and abs(w1 - w2) < 2 * near and abs(s1 - s2) < 2 * near and abs(d1 - d2) < 2 * far
+
+
+def library_text(models) -> str:
+    """The SPICE model, with the crowding sections of each geometry in `models` (SpiralModel objects)."""
+    chosen = {}
+    for model in models:
+        if not isinstance(model, SpiralModel):
+            raise ParameterError(f"{model!r} is not a SpiralModel")
+        chosen.setdefault(model.spice_parameters(), model)
+    if not chosen:
+        raise ParameterError("no spiral to write a model for")
+
+    lines = ["* Crowding sections, from the 2D filament solution of each geometry's cross-section (crowding",
+             "* in pairloom/spiral_model.py): a is R over the metal's DC resistance, b is L/R over mu0*w/sheet at",
+             "* the target sheet. W is the TopMetal2 winding, U the TopMetal1 strips. The kit's inductor2 PCell",
+             f"* draws s up to 3 nm and d up to 130 nm off what it was given, so a geometry within "
+             f"{KEY_TOLERANCE[0] * 1e3:.0f} nm in w and s",
+             f"* and {KEY_TOLERANCE[1] * 1e3:.0f} nm in d of an entry takes its sections, "
+             "which change far less than that."]
+    flags = []
+    for index, (key, model) in enumerate(chosen.items(), start=1):
+        w, s, d, n = model._um
+        for other in list(chosen.values())[:index - 1]:
+            if same_key(model, other):
+                raise ParameterError(f"{key} and {other.spice_parameters()} are too close to tell apart in the model")
+        flag = f"g{index}"
+        flags.append(flag)
+        lines.append(f"* {flag}: {key}")
+        near, far = KEY_TOLERANCE
+        lines.append(f".param {flag}={{(abs(wu-{w:.6g})<{near})*(abs(su-{s:.6g})<{near})*(abs(du-{d:.6g})<{far})"
+                     f"*(n=={n})}}")
+    lines.append(f".param known={{{'+'.join(flags)}}}")
+    values = {}
+    for flag, model in zip(flags, chosen.values()):
+        ladders = model.ladders()
+        for names, metal in zip(SECTION_NAMES, ("TopMetal2", "TopMetal1")):
+            numbers = [number for section in ladders[metal] for number in section]
+            for name, number in zip(names, numbers):
+                values.setdefault(name, []).append(f"{flag}*{number:.6g}")
+    for names in SECTION_NAMES:
+        for name in names:
+            lines.append(f".param {name}={{{'+'.join(values[name])}}}")
+    return LIBRARY_HEAD + "\n".join(lines) + "\n\n" + LIBRARY_TAIL
+
+
+def library_models() -> list:
+    from . import library
+
+    return [cell.model() for cell in library.cells() if hasattr(cell, "spiral")]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pairloom.spiral_model",
+                                     description="write the spiral SPICE model for the library's spirals")
+    parser.add_argument("out", help="file to write, such as models/spiral.lib")
+    arguments = parser.parse_args(argv)
+    # Run as a script, this file is __main__, whose SpiralModel is not the library's class.
+    from . import spiral_model
+    from .writers import atomic_write
+
+    try:
+        text = spiral_model.library_text(spiral_model.library_models())
+    except ParameterError as error:
+        print(f"pairloom.spiral_model: {error}", file=sys.stderr)
+        return 1
+    atomic_write(Path(arguments.out), text.encode())
+    print(arguments.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,10 +5,12 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from pairloom import spiral_model
 from pairloom.spiral_model import (
-    SpiralModel, greenhouse_inductance, kit_minimum_diameter, spiral_centreline,
+    SpiralModel, crowding, greenhouse_inductance, kit_minimum_diameter, ladder, library_text, spiral_centreline,
 )
 from pairloom.units import Q_, ParameterError
 
@@ -20,9 +22,10 @@ MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
 
 # Starting sizes for the plan's Ls (2.38 nH) and Ld (10.5 nH), and the check geometry
-LS = SpiralModel("8.2 um", "2.1 um", "127.07 um", 3)
-LD = SpiralModel("9.8 um", "2.1 um", "148.43 um", 6)
+LS = SpiralModel("8.2 um", "2.1 um", "127.65 um", 3)
+LD = SpiralModel("8 um", "2.1 um", "141.58 um", 6)
 CHECK = SpiralModel("5 um", "2.1 um", "60 um", 2)
+FOUR = SpiralModel("5.82 um", "2.1 um", "120 um", 4)
 
 
 # Hand calculations at the check geometry (w 5, s 2.1, d 60, two turns)
@@ -37,17 +40,12 @@ def hand_lengths():
     return tm1, tm2
 
 
-def hand_skin(sheet, thickness):
-    depth = math.sqrt(sheet * thickness / (math.pi * 2.44e9 * MU0))
-    return (thickness / depth) / (1 - math.exp(-thickness / depth))
-
-
 @pytest.mark.parametrize("celsius", [27, 85, -40])
 def test_resistance_against_hand_calculation(celsius):
     tm1, tm2 = hand_lengths()
     sheet1 = 0.018 * (1 + 3700e-6 * (celsius - 27))
     sheet2 = 0.011 * (1 + 3800e-6 * (celsius - 27))
-    traces = tm2 / 5 * sheet2 * hand_skin(sheet2, 3e-6) + tm1 / 5 * sheet1 * hand_skin(sheet1, 2e-6)
+    traces = tm2 / 5 * sheet2 + tm1 / 5 * sheet1
     vias = 4 * 1.1 / 4  # four landings of 2 x 2 TopVia2 cuts
     expected = traces + vias
     assert CHECK.resistance(Q_(celsius, "degC")).magnitude == pytest.approx(expected, rel=1e-6)
@@ -89,7 +87,8 @@ def test_greenhouse_agrees_with_current_sheet_at_the_check_geometry():
 
 @pytest.mark.parametrize("model, target", [(LS, 2.38), (LD, 10.5)], ids=["Ls", "Ld"])
 def test_starting_sizes(model, target):
-    assert model.inductance().magnitude == pytest.approx(target, rel=0.002)
+    omega = 2 * math.pi * 2.44e9
+    assert model.impedance(Q_(2.44, "GHz")).imag / omega * 1e9 == pytest.approx(target, rel=0.002)
     assert model.greenhouse().magnitude == pytest.approx(model.inductance().magnitude, rel=0.10)
 
 
@@ -272,22 +271,90 @@ def test_resistance_grows_with_temperature_and_sheet():
     assert CHECK.resistance(rsh_tm2=Q_(0.0145, "ohm")).magnitude > warm
 
 
+# Crowding in the cross-section
+
+MEASURED = (12e-6, 3e-6, 3e-6, 200e-6, 2)
+
+
+def test_crowding_is_one_at_dc():
+    value = crowding(*MEASURED, 0.011, [1.0])[0]
+    assert value.real == pytest.approx(1.0, abs=1e-9)
+
+
+def test_crowding_rises_as_the_square_of_frequency_at_first():
+    low, double = crowding(*MEASURED, 0.011, [10e6, 20e6]).real - 1
+    assert double / low == pytest.approx(4.0, rel=0.01)
+
+
+def test_crowding_rises_with_frequency_and_turns():
+    values = crowding(*MEASURED, 0.011, [0.5e9, 2.44e9, 7.5e9]).real
+    assert 1 < values[0] < values[1] < values[2]
+    one, two, three = (crowding(12e-6, 3e-6, 3e-6, 200e-6, turns, 0.011, [2.44e9])[0].real for turns in (1, 2, 3))
+    assert one < two < three
+
+
+def test_crowding_depends_on_frequency_times_mu0_width_over_sheet():
+    # Twice every length and twice the sheet resistance keep mu0 * sigma * length squared.
+    base = crowding(*MEASURED, 0.011, [2.44e9])[0]
+    scaled = crowding(*(2 * value for value in MEASURED[:4]), 2, 0.022, [2.44e9])[0]
+    assert scaled.real == pytest.approx(base.real, rel=1e-6)
+
+
+def test_crowding_mesh_is_converged(monkeypatch):
+    coarse = crowding(*MEASURED, 0.011, [2.44e9, 7.5e9]).real
+    monkeypatch.setattr(spiral_model, "FILAMENTS", (48, 12))
+    fine = crowding(*MEASURED, 0.011, [2.44e9, 7.5e9]).real
+    assert coarse == pytest.approx(fine, rel=0.005)
+
+
+def test_crowding_of_the_measured_octagon_at_band_centre():
+    # The measured spiral's resistance rises 1.30 times from 0.1 to 2.44 GHz; the winding alone gives the same.
+    assert crowding(*MEASURED, 0.011, [2.44e9])[0].real == pytest.approx(1.30, abs=0.02)
+
+
+@pytest.mark.parametrize("sheet", [0.0082, 0.011, 0.0154])
+def test_ladder_follows_the_cross_section(sheet):
+    width = LD.width.to("m").magnitude
+    geometry = (width, LD.spacing.to("m").magnitude, 3e-6, LD.diameter.to("m").magnitude, LD.turns)
+    sections = ladder(*geometry, 0.011)
+    frequencies = np.array([0.5e9, 1e9, 2.44e9, 5e9, 7.5e9])
+    omega = 2 * np.pi * frequencies
+    solved = crowding(*geometry, sheet, frequencies)
+    static = crowding(*geometry, sheet, [1e3])[0].imag / (2 * np.pi * 1e3)
+    scale = MU0 * width / sheet
+    fitted = 1 + 1j * omega * static + sum(a * 1j * omega * b * scale / (1 + 1j * omega * b * scale)
+                                           - 1j * omega * a * b * scale for a, b in sections)
+    assert fitted.real == pytest.approx(solved.real, rel=0.015)
+    assert fitted.imag == pytest.approx(solved.imag, rel=0.005)
+
+
 # Substrate network
 
-def test_outside_elements_are_the_series_branch_at_each_end():
+def test_outside_elements_are_oxide_then_silicon_at_each_end():
     elements = LS.outside_elements("ls_a", "ls_b", prefix="LS")
     half = LS.oxide_capacitance().to("F").magnitude / 2
     resistance = LS.substrate_resistance().magnitude
+    silicon = LS.substrate_capacitance().to("F").magnitude
     assert elements == [
         ("CLS_ls_a_oxide", "C", "ls_a", "LS_ls_a_substrate", half),
         ("RLS_ls_a_substrate", "R", "LS_ls_a_substrate", "VSS", resistance),
+        ("CLS_ls_a_substrate", "C", "LS_ls_a_substrate", "VSS", silicon),
         ("CLS_ls_b_oxide", "C", "ls_b", "LS_ls_b_substrate", half),
         ("RLS_ls_b_substrate", "R", "LS_ls_b_substrate", "VSS", resistance),
+        ("CLS_ls_b_substrate", "C", "LS_ls_b_substrate", "VSS", silicon),
     ]
     assert LD.substrate_resistance().magnitude == pytest.approx(0.5 / LD.outer_diameter.to("m").magnitude)
 
 
-def test_impedance_at_low_frequency_is_the_series_resistance():
+def test_substrate_time_constant_is_the_silicons():
+    # 50 ohm cm times 11.9 epsilon0 is 52.7 ps, whatever the spiral
+    for model in (LS, LD, CHECK):
+        product = model.substrate_resistance().magnitude * model.substrate_capacitance().to("F").magnitude
+        assert product == pytest.approx(0.5 * 11.9 * EPSILON0, rel=1e-12)
+        assert product == pytest.approx(52.7e-12, rel=0.002)
+
+
+def test_impedance_at_low_frequency_is_the_dc_resistance():
     value = CHECK.impedance(Q_(1, "Hz"))
     assert value.real == pytest.approx(CHECK.resistance().magnitude, rel=1e-6)
     assert CHECK.quality_factor() > 0
@@ -295,10 +362,31 @@ def test_impedance_at_low_frequency_is_the_series_resistance():
 
 def test_impedance_at_band_centre_by_hand():
     omega = 2 * math.pi * 2.44e9
-    series = complex(LD.resistance().magnitude, omega * LD.inductance().to("H").magnitude)
-    branch = LD.substrate_resistance().magnitude + 1 / (1j * omega * LD.oxide_capacitance().to("F").magnitude / 2)
-    expected = series * branch / (series + branch)
-    assert LD.impedance(Q_(2.44, "GHz")) == pytest.approx(expected, rel=1e-9)
+    resistances = LD.dc_resistances()
+    lengths = LD.trace_lengths()
+    series = complex(sum(resistances.values()), omega * (LD.inductance() - LD.ladder_inductance()).to("H").magnitude)
+    for metal, sections in LD.ladders().items():
+        for a, b in sections:
+            r, l = a * resistances[metal], a * b * MU0 * lengths[metal] * 1e-6
+            series += 1 / (1 / r + 1 / (1j * omega * l))
+    rsub = LD.substrate_resistance().magnitude
+    csub = LD.substrate_capacitance().to("F").magnitude
+    shunt = 1 / (1j * omega * LD.oxide_capacitance().to("F").magnitude / 2) + 1 / (1 / rsub + 1j * omega * csub)
+    assert LD.impedance(Q_(2.44, "GHz")) == pytest.approx(series * shunt / (series + shunt), rel=1e-9)
+    assert LD.differential_impedance(Q_(2.44, "GHz")) == pytest.approx(
+        series * 2 * shunt / (series + 2 * shunt), rel=1e-9)
+
+
+def test_ladder_inductance_is_small_beside_the_current_sheet():
+    for model in (LS, LD, CHECK):
+        assert 0 < model.ladder_inductance().magnitude < 0.1 * model.inductance().magnitude
+
+
+def test_quality_factor_rises_over_the_old_one_sided_skin_model():
+    # One-sided skin factors of 2.02 (TopMetal2) and 1.60 (TopMetal1) gave Q 7.9 on the measured octagon
+    # with LB grounded, where measurement gives 12.6.
+    measured = SpiralModel("12 um", "3 um", "200 um", 2)
+    assert measured.quality_factor() > 10.5
 
 
 # SPICE model
@@ -316,22 +404,33 @@ def run_ngspice(deck: str, folder: Path) -> subprocess.CompletedProcess:
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
 
 
-def deck(models, temperature, params, frequency=2.44e9):
-    lines = ["spiral model check", f'.include "{LIBRARY}"', f".temp {temperature}"]
+@pytest.fixture(scope="module")
+def check_library(tmp_path_factory):
+    """The model for the library's spirals and the check geometries."""
+    path = tmp_path_factory.mktemp("model") / "spiral.lib"
+    path.write_text(library_text([LS, LD, FOUR, CHECK, SpiralModel("12 um", "3 um", "200 um", 2),
+                                  SpiralModel("5 um", "2.1 um", "60 um", 1)]))
+    return path
+
+
+def deck(library, models, temperature, params, frequencies=(2.44e9,)):
+    lines = ["spiral model check", f'.include "{library}"', f".temp {temperature}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     for index, model in enumerate(models):
         lines += [f"X{index} a{index} 0 0 inductor {model.spice_parameters()}",
                   f"I{index} 0 a{index} dc 1m ac 1"]
-        # LB is grounded, so only the LA end's branch carries current
-        for name, _, first, second, value in model.outside_elements(f"a{index}", "0", "0", f"L{index}")[:2]:
+        # LB is grounded, so only the LA end's elements carry current
+        for name, _, first, second, value in model.outside_elements(f"a{index}", "0", "0", f"L{index}")[:3]:
             lines.append(f"{name} {first} {second} {value:.9e}")
     lines += [".control", "set num_threads=1", "op"]
     for index in range(len(models)):
-        lines += [f"let r{index} = v(x{index}.mid)/@l.x{index}.l1[i]", f"print r{index}",
-                  f"print @l.x{index}.l1[inductance]"]
-    lines += [f"ac lin 1 {frequency} {frequency}"]
-    for index in range(len(models)):
-        lines += [f"print real(v(a{index})) imag(v(a{index}))"]
+        lines += [f"let r{index} = v(a{index})/1m", f"print r{index}", f"print @l.x{index}.l1[inductance]"]
+    for frequency in frequencies:
+        lines += [f"ac lin 1 {frequency} {frequency}"]
+        for index in range(len(models)):
+            lines += [f"let re{index}_{frequency:.0f} = real(v(a{index}))",
+                      f"let im{index}_{frequency:.0f} = imag(v(a{index}))",
+                      f"print re{index}_{frequency:.0f} im{index}_{frequency:.0f}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -343,9 +442,13 @@ def values(text: str) -> dict:
     return found
 
 
-def test_library_says_it_is_a_model():
+def test_library_says_it_is_a_generated_model():
     first = LIBRARY.read_text().splitlines()[0]
-    assert first.startswith("*") and "pairloom" in first and "not a measurement" in first
+    assert first.startswith("* Generated by pairloom.spiral_model") and "not a measurement" in first
+
+
+def test_committed_library_is_the_generated_one():
+    assert LIBRARY.read_text() == library_text(spiral_model.library_models())
 
 
 def test_library_has_the_kits_pins_and_no_capacitor():
@@ -353,13 +456,21 @@ def test_library_has_the_kits_pins_and_no_capacitor():
     assert re.search(r"(?m)^\.subckt inductor LA LB SUB w=\S+ s=\S+ d=\S+ nr_r=\S+$", text)
     elements = [line.split()[0][0].upper() for line in text.splitlines()
                 if line.strip() and line[0] not in "*.+"]
-    assert sorted(elements) == ["L", "R"]
+    assert sorted(set(elements)) == ["L", "R"]
+
+
+def test_library_needs_a_model():
+    with pytest.raises(ParameterError, match="no spiral"):
+        library_text([])
+    with pytest.raises(ParameterError, match="not a SpiralModel"):
+        library_text(["w=5u s=2.1u d=60u nr_r=2"])
 
 
 @pytest.mark.parametrize("name, temperature, params", corners(), ids=[corner[0] for corner in corners()])
-def test_spice_model_matches_python_at_every_corner(name, temperature, params, tmp_path):
-    models = [LS, LD, SpiralModel("5.82 um", "2.1 um", "120 um", 4)]
-    result = run_ngspice(deck(models, temperature, params), tmp_path)
+def test_spice_model_matches_python_at_every_corner(name, temperature, params, check_library, tmp_path):
+    models = [LS, LD, FOUR, SpiralModel("12 um", "3 um", "200 um", 2), SpiralModel("5 um", "2.1 um", "60 um", 1)]
+    frequencies = (0.5e9, 2.44e9, 7.5e9)
+    result = run_ngspice(deck(check_library, models, temperature, params, frequencies), tmp_path)
     text = result.stdout + result.stderr
     assert result.returncode == 0, text[-2000:]
     assert re.search(rf"Doing analysis at TEMP = {temperature:.6f}", text), text[-2000:]
@@ -367,11 +478,13 @@ def test_spice_model_matches_python_at_every_corner(name, temperature, params, t
     celsius = Q_(temperature, "degC")
     sheets = {"rsh_tm1": Q_(params["rsh_tm1"], "ohm"), "rsh_tm2": Q_(params["rsh_tm2"], "ohm")}
     for index, model in enumerate(models):
-        assert found[f"r{index}"] == pytest.approx(model.resistance(celsius, **sheets).magnitude, rel=0.01)
-        assert found[f"@l.x{index}.l1[inductance]"] == pytest.approx(model.inductance().to("H").magnitude, rel=0.01)
-        impedance = model.impedance(Q_(2.44, "GHz"), celsius, **sheets)
-        assert found[f"real(v(a{index}))"] == pytest.approx(impedance.real, rel=0.01)
-        assert found[f"imag(v(a{index}))"] == pytest.approx(impedance.imag, rel=0.01)
+        assert found[f"r{index}"] == pytest.approx(model.resistance(celsius, **sheets).magnitude, rel=1e-4)
+        main = (model.inductance() - model.ladder_inductance()).to("H").magnitude
+        assert found[f"@l.x{index}.l1[inductance]"] == pytest.approx(main, rel=1e-4)
+        for frequency in frequencies:
+            impedance = model.impedance(Q_(frequency, "Hz"), celsius, **sheets)
+            assert found[f"re{index}_{frequency:.0f}"] == pytest.approx(impedance.real, rel=1e-3)
+            assert found[f"im{index}_{frequency:.0f}"] == pytest.approx(impedance.imag, rel=1e-3)
 
 
 @pytest.mark.parametrize("params, words", [
@@ -380,8 +493,8 @@ def test_spice_model_matches_python_at_every_corner(name, temperature, params, t
     ({"rsh_tm1": 0, "rsh_tm2": 0.011}, r"nan|inf"),
     ({"rsh_tm1": 0.018, "rsh_tm2": -0.011}, r"nan|inf"),
 ])
-def test_spice_model_without_sheet_resistance_fails(params, words, tmp_path):
-    result = run_ngspice(deck([CHECK], 27, params), tmp_path)
+def test_spice_model_without_sheet_resistance_fails(params, words, check_library, tmp_path):
+    result = run_ngspice(deck(check_library, [CHECK], 27, params), tmp_path)
     assert result.returncode != 0
     assert re.search(words, result.stdout + result.stderr, re.I)
 
@@ -390,10 +503,32 @@ def test_spice_model_without_sheet_resistance_fails(params, words, tmp_path):
     "X0 a 0 0 inductor",
     "X0 a 0 0 inductor w=5u s=2.1u d=60u nr_r=2.5",
     "X0 a 0 0 inductor w=5u s=2.1u d=60u nr_r=0",
+    # geometries the model has no crowding sections for, just past its tolerance of the check geometry
+    "X0 a 0 0 inductor w=5.0101u s=2.1u d=60u nr_r=2",
+    "X0 a 0 0 inductor w=5u s=2.0899u d=60u nr_r=2",
+    "X0 a 0 0 inductor w=5u s=2.1u d=59.799u nr_r=2",
+    "X0 a 0 0 inductor w=5u s=2.1u d=60u nr_r=3",
 ])
-def test_spice_model_with_a_bad_instance_fails(instance, tmp_path):
-    text = "\n".join(["bad instance", f'.include "{LIBRARY}"', ".param rsh_tm1=0.018 rsh_tm2=0.011", instance,
-                      "I0 0 a dc 1m", ".control", "set num_threads=1", "op", ".endc", ".end", ""])
+def test_spice_model_with_a_bad_instance_fails(instance, check_library, tmp_path):
+    text = "\n".join(["bad instance", f'.include "{check_library}"', ".param rsh_tm1=0.018 rsh_tm2=0.011",
+                      instance, "I0 0 a dc 1m", ".control", "set num_threads=1", "op", ".endc", ".end", ""])
     result = run_ngspice(text, tmp_path)
     assert result.returncode != 0
     assert re.search(r"nan|inf", result.stdout + result.stderr, re.I)
+
+
+@pytest.mark.parametrize("geometry", ["w=5.0099u s=2.1u d=60u", "w=5u s=2.0901u d=60u", "w=5u s=2.1u d=60.199u"])
+def test_spice_model_takes_a_geometry_within_its_tolerance(geometry, check_library, tmp_path):
+    # The kit's PCell draws s 3 nm and d up to 130 nm off; just inside the tolerance still finds the check geometry.
+    text = "\n".join(["near instance", f'.include "{check_library}"', ".param rsh_tm1=0.018 rsh_tm2=0.011",
+                      f"X0 a 0 0 inductor {geometry} nr_r=2", "I0 0 a dc 1m",
+                      ".control", "set num_threads=1", "op", "print v(a)", ".endc", ".end", ""])
+    result = run_ngspice(text, tmp_path)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    assert values(result.stdout)["v(a)"] == pytest.approx(CHECK.resistance().magnitude * 1e-3, rel=0.01)
+
+
+def test_library_refuses_two_geometries_it_can_not_tell_apart():
+    with pytest.raises(ParameterError, match="too close"):
+        library_text([CHECK, SpiralModel("5 um", "2.1 um", "60.3 um", 2)])
+    assert "g2" in library_text([CHECK, SpiralModel("5 um", "2.1 um", "60.5 um", 2)])

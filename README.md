@@ -32,7 +32,7 @@ calls the binary only for the LVS deck, so its warning that the executable 0.30.
 
 Other targets: `make views` builds the views alone, `make extracted` writes the KLayout-PEX netlists into
 build/extracted, `make check-layout` runs `pairloom check-layout` on every cell, `make kit-lvs` runs the kit's own
-LVS on the cells that hold an isolbox, and `make commit-views` copies the built LEF views into views/lef.
+LVS on the cells that hold an isolbox, and `make commit-views` copies the built LEF views into views/lef and writes models/spiral.lib for the library's spirals.
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test` with an empty HOME, prints
 `signoff/pending` and fails when a test or a signoff run fails. `make doc` renders the layout pictures of the
