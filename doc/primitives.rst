@@ -166,8 +166,18 @@ outside elements, and fails when D1, D1P, G, S or VSS of gm_cell carries no wiri
 ``signoff run signoff/primitives.toml`` of 2026-12-23 counted 39.42 fF of wiring in our netlist, and Magic's
 extraction of the same GDS in that run holds 37.54 fF (gm_twin: 38.75 and 37.23 fF).
 
-KLayout-PEX leaves the isolated NWell ring as a net of its own with only capacitors on it, so ngspice's
-operating point of the pair bench converges only through its transient fallback, which signoff notes.
+The isolated ring's Recog.diode covers the NWell ring except for a slot along the ntap ring's centre line,
+exactly as wide as the contacts, and all 232 ntap contacts sit in that slot. The kit's LVS deck and KLayout-PEX's
+copy of it take no Activ under Recog.diode as ntap. A marker over the whole ring would therefore tie the NWell to
+nothing, and KLayout-PEX would leave out every ntap contact and report the NWell ring as an undriven net. The rest
+of the marker still reaches both edges of the NWell ring, so the kit's isolbox recognition measures the same
+isolbox. It also touches every contact, and that is how KLayout-PEX's own isolbox tie (the Activ under
+Recog.diode) puts the nBuLay terminal on VDD. A slot wider than the contacts would leave nBuLay on a net of its own.
+
+``pairloom extract`` fails when KLayout-PEX leaves out shapes of any layer, reports a net that nothing drives,
+writes a net that no label reached (such as an nBuLay terminal on ``$I2``), or gives a warning we don't know.
+Only the recommended KLayout version and NWell's missing sheet resistance pass, and both are printed. A net that
+a cell's ``floating_nets()`` lists with its reason may stay undriven, and no cell of the library lists one.
 
 LVS of the isolated cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,7 +189,8 @@ match, and passes only on the kit's "Netlists match". The copy differs from the 
 printed with its reason. Kit devices are written with the letter the kit's reader expects (M, D). The two
 shorted dummies are listed, because the kit's compare keeps them. The isolbox's NWell terminal is moved to a net
 of its own, because the kit's deck joins that terminal to nBuLay and never nBuLay to NWell. This stand-in does
-not see an open ntap ring or an unlabelled VDD, and it can't check the contact between nBuLay and NWell.
+not see an open ntap ring or an unlabelled VDD, and it can't check the contact between nBuLay and NWell. An open
+ntap ring leaves the NWell undriven in the extraction, which ``pairloom extract`` reports.
 
 Layout check
 ------------

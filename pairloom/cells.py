@@ -106,6 +106,10 @@ class RingedCell(Primitive):
         """Nets whose wiring must come out of extraction with resistance."""
         return ()
 
+    def floating_nets(self) -> dict[str, str]:
+        """Nets that the extraction may leave undriven, by KLayout-PEX's name, each with its reason."""
+        return {}
+
     def shorted_dummies(self) -> list[str]:
         """Dummy devices that the layout holds and the schematic leaves out, as SPICE lines."""
         return []

@@ -236,7 +236,8 @@ def has_resistor(text: str, net: str) -> bool:
 
 # KLayout-PEX
 
-def run_kpex(gds: Path, cell: str, work: Path, *, kpex: Path = KPEX, timeout: float = TIMEOUT) -> tuple[Path, str]:
+def run_kpex(gds: Path, cell: str, work: Path, *, floating_nets=None, kpex: Path = KPEX,
+             timeout: float = TIMEOUT) -> tuple[Path, str]:
     if not Path(kpex).is_file():
         raise ExtractionError(f"KLayout-PEX is not installed at {kpex}; create .venv-pex (make .venv-pex/bin/kpex)")
     if not Path(gds).is_file():
@@ -269,30 +270,151 @@ def run_kpex(gds: Path, cell: str, work: Path, *, kpex: Path = KPEX, timeout: fl
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise ExtractionError(f"KLayout-PEX wrote no netlist for {cell}; see {log}")
 
-    version = "KLayout-PEX"
-    if result.is_file():
-        try:
-            report = json.loads(result.read_text())
-        except json.JSONDecodeError as error:
-            raise ExtractionError(f"can't read {result}: {error}") from None
-        if report.get("errors") or report.get("stage", "done") != "done":
-            raise ExtractionError(f"KLayout-PEX stopped at {report.get('stage')} on {cell}: {report.get('errors')}")
-        version = f"KLayout-PEX {report.get('kpex_version', '')}".strip()
-        for warning in report.get("warnings", []):
-            print(f"pairloom.extract: {cell}: KLayout-PEX warns: {warning}", file=sys.stderr)
+    # run report
+    if not result.is_file():
+        raise ExtractionError(f"KLayout-PEX wrote no result file for {cell}; see {log}")
+    try:
+        report = json.loads(result.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"can't read {result}: {error}") from None
+    if not isinstance(report, dict) or "warnings" not in report:
+        raise ExtractionError(f"{result} holds no list of warnings")
+    if report.get("errors") or report.get("stage") != "done":
+        raise ExtractionError(f"KLayout-PEX stopped at {report.get('stage')} on {cell}: {report.get('errors')}")
+    for note in judge_warnings(cell, report["warnings"], floating_nets):
+        print(f"pairloom.extract: {cell}: KLayout-PEX warns: {note}", file=sys.stderr)
+    version = f"KLayout-PEX {report.get('kpex_version', '')}".strip()
     return netlist, version
 
 
-def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, kpex: Path = KPEX,
-            timeout: float = TIMEOUT) -> Path:
+# KLayout-PEX warnings
+
+VERSION_WARNING = re.compile(r"KLayout (?:executable|Python module) \S+ does not satisfy [^()]+ \(\w+\): ")
+LEFT_OUT_LAYERS = "The extraction leaves out these LVS layers"
+WELLS_WITHOUT_RESISTANCE = "The resistance network leaves out these wells"
+UNDRIVEN_NETS = "Nothing drives these nets"
+DROPPED_SHAPES = re.compile(r"(?P<layer>\S+) \((?P<original>[^()]+)\): (?P<dropped>\d+) of (?P<total>\d+) "
+                            r"shapes are not within (?P<within>\S.*)")
+UNDERIVED_LAYER = re.compile(r"(?P<layer>\S+) \((?P<original>[^()]+)\): the tech info has no layer derived from it")
+NWELL = re.compile(r"NWell \(LVS \w+\)")
+UNDRIVEN_NET = r"(\S+) \((\d+\.\d+) fF\)"
+UNDRIVEN_LIST = re.compile(rf"{UNDRIVEN_NET}(?:, {UNDRIVEN_NET})*")
+
+
+def judge_warnings(cell: str, warnings, floating_nets=None) -> list[str]:
+    """The warnings that leave the netlist whole, as notes; any other warning fails, each named in the error.
+
+    `floating_nets` maps each net that may be undriven to its reason.
+    """
+    floating = dict(floating_nets or {})
+    problems = [f"floating net {net!r} is listed without a reason" for net, reason in floating.items()
+                if not isinstance(reason, str) or not reason.strip()]
+    if not isinstance(warnings, list):
+        raise ExtractionError(f"{cell}: KLayout-PEX's warnings are not a list: {warnings!r}")
+
+    notes = []
+    for warning in warnings:
+        if not isinstance(warning, str):
+            problems.append(f"a warning that is no text: {warning!r}")
+        elif VERSION_WARNING.match(warning):
+            # a recommended KLayout version, informational
+            notes.append(warning)
+        elif warning.startswith(LEFT_OUT_LAYERS):
+            problems += left_out_layers(warning)
+        elif warning.startswith(WELLS_WITHOUT_RESISTANCE):
+            found = wells_without_resistance(warning)
+            problems += found
+            if not found:
+                notes.append(warning.replace(":\n  - ", ": ").replace("\n  - ", ", "))
+        elif warning.startswith(UNDRIVEN_NETS):
+            problems += undriven_nets(warning, floating)
+        else:
+            problems.append(f"unknown warning: {warning.splitlines()[0] if warning else '(empty)'}")
+    if problems:
+        raise ExtractionError(f"{cell}: KLayout-PEX's netlist is not whole:\n" +
+                              "\n".join(f"  - {problem}" for problem in problems))
+    return notes
+
+
+def listed_items(warning: str) -> list[str] | None:
+    """The '  - ' items under a warning's first line, or None when a line is not such an item."""
+    lines = warning.split("\n")
+    if not lines[0].endswith(":") or len(lines) < 2:
+        return None
+    if not all(line.startswith("  - ") for line in lines[1:]):
+        return None
+    return [line[4:] for line in lines[1:]]
+
+
+def left_out_layers(warning: str) -> list[str]:
+    items = listed_items(warning)
+    if items is None:
+        return [f"can't read the left-out layers in {warning!r}"]
+    problems = []
+    for item in items:
+        dropped, underived = DROPPED_SHAPES.fullmatch(item), UNDERIVED_LAYER.fullmatch(item)
+        if dropped:
+            count, total = int(dropped["dropped"]), int(dropped["total"])
+            if count > total:
+                problems.append(f"can't read the left-out layer in {item!r}: more shapes left out than drawn")
+            elif count:
+                problems.append(f"{count} of {total} shapes on layer {dropped['original']} (LVS {dropped['layer']}) "
+                                f"are left out, as they are not within {dropped['within']}")
+        elif underived:
+            problems.append(f"layer {underived['original']} (LVS {underived['layer']}) is left out, "
+                            "as the tech info has no layer derived from it")
+        else:
+            problems.append(f"can't read the left-out layer in {item!r}")
+    return problems
+
+
+def wells_without_resistance(warning: str) -> list[str]:
+    """Every well but NWell in the warning.
+
+    NWell is harmless: the tech info gives it no sheet resistance, so every terminal on it (the isolbox's, a PMOS
+    bulk) stays ideally on its net.
+    """
+    items = listed_items(warning)
+    if items is None:
+        return [f"can't read the wells in {warning!r}"]
+    return [f"well {item} has no sheet resistance, so its terminals are joined ideally" for item in items
+            if not NWELL.fullmatch(item)]
+
+
+def undriven_nets(warning: str, floating: dict) -> list[str]:
+    _, colon, listed = warning.partition(": ")
+    if not colon or not UNDRIVEN_LIST.fullmatch(listed):
+        return [f"can't read the undriven nets in {warning!r}"]
+    return [f"nothing drives net {net} ({farads} fF); list it in the cell's floating_nets() with a reason if "
+            "that is meant" for net, farads in re.findall(UNDRIVEN_NET, listed) if net not in floating]
+
+
+def unlabelled_nets(text: str, cell: str, floating_nets=None) -> None:
+    """Fail on a net that KLayout-PEX named itself ($I3), as no label reached it, unless the cell lists it."""
+    floating = dict(floating_nets or {})
+    found = {}
+    for words in top_subcircuit(parse(text)).elements:
+        for node in element_nodes(words):
+            net = net_of(node.replace("\\", ""))
+            if net.startswith("$") and net not in floating:
+                found.setdefault(net, words[0])
+    if found:
+        raise ExtractionError(f"{cell}: KLayout-PEX's netlist holds nets without a label: " +
+                              ", ".join(f"{net} (at {element})" for net, element in found.items()))
+
+
+def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, floating_nets=None,
+            kpex: Path = KPEX, timeout: float = TIMEOUT) -> Path:
     """Extract the cell with the 2.5D engine (R and C), then write it for signoff as `extracted`."""
     out_path = Path(out_path)
     out_path.unlink(missing_ok=True)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     work = out_path.parent / f"{cell}.kpex"
-    netlist, version = run_kpex(Path(gds), cell, work, kpex=kpex, timeout=timeout)
+    netlist, version = run_kpex(Path(gds), cell, work, floating_nets=floating_nets, kpex=kpex, timeout=timeout)
+    raw = netlist.read_text()
+    unlabelled_nets(raw, cell, floating_nets)
     source = f"{version} (2.5D engine, R and C) on {Path(gds).name}"
-    text = postprocess(netlist.read_text(), cell, schematic_ports, extra_elements, source)
+    text = postprocess(raw, cell, schematic_ports, extra_elements, source)
     atomic_write(out_path, text.encode())
     return out_path
 

@@ -137,11 +137,17 @@ class GuardRing(Primitive):
             well = units.nm(self.well_width)
             for side in frame(self.well_opening(), well):
                 canvas.box("NWell", *side)
-                canvas.box("Recog.diode", *side)
             for side in frame(self.ntap_ring(), self.ntap_width()):
                 canvas.box("Activ", *side)
                 canvas.box("Metal1", *side)
-            self.contacts(canvas, self.ntap_ring(), self.ntap_width())
+            runs = self.contacts(canvas, self.ntap_ring(), self.ntap_width(), centred=True)
+
+            # The kit's decks take no Activ under Recog.diode as ntap, so the marker leaves the contact row open,
+            # exactly as wide as the contacts. Its rest still reaches the NWell ring's edges, which the kit's
+            # isolbox recognition measures, and touches every contact, which ties nBuLay in KLayout-PEX.
+            marker = db.Region([db.Box(*side) for side in frame(self.well_opening(), well)])
+            marker -= db.Region([db.Box(*run) for run in runs])
+            canvas.cell.shapes(canvas.index("Recog.diode")).insert(marker.merged())
 
             self.straps(canvas)
 
@@ -169,20 +175,26 @@ class GuardRing(Primitive):
                     canvas.box("Metal1", centre - ring // 2, y - tech.nm("V1_c1"), centre + ring // 2,
                                y + via + tech.nm("V1_c1"))
 
-    def contacts(self, canvas: Canvas, inner: Box, ring: int):
-        """One row of contacts along the middle of a ring of width `ring` around `inner`."""
+    def contacts(self, canvas: Canvas, inner: Box, ring: int, centred: bool = False) -> list[Box]:
+        """One row of contacts along the middle of a ring of width `ring` around `inner`, and the box of each run.
+
+        The bottom and top runs reach into the corners, or with `centred` stop at the ring's centre line, so that
+        every contact lies on that line.
+        """
         tech = canvas.tech
         contact, space, enclosure = tech.nm("Cnt_a"), tech.nm("Cnt_b"), tech.nm("Cnt_c")
         left, bottom, right, top = grown(inner, ring)
         offset = (ring - contact) // 2
         offset -= offset % tech.grid_nm
         pitch = contact + space
+        reach = offset if centred else enclosure
         runs = (
-            (left + enclosure, right - enclosure, bottom + offset, True),
-            (left + enclosure, right - enclosure, top - ring + offset, True),
+            (left + reach, right - reach, bottom + offset, True),
+            (left + reach, right - reach, top - ring + offset, True),
             (inner[1] + space - offset, inner[3] - space + offset, left + offset, False),
             (inner[1] + space - offset, inner[3] - space + offset, right - ring + offset, False),
         )
+        boxes = []
         for start, stop, fixed, horizontal in runs:
             count = (stop - start + space) // pitch
             if count < 1:
@@ -196,3 +208,8 @@ class GuardRing(Primitive):
                     canvas.box("Cont", a, fixed, a + contact, fixed + contact)
                 else:
                     canvas.box("Cont", fixed, a, fixed + contact, a + contact)
+            if horizontal:
+                boxes.append((first, fixed, first + used, fixed + contact))
+            else:
+                boxes.append((fixed, first, fixed + contact, first + used))
+        return boxes

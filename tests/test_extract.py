@@ -1,3 +1,4 @@
+import json
 import stat
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from pairloom.extract import ExtractionError, has_resistor, parse, postprocess
 from pairloom.units import Q_
 
 CASES = Path(__file__).parent / "cases" / "extract"
+FIXTURES = Path(__file__).parent / "fixtures" / "extract"
 PAIR_PORTS = ["D1", "D1P", "G", "S", "VSS"]
 SPIRAL_PORTS = ["LA", "LB", "VSS"]
 
@@ -157,9 +159,22 @@ def fake_kpex(folder, body):
 
 WRITE_NETLIST = """while [ $# -gt 0 ]; do
   if [ "$1" = --out-netlist ]; then cp {source} "$2"; fi
+  if [ "$1" = --out-result ]; then cp {result} "$2"; fi
   shift
 done
 """
+
+
+def result_file(folder, warnings=(), **changes):
+    report = {"kpex_version": "0.11.1", "stage": "done", "errors": [],
+              "warnings": None if warnings is None else list(warnings), **changes}
+    path = folder / "result.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def fake_run(folder, netlist, warnings=(), **changes):
+    return fake_kpex(folder, WRITE_NETLIST.format(source=netlist, result=result_file(folder, warnings, **changes)))
 
 
 def test_missing_tool_fails(tmp_path):
@@ -179,7 +194,7 @@ def test_missing_layout_fails(tmp_path):
     ("echo broken deck; exit 3\n", "exited with 3"),
     ("exit 0\n", "wrote no netlist"),
     ("exec sleep 30\n", "took more than"),
-    (WRITE_NETLIST.format(source=CASES / "garbled_truncated.spice"), "has no .ENDS"),
+    (WRITE_NETLIST.format(source=CASES / "garbled_truncated.spice", result=CASES / "absent.json"), "no result file"),
 ])
 def test_failed_run_fails(tmp_path, body, message):
     gds = tmp_path / "cell.gds"
@@ -193,10 +208,18 @@ def test_failed_run_fails(tmp_path, body, message):
     assert not out.exists()
 
 
+def test_garbled_netlist_of_a_run_fails(tmp_path):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    kpex = fake_run(tmp_path, CASES / "garbled_truncated.spice")
+    with pytest.raises(ExtractionError, match="has no .ENDS"):
+        extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", kpex=kpex)
+
+
 def test_run_writes_the_processed_netlist(tmp_path):
     gds = tmp_path / "cell.gds"
     gds.write_bytes(b"")
-    kpex = fake_kpex(tmp_path, WRITE_NETLIST.format(source=CASES / "kpex_spiral.spice"))
+    kpex = fake_run(tmp_path, CASES / "kpex_spiral.spice")
     out = extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", [("Cdescribed_1", "C", "LA", "VSS", 20e-15)], kpex=kpex)
     text = out.read_text()
     assert subckt_line(text) == ".subckt ind_pc LA LB VSS"
@@ -262,3 +285,185 @@ def test_model_oxide_capacitance_against_kpex_on_bare_metal(tmp_path):
     total = sum(extract.capacitance(words[3]) for words in lines)
     model = cell.model().oxide_capacitance().to("F").magnitude
     assert total == pytest.approx(model, rel=0.15)
+
+
+# KLayout-PEX warnings
+
+def real_warnings():
+    """The four warnings of the gm_cell run with Recog.diode over the whole NWell ring, by kind."""
+    version, layers, wells, undriven = json.loads((FIXTURES / "kpex_gm_cell_warnings.json").read_text())["warnings"]
+    return {"version": version, "layers": layers, "wells": wells, "undriven": undriven}
+
+
+def written(group, name):
+    return json.loads((CASES / "kpex_warnings.json").read_text())[group][name]
+
+
+def test_harmless_warnings_pass_as_notes():
+    real = real_warnings()
+    notes = extract.judge_warnings("gm_cell", [real["version"], real["wells"]])
+    assert notes[0] == real["version"]
+    assert "NWell (LVS nwell_drw)" in notes[1]
+    assert extract.judge_warnings("gm_cell", []) == []
+
+
+def test_dropped_contacts_fail():
+    with pytest.raises(ExtractionError, match=r"gm_cell(.|\n)*234 of 916 shapes on layer Cont \(LVS cont_drw\)"):
+        extract.judge_warnings("gm_cell", [real_warnings()["layers"]])
+
+
+@pytest.mark.parametrize("dropped, fails", [("0 of 916", False), ("1 of 916", True)])
+def test_dropped_contacts_limit(dropped, fails):
+    warning = real_warnings()["layers"].replace("234 of 916", dropped)
+    if fails:
+        with pytest.raises(ExtractionError, match=f"{dropped} shapes on layer Cont"):
+            extract.judge_warnings("gm_cell", [warning])
+    else:
+        assert extract.judge_warnings("gm_cell", [warning]) == []
+
+
+@pytest.mark.parametrize("name, message", [("underived_layer", r"layer 99/31 \(LVS recog_diode\) is left out"),
+                                           ("other_well", r"well PWell \(LVS pwell\) has no sheet resistance")])
+def test_left_out_layer_or_well_fails(name, message):
+    with pytest.raises(ExtractionError, match=message):
+        extract.judge_warnings("gm_cell", [written("left_out", name)])
+
+
+def test_undriven_net_fails():
+    with pytest.raises(ExtractionError, match=r"gm_cell(.|\n)*nothing drives net \$I3 \(3.059 fF\)"):
+        extract.judge_warnings("gm_cell", [real_warnings()["undriven"]])
+
+
+def test_listed_undriven_net_passes():
+    assert extract.judge_warnings("gm_cell", [real_warnings()["undriven"]], {"$I3": "a test's floating plate"}) == []
+
+
+@pytest.mark.parametrize("listed", ["$I3 (3.059 fF)", "$I5 (0.100 fF), $I3 (3.059 fF)", "$I3 (3.059 fF), $I5 (0.100 fF)"])
+def test_other_undriven_net_than_the_listed_one_fails(listed):
+    warning = real_warnings()["undriven"].replace("$I3 (3.059 fF)", listed.replace("$I3", "$I6"))
+    with pytest.raises(ExtractionError, match=r"nothing drives net \$I6") as caught:
+        extract.judge_warnings("gm_cell", [warning], {"$I3": "a test's floating plate", "$I5": "another plate"})
+    assert "$I5" not in str(caught.value)
+
+
+def test_listed_net_needs_a_reason():
+    with pytest.raises(ExtractionError, match=r"floating net '\$I3' is listed without a reason"):
+        extract.judge_warnings("gm_cell", [real_warnings()["undriven"]], {"$I3": " "})
+
+
+@pytest.mark.parametrize("name", ["dropped_count", "dropped_item", "dropped_none_listed", "dropped_more_than_drawn",
+                                  "wells_none_listed", "undriven_unclosed", "undriven_summed", "undriven_no_list"])
+def test_garbled_warning_fails(name):
+    with pytest.raises(ExtractionError, match="can't read"):
+        extract.judge_warnings("gm_cell", [written("garbled", name)], {"$I3": "a test's floating plate"})
+
+
+@pytest.mark.parametrize("name", ["version_unread", "eliminated", "empty"])
+def test_unknown_warning_fails(name):
+    with pytest.raises(ExtractionError, match="unknown warning"):
+        extract.judge_warnings("gm_cell", [real_warnings()["version"], written("unknown", name)])
+
+
+@pytest.mark.parametrize("warnings", ["none", None, [3]])
+def test_warnings_that_are_not_a_list_of_texts_fail(warnings):
+    with pytest.raises(ExtractionError, match="not a list|no text"):
+        extract.judge_warnings("gm_cell", warnings)
+
+
+def test_every_problem_is_named_at_once():
+    real = real_warnings()
+    with pytest.raises(ExtractionError) as caught:
+        extract.judge_warnings("gm_cell", list(real.values()))
+    assert "layer Cont" in str(caught.value) and "net $I3" in str(caught.value)
+
+
+def test_net_without_a_label_fails():
+    text = case("kpex_isolbox_floating.spice")
+    with pytest.raises(ExtractionError, match=r"ring_small(.|\n)*\$I2 \(at X\$1\)"):
+        extract.unlabelled_nets(text, "ring_small")
+    extract.unlabelled_nets(text, "ring_small", {"$I2": "a test's floating tub"})
+    extract.unlabelled_nets(case("kpex_spiral.spice"), "ind_pc")
+
+
+@pytest.mark.parametrize("warning, message", [
+    ("layers", "234 of 916 shapes on layer Cont"),
+    ("undriven", r"nothing drives net \$I3"),
+])
+def test_run_with_a_warning_that_fails_writes_nothing(tmp_path, warning, message):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    real = real_warnings()
+    kpex = fake_run(tmp_path, CASES / "kpex_spiral.spice", [real["version"], real[warning]])
+    out = tmp_path / "ind_pc.spice"
+    with pytest.raises(ExtractionError, match=message):
+        extract.extract(gds, "ind_pc", SPIRAL_PORTS, out, kpex=kpex)
+    assert not out.exists()
+
+
+def test_run_with_harmless_warnings_passes(tmp_path, capsys):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    real = real_warnings()
+    kpex = fake_run(tmp_path, CASES / "kpex_spiral.spice", [real["version"], real["wells"], real["undriven"]])
+    extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", kpex=kpex,
+                    floating_nets={"$I3": "a test's floating plate"})
+    assert "KLayout executable 0.30.8" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"stage": "lvs"}, "stopped at lvs"),
+    ({"stage": None}, "stopped at None"),
+    ({"errors": ["LVS failed"]}, "LVS failed"),
+    ({"warnings": None}, "not a list"),
+])
+def test_run_report_that_is_not_done_fails(tmp_path, changes, message):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    kpex = fake_run(tmp_path, CASES / "kpex_spiral.spice", **changes)
+    with pytest.raises(ExtractionError, match=message):
+        extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", kpex=kpex)
+
+
+@pytest.mark.parametrize("text, message", [("{", "can't read"), ('{"stage": "done", "errors": []}', "no list of warnings"),
+                                           ("[]", "no list of warnings")])
+def test_garbled_run_report_fails(tmp_path, text, message):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    report = tmp_path / "garbled.json"
+    report.write_text(text)
+    kpex = fake_kpex(tmp_path, WRITE_NETLIST.format(source=CASES / "kpex_spiral.spice", result=report))
+    with pytest.raises(ExtractionError, match=message):
+        extract.extract(gds, "ind_pc", SPIRAL_PORTS, tmp_path / "ind_pc.spice", kpex=kpex)
+
+
+def test_cells_list_no_floating_net():
+    from pairloom import library
+
+    assert all(cell.floating_nets() == {} for cell in library.cells())
+
+
+def test_kpex_ties_the_ntap_ring_of_gm_cell_to_vdd(built, tmp_path):
+    """The isolated ring's NWell, its ntap contacts and its nBuLay all land on VDD, with no contact left out."""
+    import klayout.db as db
+
+    cell, views = built["gm_cell"]
+    out = extract.extract(views["gds"], "gm_cell", cell.port_names(), tmp_path / "gm_cell.spice",
+                          cell.outside_elements(), floating_nets=cell.floating_nets(), timeout=300)
+    text = out.read_text()
+    isolboxes = [words for words in elements(text).values() if "isolbox" in words]
+    assert [words[1:4] for words in isolboxes] == [["VSS", "VDD", "VSS"]]
+    assert not [line for line in text.splitlines()[1:] if "$" in line or " _I" in line]
+
+    # nets of the ring's layers in KLayout-PEX's own LVS database
+    report = json.loads((tmp_path / "gm_cell.kpex" / "result.json").read_text())
+    paths = [entry["path"] for entry in report["files"] if entry["kind"] == "lvsdb"]
+    assert len(paths) == 1
+    database = db.LayoutVsSchematic()
+    database.read(paths[0])
+    top = database.netlist().circuit_by_name("gm_cell")
+    for layer in ("nwell_drw", "ntap", "cont_ntap_con", "nbulay_drw"):
+        region = database.layer_by_name(layer)
+        assert region is not None, layer
+        nets = {net.expanded_name() for net in top.each_net()
+                if not database.shapes_of_net(net, region, True).is_empty()}
+        assert nets == {"VDD"}, layer
