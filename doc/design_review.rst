@@ -146,12 +146,87 @@ each was checked against what is built now.
      - The spiral model's substrate loss (a resistor in series with each half of the oxide capacitance) had no
        place in the netlists, which were to carry the capacitance alone. For Ld, 50 fF with 500 ohm in series at
        the drain end adds about 3.9 kohm across a 1.6 kohm tank, about 1.6 dB of gain that no row would see.
-     - The oxide capacitance and the substrate resistor are written in series, outside the subcircuit, at each
-       end of every spiral: the same elements in the extracted netlist as in the Python model that sizing will
-       use.
+     - The oxide capacitance and the substrate network (since row 14 a resistor with a capacitor beside it)
+       are written in series, outside the subcircuit, at each end of every spiral. The extracted netlist holds
+       the same elements as the Python model that sizing will use.
      - test_spice_model_matches_python_at_every_corner in tests/test_spiral_model.py holds ngspice (model and
-       outside elements) to the Python impedance within 1 percent at all seven corners. Not built yet: the
-       LNA's schematic-level simulation view.
+       outside elements) to the Python impedance within 0.1 percent at 0.5, 2.44 and 7.5 GHz at all seven
+       corners. Not built yet: the LNA's schematic-level simulation view.
+
+Review of the landed primitives
+-------------------------------
+
+Once the pair, the isolated ring and both spirals had landed, the code was read and short probes were run on a
+copy, and the spiral model was held against a measured SG13G2 spiral (2 turns, w 12 um, s 3 um, inner diameter
+200 um, two dies). The rows below are that review's findings, each with the repair that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 14
+     - high
+     - The spiral model's Q was 0.63 of measurement at 2.44 GHz (measured differential Q 13.0 to 13.2, model
+       8.3). Its series resistance took a one-sided skin factor (2.02 on TopMetal2, where the measured
+       resistance rose 1.30 times over DC), and its substrate branch had no substrate capacitance, so it
+       conducted about twice the measured shunt current. With that model Ld's Q was 6.25 and the best
+       worst-corner MG-LP gain 7.45 to 7.63 dB, under the specification's 8 dB.
+     - The series resistance now comes from a 2D filament solution of the winding's cross-section (skin effect
+       on every face, edge crowding and proximity between turns), written into the SPICE model as R and L
+       sections, and the substrate is a resistor with a capacitor beside it (their product the silicon's
+       resistivity times its permittivity, 52.7 ps). Nothing is fitted to the measurement. Ls and Ld were
+       redrawn so that the repaired model gives 2.38 and 10.5 nH at 2.44 GHz.
+     - tests/test_spiral_check.py holds the model to both dies at 2.44 GHz (L within 10 percent, Q within
+       20 percent, differential and with LB grounded, and the DC resistance within 15 percent), with cases just
+       past each limit. The crowding solution, its sections and the ngspice model are held to each other in
+       tests/test_spiral_model.py. Ld's Q is the ld_quality stretch row.
+   * - 15
+     - high
+     - ``pairloom extract`` exited 0 on gm_cell although KLayout-PEX left out 234 of 916 contact shapes (the
+       whole ntap ring) and reported net $I3 undriven, so the signed-off netlist lacked the NWell ring's tie to
+       VDD. The cause was Recog.diode over the whole NWell ring, which takes the ring's Activ out of the kit's
+       ntap layer.
+     - Recog.diode now leaves a slot over the ntap contacts, so the ring is ntap and on VDD in the extraction,
+       while the kit still recognises the same isolbox. ``pairloom extract`` fails on dropped shapes, undriven
+       nets, nets that no label reaches and unknown warnings, unless the cell lists the net with a reason.
+     - The warning cases and the extraction of a freshly built gm_cell in tests/test_extract.py, and
+       ``make extracted`` in CI.
+   * - 16
+     - medium
+     - check-layout took the guarded box from the description. A GDS with a ptap ring around (0, 0)-(10, 6) um
+       and two fingers drawn outside it, at x = -5 and 15 um, passed the ring and the centroid rules.
+     - The ring rule now finds the devices in the drawing (every gate, dummies included, and the IND marker of a
+       spiral), and fails when none is drawn.
+     - tests/cases/layout_check/make_outside_fingers.py and its cases in tests/test_layout_check.py.
+   * - 17
+     - medium
+     - Nothing in CI showed the NWell ring on VDD. The kit-LVS stand-in moves the isolbox's NWell terminal to
+       its own net, and signoff's lvs item for the isolated cells is open on its ``tool:`` row, so a VDD label
+       moved off the ntap ring passed.
+     - check-layout has a well tie rule: every VDD label reaches an ntap on the NWell ring around the devices,
+       no other label shares its net, and nBuLay covers the ring's opening and reaches under the ring.
+     - The tie cases in tests/test_layout_check.py (label moved, contacts removed, nBuLay removed, no label),
+       and the planted fault tests/faults/vdd_pin_off_ntap.patch in signoff's faults check.
+   * - 18
+     - medium
+     - No Python package was pinned (a fresh ``make`` resolved the klayout module 0.30.14 beside the 0.30.8
+       binary), the Makefile named one machine's Python 3.12, and ``make`` alone did not build the extracted
+       netlists that ``signoff run`` reads.
+     - One constraints file pins both virtual environments, Python 3.11 and 3.12 are looked up and refused with
+       a message when missing, and ``make`` builds every view and netlist that signoff reads.
+     - ``make`` then ``signoff run signoff/primitives.toml`` on a clean clone, and ``.ci/run``.
+   * - 19
+     - medium
+     - With a plain mirror the supply current peaks at ff_hot (0.549 mA at the 0.48 mA setting, against the
+       specification's 0.55 mA), while a constant-gm reference raises the current where mobility falls.
+     - The sizing compares a plain mirror, a constant-gm reference and a blend at every corner and picks one,
+       and the bias cell is built to it.
+     - Not written yet: the sizing and the bias cell's current rows at seven corners.
 
 Budgets that closed
 -------------------

@@ -110,19 +110,22 @@ then reads back w, s and d within 1 nm for every spiral we tried, from one to si
      - d (um)
      - Turns
      - Outer diameter (um)
-     - Cell size (um)
    * - Ls
      - 8.2
-     - 127.07
+     - 127.65
      - 3
-     - 184.67
-     - 247.73 by 248.73
+     - 185.25
    * - Ld
-     - 9.8
-     - 148.43
+     - 8.0
+     - 141.58
      - 6
-     - 287.03
-     - 350.09 by 351.09
+     - 258.58
+
+Both were chosen so that the model below gives the plan's start values at 2.44 GHz and 27 C with LB grounded
+(2.38 and 10.5 nH). With the repaired model, six turns of 9.8 um can't reach 10.5 nH at any diameter the PCell
+accepts, because the oxide capacitance lifts the apparent inductance at 2.44 GHz. Of the 4 to 6 turn spirals of
+6 to 16 um width that give 10.5 nH, six turns of 8 um has the highest Q (8.41 at 27 C) and a smaller outer
+diameter than the 287 um of the first Ld. The sizing will choose both spirals again.
 
 Each spiral cell holds the spiral as a subcell inside a ptap ring on VSS, which ties the substrate under the
 marker, and labels LA and LB on TopMetal1 in the top cell. ls_twin and ld_twin hold the kit's inductor2 PCell at
@@ -131,27 +134,108 @@ the same w, s, d and turns in the same ring, and share the schematic ``XL1 LA LB
 The spiral model
 ~~~~~~~~~~~~~~~~
 
-The kit has no inductor model, so ``models/spiral.lib`` holds ours, written from the same description by
-``pairloom/spiral_model.py``. It is a model, not a measurement. The subcircuit ``inductor LA LB SUB`` takes the
-name and pin order that the kit's deck and KLayout-PEX write, and holds the series inductance (the current-sheet
-expression of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", Section III, octagon)
-and the series resistance (TopMetal sheet resistance from the corner's rsh_tm1 and rsh_tm2 with the temperature
-coefficients of the SG13G2 process specification, section 2.13, a skin factor at 2.44 GHz, and the TopVia2
-cuts). A deck that lacks rsh_tm1 or rsh_tm2 stops in ngspice.
+The kit has no inductor model, so ``models/spiral.lib`` holds ours, generated from the same description by
+``pairloom/spiral_model.py`` (``make commit-views`` rewrites it, and a test fails when the committed file is
+stale). It is a model, not a measurement, and no figure in it is fitted to a measurement. The subcircuit
+``inductor LA LB SUB`` takes the name and pin order that the kit's deck and KLayout-PEX write. It holds the
+current-sheet inductance of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances",
+Section III (octagon), the DC resistance of the traces from the corner's rsh_tm1 and rsh_tm2 with the temperature
+coefficients of the SG13G2 process specification, section 2.13, the TopVia2 cuts at 1.1 ohm each (section 2.14),
+and four R || L sections in series that carry the rise of resistance with frequency. A deck that lacks rsh_tm1
+or rsh_tm2 stops in ngspice.
 
-The oxide capacitance and the substrate loss are not inside the subcircuit. At each end, half the oxide
-capacitance in series with a substrate resistor goes from LA or LB to VSS, and ``pairloom extract`` writes
-these four elements into the extracted netlist. The same network is what the Python model's impedance uses, so
-sizing and extraction see one spiral. The oxide capacitance counts each metal's area over its height and the
-fringe of its edges with the kit's Magic coefficients. Edges that face the next turn across s count half, which
-is our choice. Held against KLayout-PEX's 2.5D extraction of the bare metal (the spiral with its IND marker
-removed, so that it is extracted as wiring), in runs of 2026-12-23 under /tmp, the model gives 330 fF against
-298 fF for Ld and 121 fF against 116 fF for Ls. The test test_model_oxide_capacitance_against_kpex_on_bare_metal
-repeats the Ls comparison in CI and allows 15 percent. The substrate resistor, the resistivity over the outer diameter, is also our
-choice, and it dominates the loss: with metal alone Ld's Q would be about 14 at 27 C.
+The rise comes from a 2D filament solution of the winding's cross-section. The turns of one side of the octagon
+are straight bars of w by 3 um (TopMetal2, section 2.16), each cut into 24 by 8 filaments that get finer towards
+the edges, and the opposite side carries the current back at its own distance from the axis. All turns carry the
+same current, so the solution holds skin effect on every face, crowding towards the edges and proximity between
+turns. TopMetal1 (the leads and underpasses) is solved as one 2 um strip on its own. Two sections per metal follow
+that solution within 1.5 percent from 0.5 to 7.5 GHz, at sheet resistances from 0.75 to 1.4 times the target,
+so they also hold at -40 and 125 C. Each section's resistor takes the sheet resistance and its temperature
+coefficient, and its inductor does not, so its corner frequency moves with the sheet as the crowding does. The
+main inductance is lowered by the sections' sum (0.11 nH for Ls, 0.40 nH for Ld), so the DC inductance stays
+the current-sheet value. The solution's R/Rdc at 2.44 GHz is 1.30 for the measured octagon below, where the
+measurement rises 1.30 times from 0.1 to 2.44 GHz. Doubling the filament count moves it by less than 0.5 percent.
+
+The sections depend on the geometry, so the model holds a table with one entry for each spiral of the library.
+A geometry within 10 nm in w and s and 200 nm in d of an entry takes its sections, which change far less than
+that, because the kit's inductor2 PCell draws s up to 3 nm and d up to 130 nm off what it was given. Any other
+geometry makes ngspice stop with an infinite element.
+
+The oxide capacitance and the substrate are not inside the subcircuit. At each end, half the oxide capacitance
+goes from LA or LB to a node, and from there a resistor and a capacitor side by side go to VSS. The resistor is
+the resistivity over the outer diameter (50 ohm cm, our choice of the spreading resistance of a disc), and the
+capacitor is the same piece of silicon, so their product is the silicon's resistivity times its permittivity,
+52.7 ps. ``pairloom extract`` writes these six elements into the extracted netlist, and the Python model's
+impedance uses the same network, so sizing and extraction see one spiral. The oxide capacitance counts each
+metal's area over its height and the fringe of its edges with the kit's Magic coefficients. Edges that face the
+next turn across s count half, which is our choice. Held against KLayout-PEX's 2.5D extraction of the bare metal
+(the spiral with its IND marker removed, so that it is extracted as wiring), in a run of 2026-12-23 under /tmp,
+the model gives 277 fF against 247 fF for Ld and 121 fF against 116 fF for Ls. The test test_model_oxide_capacitance_against_kpex_on_bare_metal
+repeats the Ls comparison in CI and allows 15 percent.
+
+Every element is a positive R, L or C, so the model is passive at every frequency, and its sections were fitted
+up to 20 GHz. With LB grounded, the Python model puts Ld's self-resonance at 10.6 GHz and Ls's at 27 GHz, both
+above the 7.5 GHz top of the stability range.
+
+Held against measurement
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/fixtures/spiral holds the measured two-port of an SG13G2 octagon that no one here drew: 2 turns, w 12 um,
+s 3 um, inner diameter 200 um, on two dies ("Using OpenEMS Python with IHP SG13G2", section "Testcase: Octagon
+Inductor L3_2n0"). ``python -m pairloom.spiral_check`` reads both files with scikit-rf and holds the model of the
+same geometry to them at 2.44 GHz, differential and with LB grounded, and the DC resistance to the lowest
+measured point (0.1 GHz). tests/test_spiral_check.py runs it in CI with the limits in the table. The figures are
+from ``python -m pairloom.spiral_check tests/fixtures/spiral/*.s2p`` on 2026-12-23.
+
+.. list-table:: Measured octagon against the model at 2.44 GHz
+   :header-rows: 1
+
+   * - Figure
+     - Die a
+     - Die b
+     - Model
+     - First model
+     - Limit
+   * - L, differential (nH)
+     - 1.671
+     - 1.669
+     - 1.781
+     - 1.81
+     - 10 percent
+   * - Q, differential
+     - 13.04
+     - 13.17
+     - 12.33
+     - 8.3
+     - 20 percent
+   * - L, LB grounded (nH)
+     - 1.681
+     - 1.679
+     - 1.789
+     - 1.81
+     - 10 percent
+   * - Q, LB grounded
+     - 12.59
+     - 12.65
+     - 11.78
+     - 7.9
+     - 20 percent
+   * - R at 0.1 GHz (ohm)
+     - 1.512
+     - 1.482
+     - 1.676
+     - 3.17
+     - 15 percent
+
+The first model's column holds the review's L and Q for the model with a one-sided skin factor and no substrate
+capacitance, and its resistance, which took the 2.44 GHz skin factor at every frequency. The model's inductance is 6.6 percent high, as Mohan's expression is on two turns. Its DC
+resistance is 11 and 13 percent high. The model describes the kit's PCell geometry, whose 30 um TopMetal1 leads
+(0.09 ohm) the measured device does not have in that form, because its feed lines are 56.4 um apart and were
+de-embedded. Across the band the model follows the measurement as well: at 7.5 GHz the differential Q is 21.0
+against 22.8 to 23.0, and with LB grounded 16.2 against 16.1 to 17.1.
 
 A Greenhouse sum of partial inductances over the spiral's centreline segments, 45 degree pairs included, comes
-out 4.8 percent under the current-sheet value for Ls, 2.0 percent under for Ld and 5.2 percent under for the
+out 4.8 percent under the current-sheet value for Ls, 2.7 percent under for Ld and 5.2 percent under for the
 5/2.1/60 um, two-turn check geometry; tests/test_spiral_model.py requires 10 percent. With the parallel pairs
 alone the sum falls about 30 percent short, so the 45 degree pairs matter. That centreline is the model's own, whose lengths agree with the drawn metal within
 0.1 percent; the test does not read the GDS.
@@ -261,9 +345,11 @@ Bench results
 
 The bench ``benches/pair_dc.sp`` biases both cells' extracted netlists with 0.55 V on the gate, the source at
 0 V and both drains at half the supply, and prints the ratio of the M1 and M1' drain currents. The bench
-``benches/spiral_ac.sp`` drives LA of each spiral cell with LB and VSS grounded and prints L and Q at 2.44 GHz.
-The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on the commit that added the
-spiral cells (values from its spec/values.csv and run logs under build/signoff/primitives/spec).
+``benches/spiral_ac.sp`` drives LA of each spiral cell with LB and VSS grounded and prints L and Q at 2.44 GHz,
+and ``benches/spiral_band.sp`` does the same from 0.5 to 7.5 GHz for Ls and Ld. The first two tables are from
+``make test`` of 2026-12-23 on the merge of the extraction repair (its ``signoff run signoff/primitives.toml``,
+values from the run logs under build/signoff/primitives/spec). The band table is from
+``signoff sim signoff/primitives.toml spiral_band --corner tt`` and ``--corner ss_hot`` on the same build.
 
 .. list-table:: Drain currents and ratio at equal bias
    :header-rows: 1
@@ -274,20 +360,20 @@ spiral cells (values from its spec/values.csv and run logs under build/signoff/p
      - Ratio, gm_cell
      - Ratio, gm_twin
    * - tt
-     - 469.5
      - 469.6
+     - 469.7
      - 2.9991
      - 3.0014
    * - ss_hot
-     - 330.9
      - 331.0
+     - 331.1
      - 2.9993
-     - 3.0011
+     - 3.0010
    * - ff_cold
      - 615.2
-     - 615.4
+     - 615.5
      - 2.9989
-     - 3.0018
+     - 3.0017
 
 The specification's range for the ratio is 2.94 to 3.06. The check by hand is 30 fingers over 10; the small
 departures come from the wiring resistance that the extraction now carries, which differs between the
@@ -304,31 +390,91 @@ interdigitated pair and the twin's two separate devices.
      - Ls twin (nH)
      - Ld twin (nH)
    * - tt
-     - 2.384
-     - 6.72
+     - 2.381
+     - 9.96
      - 10.519
-     - 6.24
-     - 2.385
-     - 10.532
+     - 8.39
+     - 2.382
+     - 10.530
    * - ss_hot
-     - 2.383
-     - 5.95
-     - 10.500
-     - 5.86
-     - 2.384
-     - 10.512
-   * - ff_cold
-     - 2.385
-     - 7.96
-     - 10.543
-     - 6.76
      - 2.387
-     - 10.555
+     - 8.79
+     - 10.534
+     - 7.83
+     - 2.388
+     - 10.545
+   * - ff_cold
+     - 2.372
+     - 11.86
+     - 10.492
+     - 9.20
+     - 2.373
+     - 10.503
 
-The inductance rows hold each spiral within 5 percent of the plan's start value. The stretch row for Ld's Q
-(at least 9.9, the figure the plan's review assumed at ss_hot) is missed at every corner: our substrate
-resistor halves Q. That is the largest open question for the sizing, which must take these figures rather than
-the plan's.
+.. list-table:: Ls and Ld across the stability range, extracted
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - Ls (nH), tt
+     - Ls Q, tt
+     - Ld (nH), tt
+     - Ld Q, tt
+     - Ls (nH), ss_hot
+     - Ls Q, ss_hot
+     - Ld (nH), ss_hot
+     - Ld Q, ss_hot
+   * - 0.5
+     - 2.391
+     - 2.68
+     - 10.088
+     - 4.38
+     - 2.392
+     - 2.27
+     - 10.084
+     - 3.71
+   * - 1
+     - 2.387
+     - 5.07
+     - 10.150
+     - 7.26
+     - 2.390
+     - 4.35
+     - 10.151
+     - 6.34
+   * - 2.44
+     - 2.381
+     - 9.96
+     - 10.519
+     - 8.39
+     - 2.387
+     - 8.79
+     - 10.534
+     - 7.83
+   * - 5
+     - 2.425
+     - 13.97
+     - 12.512
+     - 5.19
+     - 2.430
+     - 12.65
+     - 12.521
+     - 5.03
+   * - 7.5
+     - 2.529
+     - 14.36
+     - 17.687
+     - 2.45
+     - 2.534
+     - 13.35
+     - 17.658
+     - 2.41
+
+The inductance rows hold each spiral within 5 percent of the plan's start value. With the repaired model, Ld's Q
+at 2.44 GHz is 8.39 at tt and 7.83 at ss_hot, where the first model gave 6.24 and 5.86 on the first Ld, and
+Ls's is 9.96 and 8.79 against 6.72 and 5.95. The stretch row for Ld's Q (at least 9.9, the figure the plan's
+review assumed at ss_hot) is still missed at every corner. Above the band Ld's apparent inductance rises
+towards its self-resonance near 10.6 GHz, which the stability row will see. The sizing must take these figures
+rather than the plan's.
 
 The mismatch rows run 40 fixed-seed samples at tt. The mean plus and minus three sigma of the ratio spans 2.631
 to 3.380 for gm_cell (sigma about 0.12) and 2.706 to 3.309 for gm_twin (sigma about 0.10), so both stretch rows
