@@ -123,8 +123,9 @@ then reads back w, s and d within 1 nm for every spiral we tried, from one to si
 
 Both were chosen so that the model below gives the plan's start values at 2.44 GHz and 27 C with LB grounded
 (2.38 and 10.5 nH). With the repaired model, six turns of 9.8 um can't reach 10.5 nH at any diameter the PCell
-accepts, because the oxide capacitance lifts the apparent inductance at 2.44 GHz. Of the 4 to 6 turn spirals of
-6 to 16 um width that give 10.5 nH, six turns of 8 um has the highest Q (8.41 at 27 C) and a smaller outer
+accepts, because the oxide capacitance lifts the apparent inductance at 2.44 GHz. In a search of 2026-12-23
+with ``SpiralModel.impedance`` over 4 to 6 turns and widths of 6 to 16 um in 1 um steps (the diameter solved for
+10.5 nH each time, the script not kept), six turns of 8 um had the highest Q (8.41 at 27 C) and a smaller outer
 diameter than the 287 um of the first Ld. The sizing will choose both spirals again.
 
 Each spiral cell holds the spiral as a subcell inside a ptap ring on VSS, which ties the substrate under the
@@ -150,11 +151,13 @@ the edges, and the opposite side carries the current back at its own distance fr
 same current, so the solution holds skin effect on every face, crowding towards the edges and proximity between
 turns. TopMetal1 (the leads and underpasses) is solved as one 2 um strip on its own. Two sections per metal follow
 that solution within 1.5 percent from 0.5 to 7.5 GHz, at sheet resistances from 0.75 to 1.4 times the target,
-so they also hold at -40 and 125 C. Each section's resistor takes the sheet resistance and its temperature
+so they also hold at -40 and 125 C (test_ladder_follows_the_cross_section, on Ld). Each section's resistor takes the sheet resistance and its temperature
 coefficient, and its inductor does not, so its corner frequency moves with the sheet as the crowding does. The
-main inductance is lowered by the sections' sum (0.11 nH for Ls, 0.40 nH for Ld), so the DC inductance stays
-the current-sheet value. The solution's R/Rdc at 2.44 GHz is 1.30 for the measured octagon below, where the
-measurement rises 1.30 times from 0.1 to 2.44 GHz. Doubling the filament count moves it by less than 0.5 percent.
+main inductance is lowered by the sections' sum (0.11 nH for Ls, 0.40 nH for Ld, from
+``SpiralModel.ladder_inductance`` on 2026-12-23), so the DC inductance stays the current-sheet value. The
+solution's R/Rdc at 2.44 GHz is 1.30 for the measured octagon below, where the measurement rises 1.30 times from
+0.1 to 2.44 GHz (test_crowding_of_the_measured_octagon_at_band_centre), and doubling the filament count moves
+it by less than 0.5 percent (test_crowding_mesh_is_converged).
 
 The sections depend on the geometry, so the model holds a table with one entry for each spiral of the library.
 A geometry within 10 nm in w and s and 200 nm in d of an entry takes its sections, which change far less than
@@ -170,12 +173,12 @@ impedance uses the same network, so sizing and extraction see one spiral. The ox
 metal's area over its height and the fringe of its edges with the kit's Magic coefficients. Edges that face the
 next turn across s count half, which is our choice. Held against KLayout-PEX's 2.5D extraction of the bare metal
 (the spiral with its IND marker removed, so that it is extracted as wiring), in a run of 2026-12-23 under /tmp,
-the model gives 277 fF against 247 fF for Ld and 121 fF against 116 fF for Ls. The test test_model_oxide_capacitance_against_kpex_on_bare_metal
-repeats the Ls comparison in CI and allows 15 percent.
+the model gives 277 fF against 247 fF for Ld and 121 fF against 116 fF for Ls. The test
+test_model_oxide_capacitance_against_kpex_on_bare_metal repeats the Ls comparison in CI and allows 15 percent.
 
 Every element is a positive R, L or C, so the model is passive at every frequency, and its sections were fitted
-up to 20 GHz. With LB grounded, the Python model puts Ld's self-resonance at 10.6 GHz and Ls's at 27 GHz, both
-above the 7.5 GHz top of the stability range.
+up to 20 GHz. With LB grounded, ``SpiralModel.impedance`` swept in 10 MHz steps on 2026-12-23 puts Ld's
+self-resonance at 10.6 GHz and Ls's at 27 GHz, both above the 7.5 GHz top of the stability range.
 
 Held against measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -228,17 +231,20 @@ from ``python -m pairloom.spiral_check tests/fixtures/spiral/*.s2p`` on 2026-12-
      - 15 percent
 
 The first model's column holds the review's L and Q for the model with a one-sided skin factor and no substrate
-capacitance, and its resistance, which took the 2.44 GHz skin factor at every frequency. The model's inductance is 6.6 percent high, as Mohan's expression is on two turns. Its DC
-resistance is 11 and 13 percent high. The model describes the kit's PCell geometry, whose 30 um TopMetal1 leads
+capacitance, and its resistance from ``SpiralModel.resistance`` of that model (commit cb1e033) on 2026-12-23,
+which took the 2.44 GHz skin factor at every frequency. The model's inductance is 6.6 percent high, as Mohan's
+expression is on two turns. Its DC resistance is 11 and 13 percent high. The model describes the kit's PCell geometry, whose 30 um TopMetal1 leads
 (0.09 ohm) the measured device does not have in that form, because its feed lines are 56.4 um apart and were
 de-embedded. Across the band the model follows the measurement as well: at 7.5 GHz the differential Q is 21.0
-against 22.8 to 23.0, and with LB grounded 16.2 against 16.1 to 17.1.
+against 22.8 to 23.0, and with LB grounded 16.2 against 16.1 to 17.1 (``SpiralModel`` and the files read with
+``pairloom.spiral_check.impedances`` at the nearest measured point, 2026-12-23, outside CI).
 
 A Greenhouse sum of partial inductances over the spiral's centreline segments, 45 degree pairs included, comes
-out 4.8 percent under the current-sheet value for Ls, 2.7 percent under for Ld and 5.2 percent under for the
-5/2.1/60 um, two-turn check geometry; tests/test_spiral_model.py requires 10 percent. With the parallel pairs
-alone the sum falls about 30 percent short, so the 45 degree pairs matter. That centreline is the model's own, whose lengths agree with the drawn metal within
-0.1 percent; the test does not read the GDS.
+out 4.8 percent under the current-sheet value for Ls, 2.7 percent under for Ld (``SpiralModel.greenhouse`` on
+2026-12-23) and 5.2 percent under for the 5/2.1/60 um, two-turn check geometry. tests/test_spiral_model.py
+requires 10 percent. With the parallel pairs alone the sum falls about 30 percent short, so the 45 degree pairs
+matter. That centreline is the model's own, whose lengths agree with the drawn metal within 0.1 percent. The test
+does not read the GDS.
 
 Extraction
 ----------

@@ -63,6 +63,7 @@ def read_two_port(path):
     options = [line for line in text.splitlines() if line.strip().startswith("#")]
     if len(options) != 1:
         raise MeasurementError(f"{path}: expected one option line (#), found {len(options)}")
+    # scikit-rf drops a short row without a word, so every row is read here first
     rows = 0
     previous = -math.inf
     for number, line in enumerate(text.splitlines(), start=1):

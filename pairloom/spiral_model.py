@@ -98,6 +98,8 @@ FILAMENTS = (24, 8)
 # range's 7.5 GHz, because a hot or cold sheet shifts the whole response in frequency.
 LADDER_BAND = np.geomspace(0.02e9, 20e9, 28)
 LADDER_SECTIONS = 2
+# largest error of the sections against the solution, over its magnitude, anywhere in the band
+LADDER_TOLERANCE = 0.01
 
 
 def _graded(size: float, count: int) -> np.ndarray:
@@ -169,9 +171,10 @@ def ladder(width: float, spacing: float, thickness: float, diameter: float, turn
 
     start = np.log([0.3, 0.07, 1.5, 0.01][:2 * LADDER_SECTIONS])
     fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
-    if not fit.success or np.max(np.abs(fit.fun)) > 0.01:
+    error = float(np.max(np.abs(fit.fun)))
+    if not fit.success or error > LADDER_TOLERANCE:
         raise ParameterError(f"the crowding ladder of w {width * 1e6:g} um, {turns} turns does not fit its "
-                             f"cross-section within 1 percent ({np.max(np.abs(fit.fun)):.3g})")
+                             f"cross-section within {LADDER_TOLERANCE:g} ({error:.3g})")
     return tuple(tuple(float(value) for value in pair) for pair in np.exp(fit.x).reshape(-1, 2))
 
 
@@ -688,8 +691,9 @@ def library_text(models) -> str:
 
 def library_models() -> list:
     from . import library
+    from .spiral_cells import SpiralCell
 
-    return [cell.model() for cell in library.cells() if hasattr(cell, "spiral")]
+    return [cell.model() for cell in library.cells() if isinstance(cell, SpiralCell)]
 
 
 def main(argv=None) -> int:

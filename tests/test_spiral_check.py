@@ -45,8 +45,11 @@ def test_measured_figures_by_hand():
 
 # Synthetic measurements: a series R and L between the ports, with 1 Gohm from each port to ground
 
-def series_network(path, resistance_dc, resistance_band, inductance):
-    frequencies = np.array([0.1e9, 0.5e9, 1e9, 2e9, 2.44e9, 3e9])
+FREQUENCIES = (0.1e9, 0.5e9, 1e9, 2e9, 2.44e9, 3e9)
+
+
+def series_network(path, resistance_dc, resistance_band, inductance, frequencies=FREQUENCIES):
+    frequencies = np.array(frequencies)
     rise = ((frequencies - frequencies[0]) / (2.44e9 - frequencies[0])) ** 2
     series = resistance_dc + (resistance_band - resistance_dc) * rise
     series = series + 2j * math.pi * frequencies * inductance
@@ -59,43 +62,52 @@ def series_network(path, resistance_dc, resistance_band, inductance):
     return read_two_port(path)
 
 
-def model_figures():
+def measured_like_the_model(path, figure, factor, frequencies=FREQUENCIES):
+    """A series network whose one figure is the model's over `factor`, the others the model's own."""
     model = measured_model()
     value = model.differential_impedance(Q_(2.44, "GHz"))
-    return model.resistance().magnitude, value.imag / OMEGA, value.imag / value.real
+    resistance, inductance, quality = model.resistance().magnitude, value.imag / OMEGA, value.imag / value.real
+    if figure == "L (nH)":
+        inductance /= factor
+    elif figure == "Q":
+        quality /= factor
+    else:
+        resistance /= factor
+    return series_network(path, resistance, OMEGA * inductance / quality, inductance, frequencies)
 
 
 def finding(findings, connection, figure):
     return next(each for each in findings if each.connection == connection and each.figure == figure)
 
 
-@pytest.mark.parametrize("factor, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
-def test_inductance_just_inside_and_past_the_limit(factor, passed, tmp_path):
-    resistance, inductance, quality = model_figures()
-    measured = inductance / factor
-    network = series_network(tmp_path / "case.s2p", resistance, OMEGA * measured / quality, measured)
-    result = finding(hold(measured_model(), network, "case"), "differential", "L (nH)")
+@pytest.mark.parametrize("figure, factor, passed", [
+    ("L (nH)", 1.099, True), ("L (nH)", 1.101, False), ("L (nH)", 0.901, True), ("L (nH)", 0.899, False),
+    ("Q", 1.199, True), ("Q", 1.201, False), ("Q", 0.801, True), ("Q", 0.799, False),
+    ("R (ohm)", 1.149, True), ("R (ohm)", 1.151, False), ("R (ohm)", 0.851, True), ("R (ohm)", 0.849, False),
+])
+def test_each_figure_just_inside_and_past_its_limit(figure, factor, passed, tmp_path):
+    network = measured_like_the_model(tmp_path / "case.s2p", figure, factor)
+    result = finding(hold(measured_model(), network, "case"), "differential", figure)
     assert result.error == pytest.approx(factor - 1, abs=2e-4)
     assert result.passed is passed
+    if figure == "R (ohm)":
+        assert result.frequency == pytest.approx(0.1e9)
 
 
-@pytest.mark.parametrize("factor, passed", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
-def test_quality_just_inside_and_past_the_limit(factor, passed, tmp_path):
-    resistance, inductance, quality = model_figures()
-    network = series_network(tmp_path / "case.s2p", resistance, OMEGA * inductance / (quality / factor), inductance)
-    result = finding(hold(measured_model(), network, "case"), "differential", "Q")
-    assert result.error == pytest.approx(factor - 1, abs=2e-4)
-    assert result.passed is passed
+def test_lowest_point_just_low_enough_and_just_too_high(tmp_path):
+    low = measured_like_the_model(tmp_path / "low.s2p", "Q", 1.0, (0.2e9, 1e9, 2.44e9, 3e9))
+    assert hold(measured_model(), low, "low")[-1].frequency == pytest.approx(0.2e9)
+    high = measured_like_the_model(tmp_path / "high.s2p", "Q", 1.0, (0.2001e9, 1e9, 2.44e9, 3e9))
+    with pytest.raises(MeasurementError, match="can't stand for DC"):
+        hold(measured_model(), high, "high")
 
 
-@pytest.mark.parametrize("factor, passed", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
-def test_dc_resistance_just_inside_and_past_the_limit(factor, passed, tmp_path):
-    resistance, inductance, quality = model_figures()
-    network = series_network(tmp_path / "case.s2p", resistance / factor, OMEGA * inductance / quality, inductance)
-    result = finding(hold(measured_model(), network, "case"), "differential", "R (ohm)")
-    assert result.frequency == pytest.approx(0.1e9)
-    assert result.error == pytest.approx(factor - 1, rel=1e-6)
-    assert result.passed is passed
+def test_band_centre_just_inside_and_just_past_the_measured_range(tmp_path):
+    inside = measured_like_the_model(tmp_path / "inside.s2p", "Q", 1.0, (0.1e9, 1e9, 2.44e9))
+    assert finding(hold(measured_model(), inside, "inside"), "differential", "Q").passed
+    short = measured_like_the_model(tmp_path / "short.s2p", "Q", 1.0, (0.1e9, 1e9, 2.4399e9))
+    with pytest.raises(MeasurementError, match="outside the measured"):
+        hold(measured_model(), short, "short")
 
 
 def test_limits_are_the_stated_ones():

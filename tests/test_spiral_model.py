@@ -328,6 +328,26 @@ def test_ladder_follows_the_cross_section(sheet):
     assert fitted.imag == pytest.approx(solved.imag, rel=0.005)
 
 
+def test_ladder_refuses_a_fit_just_past_its_tolerance(monkeypatch):
+    fit = ladder.__wrapped__
+    geometry = (*MEASURED, 0.011)
+    sections = fit(*geometry)
+    frequencies = spiral_model.LADDER_BAND
+    omega = 2 * np.pi * frequencies
+    solved = crowding(*MEASURED, 0.011, frequencies)
+    static = crowding(*MEASURED, 0.011, [1e3])[0].imag / (2 * np.pi * 1e3)
+    scale = MU0 * MEASURED[0] / 0.011
+    fitted = 1 + 1j * omega * static + sum(a * 1j * omega * b * scale / (1 + 1j * omega * b * scale)
+                                           - 1j * omega * a * b * scale for a, b in sections)
+    error = (fitted - solved) / np.abs(solved)
+    worst = float(np.max(np.abs(np.concatenate([error.real, error.imag]))))
+    monkeypatch.setattr(spiral_model, "LADDER_TOLERANCE", worst * 1.01)
+    assert np.ravel(fit(*geometry)) == pytest.approx(np.ravel(sections))
+    monkeypatch.setattr(spiral_model, "LADDER_TOLERANCE", worst * 0.99)
+    with pytest.raises(ParameterError, match="does not fit"):
+        fit(*geometry)
+
+
 # Substrate network
 
 def test_outside_elements_are_oxide_then_silicon_at_each_end():
