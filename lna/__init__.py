@@ -1,0 +1,1 @@
+"""The programmable LNA: its description, sizing and sensitivity study."""
