@@ -51,6 +51,10 @@ class Values:
     cblock: float
     ls: SpiralModel
     ld: SpiralModel
+    # The sizing's search scales a spiral's impedances by these factors, for an inductance between drawn
+    # geometries; a design that is written out has both at 1.
+    ls_scale: float = 1.0
+    ld_scale: float = 1.0
 
     def __post_init__(self):
         for name in ("lg", "lg_q", "cex", "c1", "c2", "rb", "cblock"):
@@ -138,12 +142,12 @@ class Network:
                     vector[p] += block[r, 0]
             self.noise.append((vector, 4 * BOLTZMANN * self.kelvin * finger["cs.rg"] / count))
 
-    def spiral(self, model: SpiralModel, la: str, lb: str, corner: Corner, frequency: float):
-        series, shunt = spiral_branches(model, frequency, corner.temp, corner.params.get("rsh_tm1", 0.018),
-                                        corner.params.get("rsh_tm2", 0.011))
-        self.admittance(la, lb, 1 / series)
-        self.admittance(la, "0", 1 / shunt)
-        self.admittance(lb, "0", 1 / shunt)
+    def spiral(self, model: SpiralModel, la: str, lb: str, corner: Corner, frequency: float, scale: float = 1.0):
+        series, shunt = spiral_branches(model, frequency, corner.temp, corner.params["rsh_tm1"],
+                                        corner.params["rsh_tm2"])
+        self.admittance(la, lb, 1 / (series * scale))
+        self.admittance(la, "0", scale / shunt)
+        self.admittance(lb, "0", scale / shunt)
 
 
 @dataclass(frozen=True)
@@ -185,7 +189,7 @@ def build(values: Values, finger: Finger, mode: str, corner: Corner, frequency: 
     # input: gate feed from the decoupled bias node, Cex, Ls
     network.admittance("rfin", "0", 1 / values.rb)
     network.capacitor("rfin", "s", values.cex * scale)
-    network.spiral(values.ls, "s", "0", corner, frequency)
+    network.spiral(values.ls, "s", "0", corner, frequency, values.ls_scale)
 
     # M1 under M2, always on
     network.device(finger, "cs", n1, "rfin", "x1", "s", True, True)
@@ -203,7 +207,7 @@ def build(values: Values, finger: Finger, mode: str, corner: Corner, frequency: 
         network.device(finger, "off", n1p, "0", off, "x2", False, False)
 
     # load and output divider
-    network.spiral(values.ld, "out", "0", corner, frequency)
+    network.spiral(values.ld, "out", "0", corner, frequency, values.ld_scale)
     network.capacitor("out", "rfout", values.c1 * scale)
     network.capacitor("rfout", "0", values.c2 * scale)
     return network

@@ -223,6 +223,13 @@ class DeviceData:
             values[name] = math.exp(value) if kind == "log" else value
         return Finger(values)
 
+    def current(self, vgs: float) -> float:
+        """Drain current of one finger of M1 under its cascode (A), the one column the bias loop needs."""
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise DeviceDataError(f"{self.corner}: vgs {vgs:.4f} V is outside the table's "
+                                  f"{self.vgs[0]:.2f} to {self.vgs[-1]:.2f} V")
+        return math.exp(float(self._splines["cs.ids"][1](vgs)))
+
     def vgs_for(self, current: float, role: str = "cs") -> float:
         """Gate voltage at which one finger in `role` carries `current` (A)."""
         kind, spline = self._splines[f"{role}.ids"]
