@@ -22,9 +22,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SOURCES := $(wildcard pairloom/*.py) pyproject.toml
 
-.PHONY: all views extracted test unit signoff doc clean commit-views check-layout kit-lvs
+.PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs
 
-all: views extracted
+all: views extracted sizing sensitivity
 
 # every package, and setuptools for the editable build, pinned in constraints.txt
 $(BIN)/pairloom: pyproject.toml constraints.txt
@@ -58,7 +58,23 @@ build/.extracted: build/.views .venv-pex/bin/kpex
 
 extracted: build/.extracted
 
-unit: $(BIN)/pairloom .venv-pex/bin/kpex
+# the LNA sized for its worst corner, and its sensitivity table, from the committed device data and bias laws
+LNA_SOURCES := $(wildcard lna/*.py) tests/cases/device_data/sg13_lv_nmos.csv tests/cases/bias/bias.csv \
+  signoff/lna.limits.toml
+
+build/sizing/description.toml: $(BIN)/pairloom $(LNA_SOURCES) pairloom/spiral_model.py
+	@mkdir -p build/sizing
+	$(BIN)/python -m lna.sizing --description $@ --tables build/sizing/sizing_tables.inc
+
+sizing: build/sizing/description.toml
+
+build/sensitivity/sensitivity.rst: $(BIN)/pairloom $(LNA_SOURCES) lna/description.toml
+	@mkdir -p build/sensitivity
+	$(BIN)/python -m lna.sensitivity --out $@ --work build/sensitivity
+
+sensitivity: build/sensitivity/sensitivity.rst
+
+unit: $(BIN)/pairloom .venv-pex/bin/kpex sizing sensitivity
 	$(BIN)/python -m pytest -q
 
 signoff: extracted
@@ -85,8 +101,11 @@ doc: views
 clean:
 	rm -rf build
 
-# committed copies of the small views, compared by signoff's rebuilt check, and the spiral model for the
-# library's spirals, compared by tests/test_spiral_model.py
-commit-views: views
+# committed copies of the small views, compared by signoff's rebuilt check, the spiral model for the
+# library's spirals, compared by tests/test_spiral_model.py, and the sizing's description and tables
+commit-views: views sizing sensitivity
 	cp build/lef/*.lef views/lef/
 	$(BIN)/python -m pairloom.spiral_model models/spiral.lib
+	cp build/sizing/description.toml lna/description.toml
+	cp build/sizing/sizing_tables.inc doc/sizing_tables.inc
+	cp build/sensitivity/sensitivity.rst doc/sensitivity.rst

@@ -226,7 +226,8 @@ copy, and the spiral model was held against a measured SG13G2 spiral (2 turns, w
        specification's 0.55 mA), while a constant-gm reference raises the current where mobility falls.
      - The sizing compares a plain mirror, a constant-gm reference and a blend at every corner and picks one,
        and the bias cell is built to it.
-     - Not written yet: the sizing and the bias cell's current rows at seven corners.
+     - The bias-law table of the sizing (doc/sizing.rst, ``make sizing``); the bias cell's own current rows at
+       seven corners come with the bias cell.
 
 Budgets that closed
 -------------------

@@ -97,3 +97,15 @@ def zin_deck(values: Values, corner: Corner, gate_voltage: float, mode: str, fre
               "let re = real(v(rfin))", "let im = imag(v(rfin))",
               'echo "zin_re = $&re"', 'echo "zin_im = $&im"', ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sweep_deck(values: Values, corner: Corner, gate_voltage: float, mode: str, start: float, stop: float,
+               points: int, models: Path) -> str:
+    """|S11| in dB over a linear sweep, written by wrdata to s11.txt beside the deck."""
+    lines = [f"* LNA at schematic level, {mode}, S11 sweep", corner.header(), f'.include "{models}"']
+    lines += circuit(values, corner, gate_voltage, mode)
+    lines += ["", "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+              "", ".control", "set num_threads=1", f"sp lin {points} {start:.9g} {stop:.9g} 0",
+              "let s11_db = db(s_1_1)", "wrdata s11.txt s11_db", f'echo "points = $&length(s11_db)"'.replace(
+                  "$&length(s11_db)", "{points}"), ".endc", ".end", ""]
+    return "\n".join(lines).replace("{points}", str(points))

@@ -20,6 +20,7 @@ from scipy.optimize import brentq
 
 from pairloom.library import ld_spiral, ls_spiral
 from pairloom.spiral_model import SpiralModel
+from pairloom.units import ParameterError
 
 from . import ngspice, schematic
 from .circuit import CENTRE, Values, spiral_branches
@@ -97,6 +98,23 @@ def voltage_gain(inputs: Inputs) -> complex:
         (inputs.rs + input_impedance(inputs)) * 1j * inputs.omega * inputs.cgs)
 
 
+def noise_factor(inputs: Inputs, gd0: float, gamma: float, delta: float, correlation: float) -> float:
+    """The reference's Section 3.4 noise factor of the matched stage, with chi_d and Q as it defines them.
+
+    omega_0 is the input resonance and omega_T is gm over Cgs; `correlation` is the magnitude c of the gate and
+    drain noise correlation.
+    """
+    for name, value in (("gd0", gd0), ("gamma", gamma), ("delta", delta)):
+        if not value > 0:
+            raise SensitivityError(f"{name}: {value!r} must be positive")
+    omega_0 = 2 * math.pi * match_frequency(inputs)
+    omega_t = inputs.gm / inputs.cgs
+    quality = math.sqrt(inputs.lg + inputs.ls) / (2 * inputs.rs * math.sqrt(inputs.cgs))
+    chi = inputs.gm / gd0 * math.sqrt(delta / (5 * gamma))
+    return 1 + omega_0 * gamma * gd0 * (1 - 2 * correlation * chi + (4 * quality ** 2 + 1) * chi ** 2) / (
+        2 * omega_t * inputs.gm * quality)
+
+
 def figures(inputs: Inputs) -> dict:
     """Gain in dB, f_in in Hz and |Zin| in ohm."""
     return {"gain": 20 * math.log10(abs(voltage_gain(inputs))), "f_in": match_frequency(inputs),
@@ -156,6 +174,16 @@ def provisional() -> DesignPoint:
                     model(ls_spiral()), model(ld_spiral()))
     data = committed()["tt"]
     return DesignPoint(values, data.vgs_for(15e-6), corner("tt"), data)
+
+
+def described_point(path=None) -> DesignPoint:
+    """The sized design of the LNA's description at tt, M1's gate at its bias law's voltage."""
+    from . import bias, description
+
+    found = description.load(path) if path else description.load()
+    data = committed()["tt"]
+    gate = bias.law(found.law).gate_voltage("tt", found.design_current)
+    return DesignPoint(found.values, gate, corner("tt"), data)
 
 
 def _spiral(model: SpiralModel, where: Corner) -> tuple[complex, complex]:
@@ -560,16 +588,17 @@ def main(argv=None) -> int:
                                      description="analytic sensitivities of the LNA beside ngspice's")
     parser.add_argument("--out", required=True, help="document to write")
     parser.add_argument("--work", default="build/sensitivity", help="run folders")
+    parser.add_argument("--description", default=None, help="the LNA's description (lna/description.toml)")
     arguments = parser.parse_args(argv)
 
     # two runs at once at most, beside the other jobs on the machine
     os.environ["PAIRLOOM_JOBS"] = str(min(ngspice.workers(), 2))
-    point = provisional()
     try:
+        point = described_point(arguments.description)
         simulated_values, nominal = simulated(point, Path(arguments.work))
         found = rows(analytic(point), simulated_values)
-        text = document(point, found, nominal, "the provisional sizing that the study was developed with")
-    except (ngspice.SpiceError, SensitivityError, DeviceDataError) as error:
+        text = document(point, found, nominal, "the sized design of lna/description.toml")
+    except (ngspice.SpiceError, SensitivityError, DeviceDataError, ParameterError) as error:
         print(f"lna.sensitivity: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(text)

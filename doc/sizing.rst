@@ -1,0 +1,125 @@
+Sizing of the LNA
+=================
+
+The LNA is sized by ``python -m lna.sizing``, which ``make sizing`` runs. It maximises the lowest MG-LP gain at
+2.44 GHz over the seven corners of the specification, while it holds a margin inside every other row of the
+specification at every corner: S11 over the band in every mode, both current rows and their ratio at 1.2 V,
+the MG-LP noise figure over the band and both gain steps. The result is written into ``lna/description.toml``,
+which the netlist will read, and the tables below into ``doc/sizing_tables.inc``. Both are generated files,
+committed with their generator, and a test holds the committed description to the one that ``make`` sizes.
+
+Every figure in the tables comes from the run that the include file's first line names. Figures in the text
+name their run where they are given.
+
+The model
+---------
+
+The sizing predicts each corner with a small-signal model of the whole circuit (``lna/circuit.py``): the ports,
+the DC block and Lg off chip, the pad and ESD capacitance at RFIN and RFOUT, the gate feed Rb, Cex, Ls, M1 and
+M2, M1' with M3 and M4 in the state of the mode, Ld and the divider C1 and C2. The nodal matrix is solved at
+each frequency, the S-parameters are taken in 50 ohm, and the noise figure is the two-port one with a 290 K
+source and a noiseless load.
+
+The transistors come from device data (``tests/cases/device_data/``). ngspice sweeps one sg13_lv_nmos finger of
+1.4/0.13 um, the kit's RF model (rfmode=1), over the gate voltage from 0.35 to 0.70 V at every corner and, for
+the current rows, at 1.2 V where the corner's supply differs. Each finger sits in its own role in the LNA: M1
+under its cascode, the cascode above it, a cascode that is switched off, M1' starved in MG-LP with both of its
+cascodes off. For each role the deck records the 3 by 3 admittance matrix over gate, drain and source at
+2.44 GHz (bulk at VSS), the drain current and its noise, and the gate resistance. A device of n fingers is n
+times a finger, which is how the layout draws it and how KLayout-PEX extracts it. The drain noise is the
+model's own channel noise, and the gate resistance is a noise voltage in series with the gate. The gate's
+induced noise is not modelled, which makes the predicted noise figure slightly optimistic.
+
+Note that the RF model's gate resistance is large: 115 ohm a finger as the operating point reports it, and
+213 ohm as the real part of the gate impedance at 2.44 GHz, against 72 ohm with rfmode=0. A device of n
+fingers as one instance (ng=n) gets a per-instance part of 40 ohm that n separate fingers don't have, so the
+schematic-level decks write one instance a finger. The KLayout-PEX netlists give every finger rfmode=0, so
+the sign-off benches will see less gate resistance than the sizing assumes.
+
+The spirals are their own model (``pairloom/spiral_model.py``) at the corner's temperature and sheet resistance.
+During the search a spiral's impedances are scaled for an inductance between drawn geometries; the result is
+then drawn as the spiral of the library's width, space and turns whose inductance is the searched one, and the
+other parts are searched once more around the drawn spirals. The MIM capacitors are ideal values scaled by the
+corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz.
+
+Pad and ESD
+-----------
+
+RFIN and RFOUT each reach the board through an 80 um square bond pad on TopMetal2 alone, protected by the kit's
+2 kV ESD diodes (diodevdd_2kv from the pad to VDD and diodevss_2kv from VSS to the pad), as ``lna/pad.py``
+describes. The pad's capacitance comes from its area and the process specification's area capacitances of the
+layers below it in series, plus the kit's TopMetal2 fringe. The diodes' capacitance comes from ngspice on the
+kit's models at the pad's voltage (0.55 V at RFIN, 0 V at RFOUT), held to their model cards. The description
+holds the value at tt, and every bench to come places it between the lna cell and the off-chip parts. Over
+every corner, RFIN's gate bias from 0.40 to 0.70 V and the pad's spread, RFIN ranges from 86.4 to 105.5 fF and
+RFOUT from 88.7 to 108.7 fF (``python -m lna.pad``). The datasheet will state this range for S11.
+
+Adding the layers in series treats the missing metal layers as zero thickness, so the pad's capacitance is
+higher than the kit's Magic rules give for TopMetal2 to substrate (about 31 fF against 44 fF). The stated
+range therefore does not reach down to the Magic figure, and that test case is listed as a miss.
+
+Bias law
+--------
+
+M1 and M1' get their gate voltage through Rb from a mirror finger of the same 1.4/0.13 um size, so they copy
+its current density. ``lna/bias.py`` builds three references at schematic level with kit devices and rppd:
+a plain mirror fed by a resistor from VDD, a beta multiplier (constant gm) copied into the mirror finger, and a
+blend with half of each at tt. Each is tabulated over the design current at every corner
+(``tests/cases/bias/``). The sizing searches each law's passives at 30 fingers. For each law the design current
+is the highest at which both current rows and their ratio hold their margin at every corner at 1.2 V, because
+the current rows don't depend on the passives and the gain only rises with the current.
+
+The current rows bind at ff_hot, where the M1 current of every law is highest, while the gain row binds where
+the current is lowest. So the law that wins is the one whose M1 current spreads least over the corners, not the
+one that holds gm. The comparison is in the bias-law table below, and the chosen law is the one with the highest
+lowest MG-LP gain among those that hold every other margin.
+
+Margins
+-------
+
+The sizing holds these margins inside the specification's limits, for extraction and mismatch to fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Margin
+   * - S11 in HG, MG-LP and LG over the band
+     - 1 dB
+   * - MG-LP noise figure over the band
+     - 0.3 dB
+   * - Gain steps, HG over MG-LP and MG-LP over LG
+     - 0.1 dB at each end of the window
+   * - Supply current in MG-LP and HG at 1.2 V
+     - 10 uA
+   * - HG over MG-LP current
+     - 0.02
+
+The search runs SLSQP twice. It first finds the point where the least of all scaled margins (the MG-LP gain's
+over 8 dB among them) is largest. Where that point clears every row, it then raises the lowest MG-LP gain with
+every other margin held. S11 and the noise figure enter at both band edges and at 2.44 GHz, and the predicted
+figures below are read at 16 points over the band.
+
+Results
+-------
+
+.. include:: sizing_tables.inc
+
+The second table compares the three bias laws. The third gives every row at every corner, with the margin to
+the specification's limit in brackets (negative where the row is missed). The fourth holds the sizing's model
+against ngspice at schematic level at tt, with the same parts, the spiral model of exactly these spirals and
+one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 percent, the MG-LP gain within
+1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
+
+The paper's Table VI was re-derived at tt alone, at its MG-LP current of 0.43 mA and with 30 fingers, by the same
+search with the pad in place. The paper used no pad, L 0.12 um and another kit, so only the pattern can be
+compared: with the pad at RFIN our input needs a larger Ls and Lg and almost no Cex.
+
+Not done here
+-------------
+
+The drawn cells of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers, Ls 2.38 nH
+and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
+and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
+pair and spirals can be drawn by the primitives. Rb is held at 10 kohm and is not searched. The S11 over the
+pad's capacitance range, the crossings and the mismatch spread are not part of the sizing.
