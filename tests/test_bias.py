@@ -5,7 +5,7 @@ import pytest
 
 from lna import bias
 from lna.corners import corner
-from lna.device_data import data_corners
+from lna.device_data import committed, data_corners
 from lna.ngspice import run, run_many
 
 DESIGN = 15e-6
@@ -13,6 +13,8 @@ DESIGN = 15e-6
 # the substrate, and its body effect lowers the current by some 10 percent; the square law itself is only
 # approximate at gm/Id of 6 to 9 1/V. A factor of 2 (K or R wrong by a factor of 4 or 1.4) is far outside.
 FACTOR = 1.25
+# M1 against the replica's mirror device, relative; the diode-connected mirror was 13 percent off
+MATCH = 0.05
 
 
 def textbook(gm: float, current: float, resistance: float) -> float:
@@ -29,9 +31,11 @@ def within(ratio: float) -> bool:
 
 @pytest.mark.parametrize("design", bias.GRID)
 def test_plain_current_by_hand(design):
+    # VDD less the PMOS diode's drop across the resistor, and the copy on top
     law, current = bias.law("plain"), design * 1e-6
-    hand = (corner("tt").vdd - law.gate_voltage("tt", current)) / law.resistors(current)["bias"].resistance
-    assert hand == pytest.approx(law.branch_current("tt", current), rel=0.05)
+    hand = law.figure("diode_voltage", "tt", current) / law.resistors(current)["bias"].resistance
+    assert hand == pytest.approx(law.figure("reference_current", "tt", current), rel=0.05)
+    assert (1 + bias.PLAIN_RATIO) * hand == pytest.approx(law.branch_current("tt", current), rel=0.05)
 
 
 @pytest.mark.parametrize("name", ["constant_gm", "blend"])
@@ -78,24 +82,56 @@ def test_tt_gives_the_design_current(name):
 @pytest.mark.parametrize("name", bias.LAWS)
 def test_branches_within_budget_at_every_corner_at_1v2(name):
     law = bias.law(name)
+    for design in bias.GRID:
+        for item in data_corners():
+            if item.vdd == 1.2:
+                assert law.branch_current(item.name, design * 1e-6) <= bias.BUDGET, (item.name, design)
+
+
+def mirror_matches(name, designs):
+    data, law = committed(), bias.law(name)
+    for design in designs:
+        for item in data_corners():
+            gate = law.gate_voltage(item.name, design * 1e-6)
+            mirror = law.figure("mirror_current", item.name, design * 1e-6)
+            assert data[item.name].current(gate) == pytest.approx(mirror, rel=MATCH), (item.name, design)
+
+
+@pytest.mark.parametrize("name", bias.LAWS)
+def test_mirror_carries_the_current_of_m1_at_15ua(name):
+    mirror_matches(name, [15])
+
+
+# At the low end of the grid the sink's shift leaves the replica cascode short of M2's drain voltage, and
+# M1 runs 5 to 8.5 percent over the mirror device at ff_hot at 1.2 V.
+@pytest.mark.xfail(strict=True, reason="M1 over the mirror device by more than MATCH at ff_hot@1.2V below 14 uA")
+@pytest.mark.parametrize("name", bias.LAWS)
+def test_mirror_carries_the_current_of_m1_over_the_grid(name):
+    mirror_matches(name, bias.GRID)
+
+
+@pytest.mark.parametrize("name", bias.LAWS)
+def test_copies_stay_in_saturation(name):
+    law = bias.law(name)
     for item in data_corners():
-        if item.vdd == 1.2:
-            assert law.branch_current(item.name, DESIGN) <= bias.BUDGET, item.name
+        assert item.vdd - law.figure("drain_voltage", item.name, DESIGN) > 0.2, item.name
 
 
 def test_blend_is_half_each_at_tt():
     blend = bias.law("blend")
+    # the copy feeds the sink as well as the mirror device
     copy = 5 * blend.figure("reference_current", "tt", DESIGN)
-    assert copy == pytest.approx(DESIGN / 2, rel=0.02)
+    assert copy == pytest.approx((DESIGN + blend.figure("sink_current", "tt", DESIGN)) / 2, rel=0.02)
 
 
 # start-up
 
 def startup_deck(item, subcircuits: str) -> str:
-    length = bias.law("constant_gm").resistors(DESIGN)["source"].length
+    resistors = bias.law("constant_gm").resistors(DESIGN)
     vdd = f"{item.vdd:g}"
     return (f"* constant_gm from its zero-current state\n{item.header()}{subcircuits}\n"
-            f"Vdd vdd 0 {{vdd}}\nXlaw vdd g constant_gm source={length:.3f}u\n"
+            f"Vdd vdd 0 {{vdd}}\nXlaw vdd g constant_gm source={resistors['source'].length:.3f}u "
+            f"shift={resistors['shift'].length:.3f}u\n"
             f".ic v(xlaw.xcore.vn)=0 v(xlaw.xcore.vs)=0 v(g)=0 v(xlaw.xcore.vp)={vdd} v(xlaw.xcore.kick)={vdd}\n"
             ".control\nset num_threads=1\ntran 10n 20u uic\n"
             "meas tran early find i(vdd) at=2u\nmeas tran late find i(vdd) at=20u\n.endc\n.end\n")
@@ -139,22 +175,22 @@ def test_check_fails_just_past(error, cold, message):
 
 # interface
 
-@pytest.mark.parametrize("current", [10e-6, 10 * 1e-6, 22e-6, 22 * 1e-6])
+@pytest.mark.parametrize("current", [10e-6, 10 * 1e-6, 15e-6, 15 * 1e-6])
 def test_grid_edges_are_inside(current):
     law = bias.law("blend")
     assert 0.3 < law.gate_voltage("tt", current) < 0.8
     assert law.branch_current("ss_cold", current) > 0
-    assert set(law.resistors(current)) == {"bias", "source"}
+    assert set(law.resistors(current)) == {"bias", "source", "shift"}
 
 
-@pytest.mark.parametrize("current", [9.99e-6, 22.01e-6])
+@pytest.mark.parametrize("current", [9.99e-6, 15.01e-6])
 @pytest.mark.parametrize("method", ["gate_voltage", "branch_current"])
 def test_design_current_just_outside_the_grid_fails(current, method):
     with pytest.raises(bias.BiasError, match="design_current"):
         getattr(bias.law("plain"), method)("tt", current)
 
 
-@pytest.mark.parametrize("current", [9.99e-6, 22.01e-6])
+@pytest.mark.parametrize("current", [9.99e-6, 15.01e-6])
 def test_resistor_just_outside_the_grid_fails(current):
     with pytest.raises(bias.BiasError, match="design_current"):
         bias.law("constant_gm").resistors(current)
@@ -172,10 +208,10 @@ def test_unknown_law_fails():
 
 def test_interpolation_between_grid_points():
     law = bias.law("constant_gm")
-    low, high = law.gate_voltage("ff_hot", 15e-6), law.gate_voltage("ff_hot", 16e-6)
-    assert low < law.gate_voltage("ff_hot", 15.5e-6) < high
-    resistors = {key: value.length for key, value in law.resistors(15.5e-6).items()}
-    assert law.resistors(16e-6)["source"].length < resistors["source"] < law.resistors(15e-6)["source"].length
+    low, high = law.gate_voltage("ff_hot", 14e-6), law.gate_voltage("ff_hot", 15e-6)
+    assert low < law.gate_voltage("ff_hot", 14.5e-6) < high
+    resistors = {key: value.length for key, value in law.resistors(14.5e-6).items()}
+    assert law.resistors(15e-6)["source"].length < resistors["source"] < law.resistors(14e-6)["source"].length
     assert round(resistors["source"] / 0.005) * 0.005 == pytest.approx(resistors["source"], abs=1e-9)
 
 
@@ -184,7 +220,8 @@ def test_resistance_from_the_process_specification():
 
 
 def test_devices_of_each_law():
-    assert set(bias.law("plain").devices) == {"mirror"}
+    assert set(bias.law("plain").devices) == {"mirror", "cascode", "sink", "diode_plain", "copy_plain"}
+    assert bias.law("plain").devices["cascode"] == bias.law("plain").devices["mirror"]
     assert bias.law("constant_gm").devices["k"] == "sg13_lv_nmos w=1u l=8u m=4"
     assert bias.law("blend").devices["copy_blend"].endswith("m=5")
 
