@@ -9,7 +9,8 @@ which the netlist will read, and the tables below into ``doc/sizing_tables.inc``
 committed with their generator, and a test holds the committed description to the one that ``make`` sizes.
 
 Every figure in the tables comes from the run that the include file's first line names. Figures in the text
-name their run where they are given.
+name their run where they are given. The sensitivity table of the sized design, against the equations of "Sensitivity
+Analysis for Fault-analysis and Tolerance in RF Front-end Circuitry", is in doc/sensitivity.rst.
 
 The model
 ---------
@@ -69,10 +70,18 @@ blend with half of each at tt. Each is tabulated over the design current at ever
 is the highest at which both current rows and their ratio hold their margin at every corner at 1.2 V, because
 the current rows don't depend on the passives and the gain only rises with the current.
 
+The mirror finger sits in a replica of M1's stack, under a cascode finger whose gate is at VDD as M2's, and its
+gate is one rppd drop below that cascode's drain. M1 then carries the mirror's current within 0.9 to 4.2 percent
+at 15 uA a finger at every corner (``python -m lna.bias`` and its test), where a diode-connected mirror finger
+left M1 13 percent over it at ff_hot and 9 percent under it at ss_cold.
+
 The current rows bind at ff_hot, where the M1 current of every law is highest, while the gain row binds where
 the current is lowest. So the law that wins is the one whose M1 current spreads least over the corners, not the
-one that holds gm. The comparison is in the bias-law table below, and the chosen law is the one with the highest
-lowest MG-LP gain among those that hold every other margin.
+one that holds gm. Over the four corners at 1.2 V, M1's current spreads 1.45 times with the plain mirror,
+1.95 times with the blend and 2.60 times with the beta multiplier, whose current rises at hot, where mobility
+falls, and falls at ss_cold. The chosen law is the one with the highest lowest MG-LP gain among those that hold
+every other margin, which is the plain mirror: 8.26 dB at 30 fingers against 7.94 dB for the blend and 7.62 dB
+for the beta multiplier, which hold neither the gain nor every margin (the bias-law table below).
 
 Margins
 -------
@@ -111,6 +120,12 @@ against ngspice at schematic level at tt, with the same parts, the spiral model 
 one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 percent, the MG-LP gain within
 1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
 
+The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt. Its lowest MG-LP gain
+is 8.41 dB, at ss_fastpass, and its worst S11 over the band is -12.47 dB (LG at ss_fastpass), 2.47 dB inside
+the limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly the one held (0.1 dB at
+ss_hot and 10 uA at ff_hot), so these two rows bind the design. These figures are from the run of
+``make sizing`` of 2026-12-23 that wrote the committed description.
+
 The paper's Table VI was re-derived at tt alone, at its MG-LP current of 0.43 mA and with 30 fingers, by the same
 search with the pad in place. The paper used no pad, L 0.12 um and another kit, so only the pattern can be
 compared: with the pad at RFIN our input needs a larger Ls and Lg and almost no Cex.
@@ -121,5 +136,5 @@ Not done here
 The drawn cells of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers, Ls 2.38 nH
 and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
 and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
-pair and spirals can be drawn by the primitives. Rb is held at 10 kohm and is not searched. The S11 over the
+pair and spirals can be drawn by the primitives. Rb is held at 50 kohm and is not searched; against 10 kohm it gains 0.4 dB of worst-corner gain (a probe of the previous sizing on 2026-12-23). The S11 over the
 pad's capacitance range, the crossings and the mismatch spread are not part of the sizing.

@@ -151,7 +151,6 @@ def predicted(sized):
                               sizing.REPORT_FREQUENCIES)
 
 
-@pytest.mark.xfail(strict=True, reason="the sized design is predicted below 8 dB at ss_hot; listed under miss:")
 def test_predicted_mg_gain_at_ss_hot_meets_the_row(predicted):
     assert predicted["ss_hot"].s21["mg"] >= 8.0
 
