@@ -104,6 +104,10 @@ The sizing holds these margins inside the specification's limits, for extraction
    * - HG over MG-LP current
      - 0.02
 
+The last search, around the drawn spirals, also holds S11 at the specification's limit (with no margin) at both
+ends of the pad's range, 86.4 and 105.5 fF at RFIN with the matching RFOUT values, in every mode at every
+corner. The tables give the RFIN capacitance range over which S11 then holds.
+
 The search runs SLSQP twice. It first finds the point where the least of all scaled margins (the MG-LP gain's
 over 8 dB among them) is largest. Where that point clears every row, it then raises the lowest MG-LP gain with
 every other margin held. S11 and the noise figure enter at both band edges and at 2.44 GHz, and the predicted
@@ -121,10 +125,13 @@ one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 p
 1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
 
 The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt. Its lowest MG-LP gain
-is 8.41 dB, at ss_fastpass, and its worst S11 over the band is -12.47 dB (LG at ss_fastpass), 2.47 dB inside
-the limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly the one held (0.1 dB at
-ss_hot and 10 uA at ff_hot), so these two rows bind the design. These figures are from the run of
-``make sizing`` of 2026-12-23 that wrote the committed description.
+is 8.40 dB, at ss_fastpass (ss_hot is within 0.01 dB), and its worst S11 over the band is -12.65 dB (LG at
+ss_fastpass), 2.65 dB inside the limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly
+the one held (0.1 dB at ss_hot and 10 uA at ff_hot), so these two rows bind the design, and at the low end of
+the pad's range S11 sits on its limit. These figures are from the run of ``make sizing`` of 2026-12-23 that
+wrote the committed description. A probe of the design before the last search (with S11 held at the pad's
+nominal value only) ran the model and ngspice side by side at every corner and mode on the same day: S21 at
+2.44 GHz agreed within 0.02 dB and the worst S11 within 0.1 dB.
 
 The paper's Table VI was re-derived at tt alone, at its MG-LP current of 0.43 mA and with 30 fingers, by the same
 search with the pad in place. The paper used no pad, L 0.12 um and another kit, so only the pattern can be

@@ -162,13 +162,12 @@ def test_predicted_s11_holds_with_the_pad(predicted):
 def test_a_design_sized_without_the_pad_misses_s11_with_it(sized, bounds):
     from lna import bias
 
+    # sized at tt alone, with the spirals free and the sized design's current, to keep the test short
     law = bias.law(sized.law)
     typical = [corner("tt")]
     data = committed()
     bare = replace(sized.values, cpad_in=0.0, cpad_out=0.0)
-    outcome = sizing.search(bare, law, typical, data, bounds,
-                            start=(sized.values.lg * 1e9, sized.values.cex * 1e15, sized.values.c1 * 1e15,
-                                   sized.values.c2 * 1e12, 15, 0, 0), freeze_spirals=True)
+    outcome = sizing.search(bare, law, typical, data, bounds, current=sized.design_current)
     assert max(outcome.figures["tt"].s11.values()) <= -11.0
     padded = replace(outcome.values, cpad_in=sized.values.cpad_in, cpad_out=sized.values.cpad_out)
     again = sizing.predict(padded, law, outcome.design_current, typical[0], data)
