@@ -251,6 +251,51 @@ def analytic(point: DesignPoint) -> dict:
     return found
 
 
+# The same equations with the input pad
+
+PAD_STEP = 1e-4
+
+
+def padded_figures(inputs: Inputs, pad: float) -> dict:
+    """Gain (dB), f_in (Hz) and |Zin| (ohm) with the pad's capacitance from the gate to ground, between Lg and
+    the chip, and otherwise the reference's equations. f_in is where the reactance into Lg rises through zero."""
+    def into(frequency):
+        omega = 2 * math.pi * frequency
+        chip = complex(inputs.gm * inputs.ls / inputs.cgs, omega * inputs.ls - 1 / (omega * inputs.cgs))
+        node = 1 / (1 / chip + 1j * omega * pad)
+        return chip, node, 1j * omega * inputs.lg + node
+
+    chip, node, total = into(inputs.frequency)
+    gate = node / (inputs.rs + total)
+    gain = inputs.gm * gate / (chip * 1j * inputs.omega * inputs.cgs) * output_impedance(inputs)
+    sweep = sweep_frequencies()
+    return {"gain": 20 * math.log10(abs(gain)), "f_in": crossing(sweep, np.array([into(f)[2].imag for f in sweep])),
+            "zin": abs(total)}
+
+
+def padded(point: DesignPoint) -> dict:
+    """{(figure, parameter): sensitivity} of the padded equations, by central differences of them."""
+    inputs = equation_inputs(point.values, point.finger, point.corner)
+    pad = point.values.cpad_in
+    by_symbol = {}
+    for symbol in SYMBOLS:
+        step = getattr(inputs, symbol) * PAD_STEP
+        if step == 0:
+            raise SensitivityError(f"{symbol} is zero, so it has no relative step")
+        above = padded_figures(replace(inputs, **{symbol: getattr(inputs, symbol) + step}), pad)
+        below = padded_figures(replace(inputs, **{symbol: getattr(inputs, symbol) - step}), pad)
+        by_symbol[symbol] = {figure: (above[figure] - below[figure]) / (2 * step) for figure in FIGURES}
+    rates = input_rates(point)
+    found = {}
+    for figure in FIGURES:
+        found[figure, "Lg"] = by_symbol["lg"][figure]
+        found[figure, "Ls"] = by_symbol["ls"][figure]
+        found[figure, "Cgs"] = by_symbol["cgs"][figure]
+        for parameter in ("W", "bias"):
+            found[figure, parameter] = sum(by_symbol[symbol][figure] * rates[parameter][symbol] for symbol in SYMBOLS)
+    return found
+
+
 # ngspice
 
 def _replace_one(lines: list[str], start: str, old: str, new: str) -> list[str]:
@@ -425,6 +470,8 @@ class Row:
     parameter: str
     analytic: float
     simulated: float
+    # the same equations with the input pad, shown beside them and not judged
+    with_pad: float = math.nan
 
     @property
     def unit(self) -> str:
@@ -446,14 +493,15 @@ class Row:
                 f"{self.shown(self.analytic):+.4g} {self.unit}, ngspice {self.shown(self.simulated):+.4g} {self.unit})")
 
 
-def rows(analytic_values: dict, simulated_values: dict) -> list[Row]:
+def rows(analytic_values: dict, simulated_values: dict, padded_values: dict | None = None) -> list[Row]:
     found = []
     for figure in FIGURES:
         for parameter in PARAMETERS:
             key = figure, parameter
             if key not in analytic_values or key not in simulated_values:
                 raise SensitivityError(f"no {figure} against {parameter} on one side")
-            found.append(Row(figure, parameter, analytic_values[key], simulated_values[key]))
+            found.append(Row(figure, parameter, analytic_values[key], simulated_values[key],
+                             (padded_values or {}).get(key, math.nan)))
     return found
 
 
@@ -540,13 +588,22 @@ def document(point: DesignPoint, found: list[Row], nominal: dict, label: str) ->
             f"a factor of {FACTOR:g} the equation no longer ranks the parameter's effect, which is what the "
             "reference's tables are for. A marked row stays in the table.",
             "",
+            "The last two columns repeat the analytic sensitivities with one part added to the same equations: the "
+            "input pad's capacitance from the gate to ground, between Lg and the chip. The gain then divides the "
+            "source's EMF between the source, Lg and the pad in parallel with the chip, and f_in is where the "
+            "reactance into Lg rises through zero. Their derivatives are central differences of the equations, "
+            f"{PAD_STEP:g} of each input either side. These columns are not judged; they show how much of the "
+            "difference the pad alone accounts for.",
+            "",
             "Sensitivities", "-------------", ""]
     body = []
     for row in found:
         body.append([row.figure, row.parameter, f"{row.shown(row.analytic):.4g} {row.unit}",
                      f"{row.shown(row.simulated):.4g} {row.unit}", f"{row.ratio:.3g}",
-                     "miss" if row.miss else "ok"])
-    text += _table(["Figure", "Parameter", "Analytic", "ngspice", "Ratio", "Judged"], body)
+                     "miss" if row.miss else "ok", f"{row.shown(row.with_pad):.4g}",
+                     f"{row.with_pad / row.simulated:.3g}" if row.simulated else "inf"])
+    text += _table(["Figure", "Parameter", "Analytic", "ngspice", "Ratio", "Judged", "With the pad",
+                    "Its ratio"], body)
     marked = [row for row in found if row.miss]
     if marked:
         text += ["", "The marked rows and their reasons:", ""]
@@ -596,7 +653,7 @@ def main(argv=None) -> int:
     try:
         point = described_point(arguments.description)
         simulated_values, nominal = simulated(point, Path(arguments.work))
-        found = rows(analytic(point), simulated_values)
+        found = rows(analytic(point), simulated_values, padded(point))
         text = document(point, found, nominal, "the sized design of lna/description.toml")
     except (ngspice.SpiceError, SensitivityError, DeviceDataError, ParameterError) as error:
         print(f"lna.sensitivity: {error}", file=sys.stderr)
