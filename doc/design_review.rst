@@ -240,3 +240,69 @@ the corners (worst -13.0 dB), IIP3 in HG (-9.2 to -1.3 dBm) and the gain steps (
 figures did not fail but are watched: the area stretch row, because the two spirals alone take 116,800 of the
 120,000 um2, and the CI time, because the two-tone bench needs about 70 s per level on a finger-by-finger netlist.
 These are the review's figures, and we have not run them again.
+
+Review of the sizing
+--------------------
+
+Once the LNA was sized, the sized design and the code that sized it were probed with ngspice at schematic
+level, with the extracted netlist's device form, the pad's range, mismatch samples and the bias
+reference. The rows below are that review's findings. Rows 20 to 23 and 27 concern the netlist, the
+benches and the bias cell, which the next steps build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 20
+     - high
+     - The KLayout-PEX netlists give every finger rfmode=0, which leaves out the RF model's gate resistance (rgo and rshg scale with rfmode). With the sized parts and rfmode=0 on every finger, the worst in-band S11 is -8.84 dB (MG-LP at ss_fastpass), and -9.10 dB with the extraction's shared-diffusion areas as well.
+     - The sizing assumes the kit's RF model, so every netlist of the LNA that is simulated must carry rfmode=1 on each sg13_lv_nmos finger. Open until the netlist lands.
+     - A test on the LNA netlist and its extraction, with the netlist.
+   * - 21
+     - high
+     - A netlist that writes M1 as one instance with ng=30 gets the RF model's per-instance gate resistance (40 ohm) once instead of 30 times in parallel: S11 misses -10 dB at six corners (worst -6.72 dB) and MG-LP falls to 7.88 dB at ss_fastpass.
+     - Every netlist writes one instance a finger, as the extraction does and the schematic-level decks already do. Open until the netlist lands.
+     - A test that fails on ng above 1 in M1, M1', M2, M3 or M4, with the netlist.
+   * - 22
+     - high
+     - The bias mirror is one finger, whose threshold spread (about 9 mV, one sigma) moves M1's current by about 10 percent. In 40 mismatch samples with the plain reference, 13 put the HG current above 0.75 mA at ff_hot and 9 put MG-LP below 8 dB at ss_hot. The specification's Monte Carlo rows hold only the gain steps, which stay inside their window, so signoff would not see it.
+     - The bias cell trades the mirror's finger count against its own current, and every Monte Carlo bench carries the bias cell rather than an ideal gate voltage. Open until the bias cell lands.
+     - The bias cell's mismatch row (3 sigma of its current over 40 samples).
+   * - 23
+     - medium
+     - The stability row is decided by rounding at its lower edge: mu_min is 1.00042 at 0.5 GHz at ff_cold, because the divider leaves RFOUT almost lossless there (S22 magnitude 0.99957).
+     - A lossy path at RFOUT at low frequency, or a margin on mu in the sizing. Open until the sp bench lands.
+     - The stability row of the sp bench.
+   * - 24
+     - medium
+     - Little S11 margin was left at the low end of the pad's range (-10.01 dB at 86.4 fF), and Rb as the kit's rppd (with its capacitance at RFIN) took another 1.1 dB of S11 that the ideal Rb of the model did not show.
+     - Rb is the kit's rppd of 0.5 um width in the model (its sheet at the corner and its end capacitance) and in the schematic-level decks, and the last search holds S11 at the limit at both ends of the pad's range.
+     - The second simulation in tests/test_sizing.py (with Rb as rppd in ngspice), and the RFIN range over which S11 holds in doc/sizing.rst.
+   * - 25
+     - low
+     - The bias replica's cascode runs in triode at ff_hot (vds 0.105 V against vdss 0.204 V at 1.14 V), while a comment in lna/bias.py said it stayed in saturation.
+     - The comment now says so. M1's current comes from the gate voltage in the table, which includes the effect. The level shift is revisited with the bias cell.
+     - The bias cell's current rows at seven corners.
+   * - 26
+     - low
+     - The committed bias-law table showed 0.001 for every law's highest current, which its generator no longer wrote.
+     - The tables were written again by the generator.
+     - A test that holds doc/sizing_tables.inc to the tables that make writes.
+   * - 27
+     - low
+     - In ngspice-45 a 290 K source written as a resistor with temp=16.85 gives a noise figure of 0.387 dB on a plain through with a noiseless load, where 0 dB is right.
+     - The noise bench subtracts the source's own noise at the circuit temperature instead (3.0856 dB on a matched 3 dB pad, as expected). Open until the noise bench lands.
+     - The noise bench's unit test on a matched 3 dB pad.
+
+Checked and closed: the model against ngspice at every corner and mode (S21 and S11 within 0.03 dB),
+the two-port noise figure in MG-LP (worst 2.83 dB at ss_hot, 2.81 dB with rfmode=0), the headroom of
+M1 to M4 and of the mirror at the corner's supply (at least 0.34 V above vdss), the currents at 1.2 V
+with the real reference at ff_hot (0.538 and 0.704 mA, ratio 1.308), the reference's start-up (one state
+over VDD swept up and down at four corners, and a 10 us ramp), and the gain steps over the corners (1.37
+to 1.57 dB and 0.804 to 0.900 dB). These are the figures of that review, on the design before row 24's
+repair, and were not run again on the final one.

@@ -41,7 +41,10 @@ The spirals are their own model (``pairloom/spiral_model.py``) at the corner's t
 During the search a spiral's impedances are scaled for an inductance between drawn geometries; the result is
 then drawn as the spiral of the library's width, space and turns whose inductance is the searched one, and the
 other parts are searched once more around the drawn spirals. The MIM capacitors are ideal values scaled by the
-corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz.
+corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz. Rb is the kit's rppd,
+0.5 um wide: the model takes its value at the corner's sheet resistance (without its temperature coefficient)
+and puts the capacitance that the kit's model gives its RFIN end (4.6 fF at 50 kohm) from RFIN to ground, and
+the schematic-level decks use the kit's rppd itself.
 
 Pad and ESD
 -----------
@@ -80,7 +83,7 @@ the current is lowest. So the law that wins is the one whose M1 current spreads 
 one that holds gm. Over the four corners at 1.2 V, M1's current spreads 1.45 times with the plain mirror,
 1.95 times with the blend and 2.60 times with the beta multiplier, whose current rises at hot, where mobility
 falls, and falls at ss_cold. The chosen law is the one with the highest lowest MG-LP gain among those that hold
-every other margin, which is the plain mirror: 8.26 dB at 30 fingers against 7.94 dB for the blend and 7.62 dB
+every other margin, which is the plain mirror: 8.18 dB at 30 fingers against 7.94 dB for the blend and 7.60 dB
 for the beta multiplier, which hold neither the gain nor every margin (the bias-law table below).
 
 Margins
@@ -125,11 +128,11 @@ one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 p
 1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
 
 The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt. Its lowest MG-LP gain
-is 8.40 dB, at ss_fastpass (ss_hot is within 0.01 dB), and its worst S11 over the band is -12.65 dB (LG at
-ss_fastpass), 2.65 dB inside the limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly
-the one held (0.1 dB at ss_hot and 10 uA at ff_hot), so these two rows bind the design, and at the low end of
-the pad's range S11 sits on its limit. These figures are from the run of ``make sizing`` of 2026-12-23 that
-wrote the committed description. A probe of the design before the last search (with S11 held at the pad's
+is 8.32 dB, at ss_hot, and its worst S11 over the band is -12.57 dB (LG at ss_fastpass), 2.57 dB inside the
+limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly the one held (0.1 dB at ss_hot and
+10 uA at ff_hot), so these two rows bind the design, and at the low end of the pad's range S11 sits on its
+limit. These figures are from the run of ``make sizing`` of 2026-12-23 that wrote the committed description.
+A probe of the design before the last search (with S11 held at the pad's
 nominal value only) ran the model and ngspice side by side at every corner and mode on the same day: S21 at
 2.44 GHz agreed within 0.02 dB and the worst S11 within 0.1 dB.
 
@@ -143,5 +146,8 @@ Not done here
 The drawn cells of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers, Ls 2.38 nH
 and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
 and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
-pair and spirals can be drawn by the primitives. Rb is held at 50 kohm and is not searched; against 10 kohm it gains 0.4 dB of worst-corner gain (a probe of the previous sizing on 2026-12-23). The S11 over the
-pad's capacitance range, the crossings and the mismatch spread are not part of the sizing.
+pair and spirals can be drawn by the primitives.
+
+Rb is held at 50 kohm and is not searched. Against 10 kohm it gave 0.4 dB more worst-corner gain in a probe of
+an earlier sizing on 2026-12-23, because the feed's noise and its loading of RFIN fall with its value. The
+crossings and the mismatch spread are not part of the sizing.

@@ -81,8 +81,8 @@ Xkick vp kick 0 0 {DEVICES['startup_kick']}
 
 * replica of M1 under M2: the reference current goes into the cascode's drain d
 * The mirror's gate sits one shift drop (sink current times the shift resistor, 0.2 to 0.35 V) below d,
-* so that the cascode stays in saturation while x follows M1's inner node. The sink is part of the
-* reference current.
+* so that x follows M1's inner node. The sink is part of the reference current. At ff_hot the shift is
+* smallest and the cascode runs in triode (vds about 0.1 V against vdss 0.2 V), which the table carries.
 .subckt replica vdd d g shift=100u
 Xcascode d vdd x 0 {DEVICES['cascode']}
 Xmirror x g 0 0 {DEVICES['mirror']}

@@ -30,6 +30,16 @@ MODES = ("hg", "mg", "lg")
 NODES = ("p1", "a", "rfin", "s", "x1", "x2", "out", "rfout")
 
 
+# The kit's rppd: sheet resistance at each res corner (cornerRES.lib), and the model's capacitance to the
+# substrate at each end (resistors_mod.lib: cax per um2 over half of leff + lhead, cpx per um of edge)
+RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_AREA = 0.09e-15
+RPPD_PERIMETER = 0.025e-15
+RPPD_HEAD = 0.86
+# Rb at the rppd's least width, for the least capacitance at RFIN
+RB_WIDTH = 0.5e-6
+
+
 class CircuitError(ValueError):
     pass
 
@@ -67,6 +77,18 @@ class Values:
         for name in ("fingers_m1", "fingers_m1p"):
             if not isinstance(getattr(self, name), int) or getattr(self, name) < 1:
                 raise CircuitError(f"{name}: {getattr(self, name)!r} must be a whole number of fingers")
+
+    @property
+    def rb_length(self) -> float:
+        """Rb drawn as one rppd strip of RB_WIDTH at the typical sheet resistance (m)."""
+        return self.rb / RPPD_SHEET["typ"] * RB_WIDTH
+
+    @property
+    def rb_capacitance(self) -> float:
+        """Rb's capacitance to the substrate at its RFIN end, as the kit's rppd model puts it there (F)."""
+        length = self.rb_length * 1e6 + RPPD_HEAD
+        width = RB_WIDTH * 1e6
+        return RPPD_AREA * 0.5 * length * width + RPPD_PERIMETER * (length + width)
 
     @property
     def lg_resistance(self) -> float:
@@ -186,8 +208,10 @@ def build(values: Values, finger: Finger, mode: str, corner: Corner, frequency: 
     network.capacitor("rfin", "0", values.cpad_in)
     network.capacitor("rfout", "0", values.cpad_out)
 
-    # input: gate feed from the decoupled bias node, Cex, Ls
-    network.admittance("rfin", "0", 1 / values.rb)
+    # input: gate feed from the decoupled bias node (rppd at the corner's sheet, without its temperature
+    # coefficient), Cex, Ls
+    network.admittance("rfin", "0", 1 / (values.rb * RPPD_SHEET[corner.res] / RPPD_SHEET["typ"]))
+    network.capacitor("rfin", "0", values.rb_capacitance)
     network.capacitor("rfin", "s", values.cex * scale)
     network.spiral(values.ls, "s", "0", corner, frequency, values.ls_scale)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from pairloom.spiral_model import library_text
 
-from .circuit import MODES, Values
+from .circuit import MODES, RB_WIDTH, Values
 from .corners import Corner
 from .device_data import FINGER
 
@@ -44,8 +44,8 @@ def circuit(values: Values, corner: Corner, gate_voltage: float, mode: str) -> l
              f"Cpad_in rfin 0 {values.cpad_in:.6g}",
              f"Cpad_out rfout 0 {values.cpad_out:.6g}",
              "",
-             "* input: gate feed, Cex (MIM at the corner), Ls",
-             f"Rb bias rfin {values.rb:.6g}",
+             "* input: gate feed (the kit's rppd), Cex (MIM at the corner), Ls",
+             f"XRb rfin bias 0 rppd w={RB_WIDTH * 1e6:g}u l={values.rb_length * 1e6:.4f}u",
              f"Cex rfin s {values.cex * scale:.6g}"]
     lines += spiral("ls", values.ls, "s", "0")
     lines += ["", "* M1 and M2, M1' with M3 to the load and M4 to VDD"]

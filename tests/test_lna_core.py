@@ -188,3 +188,17 @@ def test_an_unknown_mode_fails():
     finger = device_data.committed()["tt"].at(0.55)
     with pytest.raises(CircuitError, match="mode"):
         build(description.load().values, finger, "xg", corner("tt"), 2.44e9)
+
+
+def test_rb_capacitance_by_hand():
+    from lna import description
+
+    values = description.load().values
+    # 50 kohm at 260 ohm per square and 0.5 um: 96.15 um long; half of (96.15 + 0.86) um x 0.5 um at 0.09 fF/um2
+    # and (96.15 + 0.86 + 0.5) um of edge at 0.025 fF/um
+    length = 50e3 / 260 * 0.5
+    expected = 0.09e-15 * 0.5 * (length + 0.86) * 0.5 + 0.025e-15 * (length + 0.86 + 0.5)
+    assert values.rb == 50e3
+    assert values.rb_length * 1e6 == pytest.approx(length, rel=1e-9)
+    assert values.rb_capacitance == pytest.approx(expected, rel=1e-9)
+    assert values.rb_capacitance == pytest.approx(4.62e-15, rel=0.01)

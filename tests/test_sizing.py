@@ -141,6 +141,14 @@ def test_committed_description_is_the_one_that_make_sized(sized):
     assert fresh.design_current == pytest.approx(sized.design_current, rel=5e-3)
 
 
+def test_committed_tables_are_the_ones_that_make_wrote():
+    built = Path("build/sizing/sizing_tables.inc")
+    if not built.is_file():
+        pytest.fail("build/sizing/sizing_tables.inc is missing; run make sizing")
+    committed_lines = Path("doc/sizing_tables.inc").read_text().splitlines()[1:]
+    assert built.read_text().splitlines()[1:] == committed_lines
+
+
 # The plan's review, first case, and the second review's, first case
 
 @pytest.fixture(scope="module")
