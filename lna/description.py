@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pairloom.spiral_model import SpiralModel
-from pairloom.units import ParameterError, Q_, count, quantity
+from pairloom.units import ParameterError, count, quantity
 
 from .circuit import Values
 

@@ -15,7 +15,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .corners import Corner, corners
-from .ngspice import SpiceError, run_many
+from .ngspice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "tests" / "cases" / "device_data"
