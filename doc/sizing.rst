@@ -148,6 +148,11 @@ and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are 
 and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
 pair and spirals can be drawn by the primitives.
 
+The sized spirals are larger than the plan's. Their outer diameters are 248.3 um (Ls) and 275.1 um (Ld), so
+their bounding squares alone take 137,300 um2, more than the 120,000 um2 of the area stretch row, which the
+layout will therefore miss unless the spirals are drawn smaller (figures from the committed description, read
+on 2026-12-23).
+
 Rb is held at 50 kohm and is not searched. Against 10 kohm it gave 0.4 dB more worst-corner gain in a probe of
 an earlier sizing on 2026-12-23, because the feed's noise and its loading of RFIN fall with its value. The
 crossings and the mismatch spread are not part of the sizing.
