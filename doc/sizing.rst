@@ -143,6 +143,10 @@ compared: with the pad at RFIN our input needs a larger Ls and Lg and almost no 
 Not done here
 -------------
 
+Ld with TopMetal1 beside TopMetal2 was not searched, because the Spiral primitive draws its windings on
+TopMetal2 alone. The spirals keep the library's width and space, and its turns wherever the PCell can draw the
+diameter that the searched inductance needs (both kept their turns here).
+
 The drawn cells of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers, Ls 2.38 nH
 and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
 and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
