@@ -17,7 +17,7 @@ from pairloom.spiral_model import SpiralModel
 from pairloom.units import Q_
 
 from .corners import Corner
-from .device_data import TERMINALS, DeviceData, Finger
+from .device_data import TERMINALS, Finger
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -265,18 +265,3 @@ def respond(values: Values, finger: Finger, mode: str, corner: Corner, frequency
     keep = [number for name, number in network.index.items() if name not in ("p1", "a")]
     zin = np.linalg.inv(inside[np.ix_(keep, keep)])[keep.index(rfin), keep.index(rfin)]
     return Response(s=s, noise_factor=1 + added / source, zin=complex(zin))
-
-
-@dataclass(frozen=True)
-class Bias:
-    """M1's gate voltage at a corner and the reference's own current, from the bias law."""
-
-    gate_voltage: float
-    branch_current: float
-
-
-def supply_current(values: Values, data: DeviceData, mode: str, bias: Bias) -> float:
-    """Drain currents of M1 and, in HG and LG, M1', plus the bias branches (A)."""
-    finger = data.at(bias.gate_voltage)
-    fingers = values.fingers_m1 + (values.fingers_m1p if mode != "mg" else 0)
-    return fingers * finger["cs.ids"] + bias.branch_current

@@ -15,7 +15,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .corners import Corner, corners
-from .ngspice import SpiceError
+from .ngspice import SpiceError, run_many
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "tests" / "cases" / "device_data"
@@ -144,23 +144,9 @@ def parse(log: str) -> list[dict]:
 
 def measure(selected=None, folder: Path | None = None) -> dict:
     """{corner name: rows} from ngspice."""
-    from . import ngspice
-
     chosen = [corner for corner in data_corners() if selected is None or corner.name in selected]
-    decks = {corner.name: deck(corner) for corner in chosen}
-    results = {}
-    base = Path(folder) if folder else None
-
-    def one(name):
-        where = base / name if base else None
-        text = ngspice.run_log(decks[name], where)
-        return name, parse(text)
-
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
-        for name, rows in pool.map(one, decks):
-            results[name] = rows
-    return results
+    logs = run_many({corner.name: deck(corner) for corner in chosen}, folder, logs=True)
+    return {name: parse(text) for name, text in logs.items()}
 
 
 def table_text(measured: dict) -> str:

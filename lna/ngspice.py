@@ -90,12 +90,14 @@ def _run(deck: str, folder: Path | None) -> tuple[Path, str]:
     return folder, result.stdout
 
 
-def run_many(decks: dict, folder: Path | None = None, expect=()) -> dict:
-    """Run {key: deck} in parallel, each in its own folder, and return {key: figures}."""
+def run_many(decks: dict, folder: Path | None = None, expect=(), logs: bool = False) -> dict:
+    """Run {key: deck} in parallel, each in its own folder, and return {key: figures}, or {key: log}."""
     base = Path(folder) if folder is not None else None
+
     def one(item):
         key, deck = item
         where = base / re.sub(r"[^\w.-]", "_", str(key)) if base is not None else None
-        return key, run(deck, where, expect)
+        return key, run_log(deck, where) if logs else run(deck, where, expect)
+
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         return dict(pool.map(one, decks.items()))

@@ -106,6 +106,6 @@ def sweep_deck(values: Values, corner: Corner, gate_voltage: float, mode: str, s
     lines += circuit(values, corner, gate_voltage, mode)
     lines += ["", "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
               "", ".control", "set num_threads=1", f"sp lin {points} {start:.9g} {stop:.9g} 0",
-              "let s11_db = db(s_1_1)", "wrdata s11.txt s11_db", f'echo "points = $&length(s11_db)"'.replace(
-                  "$&length(s11_db)", "{points}"), ".endc", ".end", ""]
-    return "\n".join(lines).replace("{points}", str(points))
+              "let s11_db = db(s_1_1)", "wrdata s11.txt s11_db", "let points = length(s11_db)",
+              'echo "points = $&points"', ".endc", ".end", ""]
+    return "\n".join(lines)

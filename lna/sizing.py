@@ -152,6 +152,20 @@ class FixedDensity:
         return 2 * design_current
 
 
+def supply_currents(values: Values, law, design_current: float, corner: Corner, data: dict) -> dict:
+    """{mode: supply current (A)} in MG-LP and HG at the corner at 1.2 V, bias branches included."""
+    supply = corner if corner.vdd == SUPPLY_ROWS else corner.at_supply(SUPPLY_ROWS)
+    table = data[supply.name]
+    gate = law.gate_voltage(supply.name, design_current)
+    branch = law.branch_current(supply.name, design_current)
+    currents = {}
+    for mode in ("mg", "hg"):
+        vgs = operating_voltage(values, table, mode, gate, corner.temp + 273.15)
+        fingers = values.fingers_m1 + (values.fingers_m1p if mode != "mg" else 0)
+        currents[mode] = fingers * table.current(vgs) + branch
+    return currents
+
+
 def predict(values: Values, law, design_current: float, corner: Corner, data: dict,
             frequencies=FREQUENCIES) -> Figures:
     """Every row's figure at one corner: RF at the corner's supply, currents at 1.2 V."""
@@ -174,16 +188,7 @@ def predict(values: Values, law, design_current: float, corner: Corner, data: di
         if mode not in s21:
             raise SizingError("the frequencies must hold 2.44 GHz")
 
-    # supply current at 1.2 V, bias branches included
-    supply = corner if corner.vdd == SUPPLY_ROWS else corner.at_supply(SUPPLY_ROWS)
-    table = data[supply.name]
-    gate = law.gate_voltage(supply.name, design_current)
-    branch = law.branch_current(supply.name, design_current)
-    currents = {}
-    for mode in ("mg", "hg"):
-        vgs = operating_voltage(values, table, mode, gate, corner.temp + 273.15)
-        fingers = values.fingers_m1 + (values.fingers_m1p if mode != "mg" else 0)
-        currents[mode] = fingers * table.current(vgs) + branch
+    currents = supply_currents(values, law, design_current, corner, data)
     return Figures(s21=s21, s11={mode: max(points) for mode, points in s11_points.items()},
                    nf_mg=max(noise_points), idd_mg=currents["mg"], idd_hg=currents["hg"], zin_mg=zin, vgs=vgs_mg,
                    s11_points=s11_points, nf_points=noise_points)
@@ -209,20 +214,21 @@ def inductance(model: SpiralModel, temperature=27.0) -> float:
 class Search:
     """The worst-corner search over the continuous parts at one finger count and bias law."""
 
-    def __init__(self, base: Values, law, chosen: list, data: dict, bounds: dict, fixed_current=None, pads=()):
+    def __init__(self, base: Values, law, chosen: list, data: dict, bounds: dict, pads=(), box=None):
         self.base, self.law, self.chosen, self.data, self.bounds = base, law, chosen, data, bounds
+        # the search's range of each part of x, BOUNDS unless a part is held
+        self.box = list(box) if box is not None else list(BOUNDS)
         # other (RFIN, RFOUT) pad capacitances at which S11 must still meet the specification's limit
         self.pads = tuple(pads)
         self.ls_base = inductance(base.ls)
         self.ld_base = inductance(base.ld)
-        self.fixed_current = fixed_current
         self.memo = {}
 
     def design(self, x) -> tuple[Values, float]:
         lg, cex, c1, c2, current, ls, ld = x
         values = replace(self.base, lg=lg * 1e-9, cex=cex * 1e-15, c1=c1 * 1e-15, c2=c2 * 1e-12,
                          ls_scale=ls * 1e-9 / self.ls_base, ld_scale=ld * 1e-9 / self.ld_base)
-        return values, (self.fixed_current if self.fixed_current is not None else current * 1e-6)
+        return values, current * 1e-6
 
     def figures(self, x, pads=None) -> dict:
         key = (tuple(np.round(x, 12)), pads)
@@ -245,8 +251,7 @@ class Search:
             gains.append(found["s21_mg"] / SCALES["s21"])
             for name, margin in found.items():
                 if name.startswith("s11"):
-                    low, high = self.bounds[name]
-                    others += [(high - value - required(name)) / scale(name)
+                    others += [(self.bounds[name][1] - value - required(name)) / scale(name)
                                for value in figures.s11_points[name[-2:]]]
                 elif name == "nf_mg":
                     others += [(self.bounds[name][1] - value - required(name)) / scale(name)
@@ -263,7 +268,7 @@ class Search:
     def run(self, start) -> tuple[np.ndarray, float]:
         """First the point where the least scaled margin (the gain's over 8 dB included) is largest, then,
         where that clears every row, the highest lowest MG-LP gain with every other margin held."""
-        low, high = np.array([b[0] for b in BOUNDS]), np.array([b[1] for b in BOUNDS])
+        low, high = np.array([b[0] for b in self.box]), np.array([b[1] for b in self.box])
         spans = np.where(high > low, high - low, 1.0)
         x0 = (np.clip(np.asarray(start, float), low, high) - low) / spans
         box = [(0, 1) if h > l else (0, 0) for l, h in zip(low, high)] + [(-50, 50)]
@@ -359,14 +364,9 @@ def largest_current(values: Values, law, chosen, data, bounds) -> float:
     def slack(current):
         least = math.inf
         for corner in chosen:
-            supply = corner if corner.vdd == SUPPLY_ROWS else corner.at_supply(SUPPLY_ROWS)
-            gate = law.gate_voltage(supply.name, current)
-            branch = law.branch_current(supply.name, current)
-            for mode, name in (("mg", "idd_mg"), ("hg", "idd_hg")):
-                vgs = operating_voltage(values, data[supply.name], mode, gate, corner.temp + 273.15)
-                fingers = values.fingers_m1 + (values.fingers_m1p if mode != "mg" else 0)
-                total = (fingers * data[supply.name].current(vgs) + branch) * 1e3
-                least = min(least, bounds[name][1] - total - required(name))
+            for mode, total in supply_currents(values, law, current, corner, data).items():
+                name = f"idd_{mode}"
+                least = min(least, bounds[name][1] - total * 1e3 - required(name))
         return least
 
     if slack(low) < 0:
@@ -380,22 +380,18 @@ def largest_current(values: Values, law, chosen, data, bounds) -> float:
 def search(base: Values, law, chosen, data, bounds, start=START, freeze_spirals=False, current=None,
            pads=()) -> Outcome:
     """The search at `current` a finger, or else at the largest design current that the current rows allow."""
-    engine = Search(base, law, chosen, data, bounds, pads=pads)
     if current is None:
         current = largest_current(base, law, chosen, data, bounds)
-    saved = list(BOUNDS)
-    start = list(start)
-    BOUNDS[4] = (current * 1e6,) * 2
+    box, start = list(BOUNDS), list(start)
+    box[4] = (current * 1e6,) * 2
     start[4] = current * 1e6
     if freeze_spirals:
-        # the drawn spirals: their inductance bounds closed on their own value
-        BOUNDS[5] = (inductance(base.ls) * 1e9,) * 2
-        BOUNDS[6] = (inductance(base.ld) * 1e9,) * 2
-        start[5:] = [BOUNDS[5][0], BOUNDS[6][0]]
-    try:
-        x, _ = engine.run(start)
-    finally:
-        BOUNDS[:] = saved
+        # the drawn spirals: their inductance held at its own value
+        box[5] = (inductance(base.ls) * 1e9,) * 2
+        box[6] = (inductance(base.ld) * 1e9,) * 2
+        start[5:] = [box[5][0], box[6][0]]
+    engine = Search(base, law, chosen, data, bounds, pads=pads, box=box)
+    x, _ = engine.run(start)
     values, current = engine.design(x)
     return Outcome(law.name, base.fingers_m1, values, current,
                    predict_all(values, law, current, chosen, data, REPORT_FREQUENCIES))
@@ -460,7 +456,7 @@ UNITS = {"s21_mg": "dB", "step_hg_mg": "dB", "step_mg_lg": "dB", "nf_mg": "dB", 
          "s11_lg": "dB", "idd_mg": "mA", "idd_hg": "mA", "idd_ratio": ""}
 
 
-def list_table(title: str, header: list, rows: list, widths=None) -> list[str]:
+def list_table(title: str, header: list, rows: list) -> list[str]:
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")

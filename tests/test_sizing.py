@@ -189,13 +189,19 @@ def test_the_model_agrees_with_ngspice_at_tt(sized, tmp_path):
     assert all(within for _, within in found.values()), found
 
 
-def test_the_agreement_judge_catches_a_factor_of_two():
-    compared = {"model": {"zin_re": 100.0, "resonance": 2.44e9, "s21_mg": 9.0},
-                "ngspice": {"zin_re": 50.0, "resonance": 2.44e9 * 1.021, "s21_mg": 7.9}}
+@pytest.mark.parametrize("name, model, simulated, within", [
+    ("zin_re", 100.0, 100.0 / 1.099, True), ("zin_re", 100.0, 100.0 / 1.101, False),
+    ("zin_re", 100.0, 100.0 / 0.901, True), ("zin_re", 100.0, 100.0 / 0.899, False),
+    ("resonance", 2.44e9, 2.44e9 / 1.019, True), ("resonance", 2.44e9, 2.44e9 / 1.021, False),
+    ("s21_mg", 9.0, 8.01, True), ("s21_mg", 9.0, 7.99, False), ("s21_mg", 9.0, 10.01, False),
+])
+def test_the_agreement_judge_at_each_tolerance(name, model, simulated, within):
+    compared = {"model": {"zin_re": 50.0, "resonance": 2.44e9, "s21_mg": 9.0},
+                "ngspice": {"zin_re": 50.0, "resonance": 2.44e9, "s21_mg": 9.0}}
+    compared["model"][name], compared["ngspice"][name] = model, simulated
     found = sizing.agreement(compared)
-    assert not any(within for _, within in found.values())
-    compared["ngspice"] = {"zin_re": 100.0 / 1.099, "resonance": 2.44e9 * 1.019, "s21_mg": 8.01}
-    assert all(within for _, within in sizing.agreement(compared).values())
+    assert found[name][1] is within
+    assert all(ok for other, (_, ok) in found.items() if other != name)
 
 
 def test_minimum_frequency_of_a_parabola():
@@ -207,6 +213,53 @@ def test_minimum_frequency_of_a_parabola():
 def test_minimum_frequency_refuses_an_edge_or_garbled_sweep(values):
     with pytest.raises(sizing.SizingError):
         sizing.minimum_frequency(np.linspace(2e9, 3e9, len(values)), values)
+
+
+def test_no_spiral_gives_an_inductance_past_the_largest_diameter(sized):
+    with pytest.raises(sizing.SizingError, match="gives"):
+        sizing.solve_diameter(sized.values.ld, 100e-9)
+
+
+def test_the_pad_range_holds_the_description_and_ends_on_the_limit(sized):
+    from lna import bias
+
+    law, data, typical = bias.law(sized.law), committed(), [corner("tt")]
+    low, high = sizing.pad_range(sized.values, law, sized.design_current, typical, data)
+    assert low < sized.values.cpad_in < high
+
+    def worst_match(capacitance):
+        trial = replace(sized.values, cpad_in=capacitance)
+        return max(sizing.predict(trial, law, sized.design_current, typical[0], data).s11.values())
+
+    assert worst_match(low * 0.99) > -10.0 > worst_match(low * 1.01)
+    assert worst_match(high * 1.01) > -10.0 > worst_match(high * 0.99)
+
+
+def test_a_pad_range_around_a_design_that_misses_fails(sized):
+    from lna import bias
+
+    with pytest.raises(sizing.SizingError, match="own pad"):
+        sizing.pad_range(sized.values, bias.law(sized.law), sized.design_current, [corner("tt")], committed(),
+                         limit=-40.0)
+
+
+def test_the_largest_current_holds_the_current_rows_exactly(sized, bounds):
+    from lna import bias
+
+    law, data = bias.law(sized.law), committed()
+    current = sizing.largest_current(sized.values, law, corners(), data, bounds)
+    least = min(bounds[f"idd_{mode}"][1] - value * 1e3 - sizing.required(f"idd_{mode}")
+                for item in corners()
+                for mode, value in sizing.supply_currents(sized.values, law, current, item, data).items())
+    assert least == pytest.approx(0.0, abs=1e-6)
+
+
+def test_current_rows_that_fail_at_the_least_current_raise(sized, bounds):
+    from lna import bias
+
+    tight = dict(bounds, idd_mg=(None, 0.2), idd_hg=(None, 0.3))
+    with pytest.raises(sizing.SizingError, match="current rows fail"):
+        sizing.largest_current(sized.values, bias.law(sized.law), corners(), committed(), tight)
 
 
 def test_a_spiral_solved_for_an_inductance_gives_it(sized):
