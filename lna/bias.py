@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .circuit import rppd_resistance
 from .corners import Corner, corner
 from .device_data import FINGER, data_corners
 from .ngspice import SpiceError, run, run_many
@@ -35,8 +36,6 @@ PLAIN_RATIO = 4
 WIDTH = 1.0
 START = 200.0
 SHIFT = 1000.0
-# rppd at typ from the SG13G2 Process Specification, section 2.8 (ohm a square, um, ohm um)
-SHEET, WIDTH_DELTA, HEAD_RESISTANCE = 260.0, 0.006, 35.0
 
 DEVICES = {
     "mirror": FINGER,
@@ -118,11 +117,6 @@ Xreplica vdd d g replica shift={{shift}}
 
 class BiasError(ValueError):
     pass
-
-
-def resistance(width: float, length: float) -> float:
-    """rppd resistance at typ from its drawn width and length (um), heads included."""
-    return SHEET * length / (width + WIDTH_DELTA) + 2 * HEAD_RESISTANCE / width
 
 
 def deck_text(lengths: dict) -> str:
@@ -278,7 +272,7 @@ class Resistor:
 
     @property
     def resistance(self) -> float:
-        return resistance(self.width, self.length)
+        return rppd_resistance(self.width, self.length)
 
 
 class Law:

@@ -30,9 +30,12 @@ MODES = ("hg", "mg", "lg")
 NODES = ("p1", "a", "rfin", "s", "x1", "x2", "out", "rfout")
 
 
-# The kit's rppd: sheet resistance at each res corner (cornerRES.lib), and the model's capacitance to the
-# substrate at each end (resistors_mod.lib: cax per um2 over half of leff + lhead, cpx per um of edge)
+# The kit's rppd: sheet resistance at each res corner (cornerRES.lib), the width delta and the head resistance
+# at typ (SG13G2 Process Specification, section 2.8; um, ohm um), and the model's capacitance to the substrate
+# at each end (resistors_mod.lib: cax per um2 over half of leff + lhead, cpx per um of edge)
 RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_WIDTH_DELTA = 0.006
+RPPD_HEAD_RESISTANCE = 35.0
 RPPD_AREA = 0.09e-15
 RPPD_PERIMETER = 0.025e-15
 RPPD_HEAD = 0.86
@@ -42,6 +45,16 @@ RB_WIDTH = 0.5e-6
 
 class CircuitError(ValueError):
     pass
+
+
+def rppd_resistance(width: float, length: float) -> float:
+    """rppd resistance at typ from its drawn width and length (um), heads included."""
+    return RPPD_SHEET["typ"] * length / (width + RPPD_WIDTH_DELTA) + 2 * RPPD_HEAD_RESISTANCE / width
+
+
+def rppd_length(resistance: float, width: float) -> float:
+    """The drawn length (um) of an rppd strip of `width` (um) that gives `resistance` at typ."""
+    return (resistance - 2 * RPPD_HEAD_RESISTANCE / width) * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET["typ"]
 
 
 @dataclass(frozen=True)
@@ -80,8 +93,8 @@ class Values:
 
     @property
     def rb_length(self) -> float:
-        """Rb drawn as one rppd strip of RB_WIDTH at the typical sheet resistance (m)."""
-        return self.rb / RPPD_SHEET["typ"] * RB_WIDTH
+        """Rb drawn as one rppd strip of RB_WIDTH, heads included, at typ (m)."""
+        return rppd_length(self.rb, RB_WIDTH * 1e6) * 1e-6
 
     @property
     def rb_capacitance(self) -> float:

@@ -29,6 +29,8 @@ LD_RANGE = (8.0e-9, 12.0e-9)
 FINGER_CHOICES = (24, 30, 36)
 # inner diameter of the largest spiral the search draws, um
 DIAMETER_LARGEST = 300.0
+# SLSQP ends on an active constraint to within its own tolerance, so a margin counts as held to this much
+HOLD_TOLERANCE = 1e-3
 # what one unit of margin is worth to the search, in each row's unit
 SCALES = {"s21": 1.0, "s11": 1.0, "step": 0.5, "nf": 0.5, "idd": 0.02, "ratio": 0.03}
 
@@ -350,7 +352,8 @@ class Outcome:
         return found
 
     def holds(self, bounds: dict) -> bool:
-        return all(value >= -1e-3 for name, (value, _) in self.least_margins(bounds).items() if name != "s21_mg")
+        return all(value >= -HOLD_TOLERANCE for name, (value, _) in self.least_margins(bounds).items()
+                   if name != "s21_mg")
 
 
 def largest_current(values: Values, law, chosen, data, bounds) -> float:

@@ -216,7 +216,10 @@ def test_interpolation_between_grid_points():
 
 
 def test_resistance_from_the_process_specification():
-    assert bias.resistance(1.0, 100.0) == pytest.approx(260 * 100 / 1.006 + 70)
+    from lna.circuit import rppd_length, rppd_resistance
+
+    assert rppd_resistance(1.0, 100.0) == pytest.approx(260 * 100 / 1.006 + 70)
+    assert rppd_length(rppd_resistance(0.5, 96.0), 0.5) == pytest.approx(96.0, rel=1e-12)
 
 
 def test_devices_of_each_law():

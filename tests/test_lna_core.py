@@ -194,9 +194,9 @@ def test_rb_capacitance_by_hand():
     from lna import description
 
     values = description.load().values
-    # 50 kohm at 260 ohm per square and 0.5 um: 96.15 um long; half of (96.15 + 0.86) um x 0.5 um at 0.09 fF/um2
-    # and (96.15 + 0.86 + 0.5) um of edge at 0.025 fF/um
-    length = 50e3 / 260 * 0.5
+    # 50 kohm less two 70 ohm heads at 260 ohm per square and 0.506 um: 97.04 um long; half of (97.04 + 0.86) um
+    # x 0.5 um at 0.09 fF/um2 and (97.04 + 0.86 + 0.5) um of edge at 0.025 fF/um
+    length = (50e3 - 140) * 0.506 / 260
     expected = 0.09e-15 * 0.5 * (length + 0.86) * 0.5 + 0.025e-15 * (length + 0.86 + 0.5)
     assert values.rb == 50e3
     assert values.rb_length * 1e6 == pytest.approx(length, rel=1e-9)

@@ -176,7 +176,8 @@ def test_a_design_sized_without_the_pad_misses_s11_with_it(sized, bounds):
     data = committed()
     bare = replace(sized.values, cpad_in=0.0, cpad_out=0.0)
     outcome = sizing.search(bare, law, typical, data, bounds, current=sized.design_current)
-    assert max(outcome.figures["tt"].s11.values()) <= -11.0
+    # held as the sizing holds every margin: to SLSQP's tolerance on an active constraint
+    assert max(outcome.figures["tt"].s11.values()) <= -11.0 + sizing.HOLD_TOLERANCE
     padded = replace(outcome.values, cpad_in=sized.values.cpad_in, cpad_out=sized.values.cpad_out)
     again = sizing.predict(padded, law, outcome.design_current, typical[0], data)
     assert max(again.s11.values()) > -10.0
