@@ -102,10 +102,12 @@ clean:
 	rm -rf build
 
 # committed copies of the small views, compared by signoff's rebuilt check, the spiral model for the
-# library's spirals, compared by tests/test_spiral_model.py, and the sizing's description and tables
+# library's spirals, compared by tests/test_spiral_model.py, the sizing's description and tables, and the
+# bias cell's copy-current window (its rows in signoff/primitives.toml and its table), compared by tests
 commit-views: views sizing sensitivity
 	cp build/lef/*.lef views/lef/
 	$(BIN)/python -m pairloom.spiral_model models/spiral.lib
 	cp build/sizing/description.toml lna/description.toml
 	cp build/sizing/sizing_tables.inc doc/sizing_tables.inc
 	cp build/sensitivity/sensitivity.rst doc/sensitivity.rst
+	$(BIN)/python -m lna.window --rows --table doc/bias_window.inc
