@@ -246,6 +246,77 @@ requires 10 percent. With the parallel pairs alone the sum falls about 30 percen
 matter. That centreline is the model's own, whose lengths agree with the drawn metal within 0.1 percent. The test
 does not read the GDS.
 
+rppd_cell: Rb in unit segments
+------------------------------
+
+Rb, the LNA's gate feed, is 50 kohm of the kit's rppd (unsalicided p+ poly) at the least width of 0.5 um. We
+draw it as a PolyResistor of four equal straight strips of 24.34 um, side by side at 1 um, joined in series by
+Metal1 links between their contact heads, alternately at the top and at the bottom. A and B then sit on the
+bottom heads of the first and the last strip. Each strip is what the kit's rppd PCell draws with no bend: PolyRes
+over the body under SalBlock, GatPoly heads, and pSD and EXTBlock over body and heads. The heads hold square
+contacts rather than the PCell's contact bar (one contact at 0.5 um). The kit's KLayout deck, KLayout-PEX and
+Magic each find one rppd in every strip, of the drawn width and length. The strips sit in a ptap ring on VSS,
+1 um away, which ties the substrate under them and is the bulk terminal of every rppd.
+
+.. list-table:: rppd_cell ports
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Function
+   * - A
+     - Metal1
+     - bottom head of the first strip
+   * - B
+     - Metal1
+     - bottom head of the last strip
+   * - VSS
+     - Metal1
+     - ptap ring, the substrate and the rppd bulk
+
+The schematic holds one kit rppd for each strip, in series, with the inner nodes link1 to link3, which are
+labelled on the Metal1 links as well (``XR1 A link1 VSS rppd w=0.5u l=24.34u`` and so on, no ``m=``). The cell
+is 8.46 by 28.62 um. rppd_twin holds the same four strips drawn by the SG13_dev rppd PCell (w 0.5u, l 24.34u),
+one instance each at the same places, with the same links, labels and ring, and shares rppd_cell's schematic.
+
+The strip length comes from the value at typ and 27 C, rounded to the 5 nm grid. The kit's model gives a strip
+the resistance sheet times l / (w + 12 nm) plus 35 ohm um / w at each head. Its subcircuit widens the strip by
+the 6 nm width delta of the SG13G2 Process Specification, section 2.8, and the model card adds the same 6 nm
+again. We follow the model, which every simulation uses, and at 0.5 um it gives 1.2 percent less than the 6 nm
+alone. The sizing of the LNA still takes 6 nm (``lna/circuit.py``), so its one 97.04 um strip simulates 49.42
+kohm (test_the_sizing_rb_simulates_its_value, a listed miss). The constructor refuses a segment shorter than the
+kit's 0.5 um or longer than 100 um, and a value that the segments can't give within 1 percent. On the 5 nm grid
+rounding alone stays under 0.3 percent, so that last limit bites where a segment would be shorter than 0.5 um.
+
+.. list-table:: Rb as drawn, from ``PolyResistor.resistance``
+   :header-rows: 1
+
+   * - res corner
+     - Sheet (ohm)
+     - At 27 C (kohm)
+     - At -40 C
+     - At 85 C
+   * - typ
+     - 260
+     - 50.00
+     - -0.9 percent
+     - +1.0 percent
+   * - bcs
+     - 234
+     - 45.06
+     - -0.9 percent
+     - +1.0 percent
+   * - wcs
+     - 286
+     - 54.94
+     - -0.9 percent
+     - +1.0 percent
+
+The temperature coefficients are those of section 2.8, with -950 ppm/K on the heads, and ngspice gives the same
+values within 0.01 percent for the schematic at every corner. In tests/test_resistor.py, ngspice holds the
+schematic within 1 percent of ``PolyResistor.resistance`` at each res corner and at each signoff corner's
+temperature.
+
 Extraction
 ----------
 
@@ -255,6 +326,17 @@ virtual environment, maps the substrate to VSS, puts the ports in the schematic'
 outside elements, and fails when D1, D1P, G, S or VSS of gm_cell carries no wiring resistance. On gm_cell,
 ``signoff run signoff/primitives.toml`` of 2026-12-23 counted 39.42 fF of wiring in our netlist, and Magic's
 extraction of the same GDS in that run holds 37.54 fF (gm_twin: 38.75 and 37.23 fF).
+
+KLayout-PEX extracts every strip of rppd_cell and rppd_twin as one kit rppd with w=5e-07 and l=2.434e-05, and
+makes a port of every labelled net. A cell's ``inner_nets()`` names the nets it labels inside (link1 to link3
+here), which stay nodes, and a listed net without its label fails. KLayout-PEX also puts its own contact
+resistance between each head's Metal1 and its poly, 15 ohm for rppd_cell's single contact and 6.67 ohm for the
+twin's contact bar. The model's 35 ohm um at each head already holds the contact, so the extracted cells read
+0.24 and 0.11 percent high at typ. signoff refuses both netlists: "build/extracted/rppd_cell.spice is not an
+extraction of this cell: it holds 1.432 fF of wiring, under half of the 13.34 fF that Magic finds", and the same
+for rppd_twin. Of Magic's 13.34 fF, 12.19 fF sits on unnamed nodes inside the strips' bodies (such as
+``a_346_428#``), whose capacitance the kit's rppd model already holds, and Magic's netlist has 1.15 fF between
+the named nets.
 
 The isolated ring's Recog.diode covers the NWell ring except for a slot along the ntap ring's centre line,
 exactly as wide as the contacts, and all 232 ntap contacts sit in that slot. The kit's LVS deck and KLayout-PEX's
@@ -289,7 +371,8 @@ Layout check
 ``pairloom check-layout GDS --cell NAME`` measures a cell's GDS against rules made from its description. The
 description says which rings must guard which kind of device, and the check finds those devices in the drawing.
 A MOS device is a gate (Activ AND GatPoly), so every finger counts, gm_cell's two shorted dummies included. An
-inductor is its IND marker together with the IND.pin boxes of its leads. Every such device must lie in the
+inductor is its IND marker together with the IND.pin boxes of its leads, and an rppd is its body (PolyRes AND
+SalBlock AND pSD). Every such device must lie in the
 opening of a closed ptap ring (Activ under pSD), and in an isolated cell also in the opening of a closed NWell
 ring. The check prints the least clearance when all devices are inside, and otherwise the largest overhang. A
 cell in which no device of the kind is drawn can't be judged, and the check ends with exit 2.
@@ -335,6 +418,11 @@ The table gives the other figures that ``make check-layout`` prints for the libr
    * - ld_twin
      - 1 inductor
      - 880
+     -
+     -
+   * - rppd_cell, rppd_twin
+     - 4 rppd
+     - 1200
      -
      -
 
@@ -488,3 +576,49 @@ are missed against the 2.94 to 3.06 range. This spread is random mismatch of dev
 bias, which no finger order can remove. Common centroid cancels gradients, and the extracted netlists carry no
 gradient, so this bench cannot show that benefit. The stretch rows gate nothing and stay as a record of the
 spread that the gain-step rows of the LNA will inherit.
+
+Rb
+~~
+
+The bench ``benches/rppd_dc.sp`` drives 1 uA into A of each cell with B and VSS grounded and prints the
+resistance. signoff can't run it on our netlists (see Extraction), so the figures below are ngspice on the
+KLayout-PEX netlists of this build with each corner's model lines (``lna.corners``), outside signoff, on
+2026-12-23. tests/test_resistor.py runs the same bench at every corner and holds it to the rows.
+
+.. list-table:: Rb from A to B on the extracted cells (kohm), against its value at the corner's res and 27 C
+   :header-rows: 1
+
+   * - Corner
+     - res, temperature
+     - Drawn
+     - rppd_cell
+     - rppd_twin
+   * - tt
+     - typ, 27 C
+     - 50.001
+     - 50.122
+     - 50.056
+   * - ss_hot
+     - wcs, 85 C
+     - 54.945
+     - 55.645
+     - 55.578
+   * - ss_cold, ff_slowpass
+     - wcs, -40 C
+     - 54.945
+     - 54.580
+     - 54.514
+   * - ff_cold
+     - bcs, -40 C
+     - 45.057
+     - 44.787
+     - 44.720
+   * - ff_hot, ss_fastpass
+     - bcs, 85 C
+     - 45.057
+     - 45.646
+     - 45.579
+
+The rows of signoff/primitives.toml hold each cell within 2 percent of the drawn value at the corner's res, one
+row for each res corner with the signoff corners that use it. The widest departure is 1.31 percent (rppd_cell at
+85 C), of which 1.0 percent is the temperature coefficient and 0.24 percent the extracted contacts.

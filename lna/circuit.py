@@ -13,6 +13,8 @@ from functools import lru_cache
 
 import numpy as np
 
+from pairloom import resistor
+from pairloom.resistor import RPPD_SHEET, RPPD_WIDTH_DELTA
 from pairloom.spiral_model import SpiralModel
 from pairloom.units import Q_
 
@@ -30,12 +32,8 @@ MODES = ("hg", "mg", "lg")
 NODES = ("p1", "a", "rfin", "s", "x1", "x2", "out", "rfout")
 
 
-# The kit's rppd: sheet resistance at each res corner (cornerRES.lib), the width delta and the head resistance
-# at typ (SG13G2 Process Specification, section 2.8; um, ohm um), and the model's capacitance to the substrate
-# at each end (resistors_mod.lib: cax per um2 over half of leff + lhead, cpx per um of edge)
-RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
-RPPD_WIDTH_DELTA = 0.006
-RPPD_HEAD_RESISTANCE = 35.0
+# The kit's rppd model's capacitance to the substrate at each end (resistors_mod.lib: cax per um2 over half of
+# leff + lhead, cpx per um of edge). Its resistance is in pairloom.resistor.
 RPPD_AREA = 0.09e-15
 RPPD_PERIMETER = 0.025e-15
 RPPD_HEAD = 0.86
@@ -47,14 +45,18 @@ class CircuitError(ValueError):
     pass
 
 
+# The sizing's Rb and the bias resistors widen the strip by the process specification's width delta alone, as
+# when the committed sizing was made. The kit's model widens it twice as much (pairloom.resistor), so Rb's strip
+# of 97.04 um simulates 1.2 percent under 50 kohm.
+
 def rppd_resistance(width: float, length: float) -> float:
     """rppd resistance at typ from its drawn width and length (um), heads included."""
-    return RPPD_SHEET["typ"] * length / (width + RPPD_WIDTH_DELTA) + 2 * RPPD_HEAD_RESISTANCE / width
+    return resistor.rppd_resistance(width, length, widening=RPPD_WIDTH_DELTA)
 
 
 def rppd_length(resistance: float, width: float) -> float:
     """The drawn length (um) of an rppd strip of `width` (um) that gives `resistance` at typ."""
-    return (resistance - 2 * RPPD_HEAD_RESISTANCE / width) * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET["typ"]
+    return resistor.rppd_length(resistance, width, widening=RPPD_WIDTH_DELTA)
 
 
 @dataclass(frozen=True)

@@ -115,6 +115,10 @@ class RingedCell(Primitive):
         """Nets that the extraction may leave undriven, by KLayout-PEX's name, each with its reason."""
         return {}
 
+    def inner_nets(self) -> tuple[str, ...]:
+        """Nets labelled inside the cell that are not ports."""
+        return ()
+
     def shorted_dummies(self) -> list[str]:
         """Dummy devices that the layout holds and the schematic leaves out, as SPICE lines."""
         return []

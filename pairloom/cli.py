@@ -39,7 +39,8 @@ def extract_cells(arguments) -> int:
         target = out / "extracted" / f"{cell.name}.spice"
         try:
             extract.extract(out / "gds" / f"{cell.name}.gds", cell.name, cell.port_names(), target,
-                            cell.outside_elements(), floating_nets=cell.floating_nets())
+                            cell.outside_elements(), floating_nets=cell.floating_nets(),
+                            inner_nets=cell.inner_nets())
             text = target.read_text()
             missing = [net for net in cell.resistive_nets() if not extract.has_resistor(text, net)]
         except (extract.ExtractionError, OSError) as error:

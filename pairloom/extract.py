@@ -149,7 +149,12 @@ def element_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def postprocess(text: str, cell: str, schematic_ports, extra_elements=(), source: str = "KLayout-PEX") -> str:
+def postprocess(text: str, cell: str, schematic_ports, extra_elements=(), source: str = "KLayout-PEX",
+                inner_nets=()) -> str:
+    """The top subcircuit with the schematic's ports, in its order, and the substrate as VSS.
+
+    KLayout-PEX makes a port of every labelled net. Those in `inner_nets`, labelled inside the cell, stay nodes.
+    """
     subcircuits = parse(text)
     if len(subcircuits) != 1:
         raise ExtractionError(f"expected the top subcircuit alone, found {[each.name for each in subcircuits]}")
@@ -162,6 +167,15 @@ def postprocess(text: str, cell: str, schematic_ports, extra_elements=(), source
         if name not in extracted:
             extracted.append(name)
     ports = list(schematic_ports)
+    inner = list(inner_nets)
+    both = [net for net in inner if net in ports]
+    if both:
+        raise ExtractionError(f"{cell}: nets {both} are listed as inner nets and as schematic ports")
+    unlabelled = [net for net in inner if net not in extracted]
+    if unlabelled:
+        raise ExtractionError(f"{cell}: inner nets {unlabelled} are not labelled in the extracted netlist "
+                              f"(its ports are {extracted})")
+    extracted = [port for port in extracted if port not in inner]
     missing = [port for port in ports if port not in extracted]
     extra = [port for port in extracted if port not in ports]
     if missing:
@@ -403,7 +417,7 @@ def unlabelled_nets(text: str, cell: str, floating_nets=None) -> None:
                               ", ".join(f"{net} (at {element})" for net, element in found.items()))
 
 
-def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, floating_nets=None,
+def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, floating_nets=None, inner_nets=(),
             kpex: Path = KPEX, timeout: float = TIMEOUT) -> Path:
     """Extract the cell with the 2.5D engine (R and C), then write it for signoff as `extracted`."""
     out_path = Path(out_path)
@@ -414,7 +428,7 @@ def extract(gds, cell: str, schematic_ports, out_path, extra_elements=(), *, flo
     raw = netlist.read_text()
     unlabelled_nets(raw, cell, floating_nets)
     source = f"{version} (2.5D engine, R and C) on {Path(gds).name}"
-    text = postprocess(raw, cell, schematic_ports, extra_elements, source)
+    text = postprocess(raw, cell, schematic_ports, extra_elements, source, inner_nets)
     atomic_write(out_path, text.encode())
     return out_path
 

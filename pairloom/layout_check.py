@@ -16,7 +16,7 @@ import klayout.db as db
 from .tech import sg13g2
 
 RING_KINDS = {"ptap": "Activ AND pSD", "nwell": "NWell"}
-DEVICE_KINDS = {"mos": "Activ AND GatPoly", "inductor": "IND and IND.pin"}
+DEVICE_KINDS = {"mos": "Activ AND GatPoly", "inductor": "IND and IND.pin", "rppd": "PolyRes AND SalBlock AND pSD"}
 METALS = ("Metal1", "Metal2")
 
 
@@ -188,9 +188,12 @@ def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
 # drawn devices
 
 def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
-    """Each drawn device of `kind` (a gate, or an inductor's marker with its pins) as its bounding box."""
+    """Each drawn device of `kind` (a gate, an inductor's marker with its pins, or an rppd body) as its
+    bounding box."""
     if kind == "mos":
         shapes = region(layout, cell, "Activ") & region(layout, cell, "GatPoly")
+    elif kind == "rppd":
+        shapes = region(layout, cell, "PolyRes") & region(layout, cell, "SalBlock") & region(layout, cell, "pSD")
     else:
         shapes = region(layout, cell, "IND") + region(layout, cell, "IND.pin")
     boxes = [polygon.bbox() for polygon in shapes.merged().each()]

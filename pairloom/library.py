@@ -7,6 +7,8 @@ from dataclasses import replace
 from .cells import GmCell, GmTwin
 from .pair import RatioedPair
 from .pcell import PCellRunner
+from .resistor import PolyResistor
+from .resistor_cells import ResistorCell, ResistorTwin
 from .spiral import Spiral
 from .spiral_cells import SpiralCell, SpiralTwin
 
@@ -27,6 +29,11 @@ def ld_spiral() -> Spiral:
     return Spiral(name="ld_spiral", width="8 um", spacing="2.1 um", diameter="141.58 um", turns=6)
 
 
+def rb_resistor() -> PolyResistor:
+    """Rb, the LNA's gate feed: 50 kohm at typ in four rppd segments of 0.5 um."""
+    return PolyResistor(name="rb_rppd", value="50 kohm", width="0.5 um", segments=4)
+
+
 def twins(cell, twin) -> list:
     """A cell and its PCell twin in rings of one size, so that they share one schematic."""
     size = [max(a, b) for a, b in zip(cell.ring_opening(), twin.ring_opening())]
@@ -40,6 +47,9 @@ def cells(runner: PCellRunner | None = None) -> list:
     for name, spiral in (("ls", ls_spiral()), ("ld", ld_spiral())):
         built += twins(SpiralCell(name=f"{name}_cell", spiral=spiral),
                        SpiralTwin(name=f"{name}_twin", spiral=spiral, runner=runner))
+    resistor = rb_resistor()
+    built += twins(ResistorCell(name="rppd_cell", resistor=resistor),
+                   ResistorTwin(name="rppd_twin", resistor=resistor, runner=runner))
     return built
 
 

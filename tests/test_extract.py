@@ -12,6 +12,8 @@ CASES = Path(__file__).parent / "cases" / "extract"
 FIXTURES = Path(__file__).parent / "fixtures" / "extract"
 PAIR_PORTS = ["D1", "D1P", "G", "S", "VSS"]
 SPIRAL_PORTS = ["LA", "LB", "VSS"]
+RPPD_PORTS = ["A", "B", "VSS"]
+RPPD_LINKS = ["link1", "link2", "link3"]
 
 
 def case(name):
@@ -82,6 +84,30 @@ def test_missing_schematic_port_fails():
 def test_port_absent_from_the_schematic_fails():
     with pytest.raises(ExtractionError, match=r"extracted ports \['D1P'\]"):
         postprocess(case("kpex_pair.spice"), "gm_cell", ["D1", "G", "S", "VSS"])
+
+
+def test_inner_nets_stay_nodes():
+    text = postprocess(case("kpex_rppd.spice"), "rppd_cell", RPPD_PORTS, inner_nets=RPPD_LINKS)
+    assert subckt_line(text) == ".subckt rppd_cell A B VSS"
+    assert elements(text)["X_2"][1:4] == ["link2__P0_GatPoly", "link1__P1_GatPoly", "VSS"]
+    assert elements(text)["Rext_3"][1:3] == ["link1", "link1__2_Metal1"]
+
+
+def test_labelled_inner_nets_not_listed_fail():
+    with pytest.raises(ExtractionError, match=r"extracted ports \['link1', 'link2', 'link3'\] are not in"):
+        postprocess(case("kpex_rppd.spice"), "rppd_cell", RPPD_PORTS)
+    with pytest.raises(ExtractionError, match=r"extracted ports \['link3'\] are not in"):
+        postprocess(case("kpex_rppd.spice"), "rppd_cell", RPPD_PORTS, inner_nets=RPPD_LINKS[:2])
+
+
+def test_inner_net_without_a_label_fails():
+    with pytest.raises(ExtractionError, match=r"inner nets \['link4'\] are not labelled"):
+        postprocess(case("kpex_rppd.spice"), "rppd_cell", RPPD_PORTS, inner_nets=RPPD_LINKS + ["link4"])
+
+
+def test_inner_net_that_is_a_port_fails():
+    with pytest.raises(ExtractionError, match=r"nets \['A'\] are listed as inner nets and as schematic ports"):
+        postprocess(case("kpex_rppd.spice"), "rppd_cell", RPPD_PORTS, inner_nets=RPPD_LINKS + ["A"])
 
 
 @pytest.mark.parametrize("name", ["garbled_truncated.spice", "garbled_value.spice", "garbled_message.spice",
