@@ -14,7 +14,7 @@ from functools import lru_cache
 import numpy as np
 
 from pairloom import resistor
-from pairloom.resistor import RPPD_SHEET, RPPD_WIDTH_DELTA
+from pairloom.resistor import RPPD_SHEET
 from pairloom.spiral_model import SpiralModel
 from pairloom.units import Q_
 
@@ -45,18 +45,14 @@ class CircuitError(ValueError):
     pass
 
 
-# The sizing's Rb and the bias resistors widen the strip by the process specification's width delta alone, as
-# when the committed sizing was made. The kit's model widens it twice as much (pairloom.resistor), so Rb's strip
-# of 97.04 um simulates 1.2 percent under 50 kohm.
-
 def rppd_resistance(width: float, length: float) -> float:
     """rppd resistance at typ from its drawn width and length (um), heads included."""
-    return resistor.rppd_resistance(width, length, widening=RPPD_WIDTH_DELTA)
+    return resistor.rppd_resistance(width, length)
 
 
 def rppd_length(resistance: float, width: float) -> float:
     """The drawn length (um) of an rppd strip of `width` (um) that gives `resistance` at typ."""
-    return resistor.rppd_length(resistance, width, widening=RPPD_WIDTH_DELTA)
+    return resistor.rppd_length(resistance, width)
 
 
 @dataclass(frozen=True)

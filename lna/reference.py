@@ -75,7 +75,7 @@ def reference_current(vdd: float, ohm: float, ratio: float, card: dict | None = 
     def error(overdrive):
         return diode_current(overdrive, ratio, card) - (vdd - THRESHOLD - overdrive) / ohm
 
-    if error(-0.3) > 0 or error(vdd - THRESHOLD) < 0:
+    if vdd - THRESHOLD <= -0.3 or error(-0.3) > 0 or error(vdd - THRESHOLD) < 0:
         raise ReferenceError(f"no operating point of the reference at {vdd} V and {ohm:.4g} ohm")
     overdrive = brentq(error, -0.3, vdd - THRESHOLD, xtol=1e-9)
     return (vdd - THRESHOLD - overdrive) / ohm

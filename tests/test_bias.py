@@ -215,10 +215,10 @@ def test_interpolation_between_grid_points():
     assert round(resistors["source"] / 0.005) * 0.005 == pytest.approx(resistors["source"], abs=1e-9)
 
 
-def test_resistance_from_the_process_specification():
+def test_resistance_from_the_process_specification_and_the_models_widening():
     from lna.circuit import rppd_length, rppd_resistance
 
-    assert rppd_resistance(1.0, 100.0) == pytest.approx(260 * 100 / 1.006 + 70)
+    assert rppd_resistance(1.0, 100.0) == pytest.approx(260 * 100 / 1.012 + 70)
     assert rppd_length(rppd_resistance(0.5, 96.0), 0.5) == pytest.approx(96.0, rel=1e-12)
 
 

@@ -293,9 +293,6 @@ def test_spec_rows_follow_the_description():
         assert row["figure"] == f"rppd_dc.{row['cell'].split('_')[1]}_kohm"
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing's Rb takes the process specification's 6 nm width delta alone, "
-                                       "and the kit's model widens the strip by 12 nm, so its 97.04 um strip "
-                                       "simulates 49.42 kohm at typ")
 def test_the_sizing_rb_simulates_its_value(tmp_path):
     from lna.circuit import RB_WIDTH, rppd_length
 
