@@ -85,6 +85,60 @@ larger of their two ring openings, so that their isolbox, and with it their sche
 and ports in its schematic, so both cells passing LVS against the same device list shows that the generated
 pair is the same circuit, with the same sizes, as the kit's own device.
 
+mirror_cell: the bias mirror
+----------------------------
+
+The LNA's bias copies the current of a PMOS diode into its output branch. We draw the diode and the copy as
+one Mirror: devices of one model that share gate G, source S and bulk B, each with its own drain on its own
+Metal2 bus, in one common-centroid row. The library's mirror, bias_mirror, holds MDIODE with 2 fingers and
+MCOPY with 8, every finger 1 um wide and 2 um long (W 2 um and 8 um at l 2 um). The bias ties S and B to VDD
+and the diode's drain to G.
+
+The row is drawn by the same code as the pair's. It is drain-ended, with single end fingers and two-finger units
+that share a drain, a shorted dummy at each end, a poly gate bar below with pin G on Metal1, and the buses S,
+DIODE and COPY above. The order generator, shared with RatioedPair, takes any number of devices. One device
+takes both ends, at most one takes the centre unit, and every other unit has its mirror image across the centre.
+The diode takes the ends here, so the order is ``ABBBBBBBBA`` and both centroids lie at finger 4.5. The constructor refuses counts that
+have no such order, such as 3 and 1 or three devices of 2 fingers each. Two rows never help. A search over
+two and three devices with up to 10 fingers in all found no counts that two drain-ended rows hold in common
+centroid and one row does not (test_two_rows_never_take_counts_that_one_row_refuses), so Mirror always draws
+one row.
+
+A PMOS row has pSD 0.18 um past the active's ends and 0.30 um past the gates' ends, and an NWell 0.31 um
+around the active (pSD.c, pSD.i and NW.c), as the kit's pmos PCell draws them. In mirror_cell the mirror sits
+in one NWell with a closed ntap ring on B, 0.5 um wide and 1 um outside the mirror's own well, and the well
+reaches 0.24 um past that ring (NW.e). A ptap ring on VSS surrounds the well at 1 um. An NMOS mirror would sit
+in a ptap ring on B alone.
+
+.. list-table:: mirror_cell ports
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Function
+   * - DIODE
+     - Metal2
+     - drain of MDIODE and of both dummies
+   * - COPY
+     - Metal2
+     - drain of MCOPY
+   * - G
+     - Metal1
+     - common gate
+   * - S
+     - Metal2
+     - common source
+   * - B
+     - Metal1
+     - ntap ring and NWell, the bulk of every device
+   * - VSS
+     - Metal1
+     - ptap ring and substrate
+
+The cell is 36.02 by 11.86 um. mirror_twin holds the same two devices drawn by the kit's SG13_dev pmos PCell
+(w 2u, ng 2 and w 8u, ng 8) side by side, strapped to the same buses and gate bar, in a ring of the same size,
+and it shares mirror_cell's schematic.
+
 Spirals
 -------
 
@@ -252,7 +306,8 @@ Extraction
 signoff can't extract the isolbox or the spirals with Magic, so every cell's ``extracted`` netlist is our own.
 ``make extracted`` runs KLayout-PEX 0.11.1 (its 2.5D engine, resistance and capacitance) in a Python 3.12
 virtual environment, maps the substrate to VSS, puts the ports in the schematic's order, adds the spirals'
-outside elements, and fails when D1, D1P, G, S or VSS of gm_cell carries no wiring resistance. On gm_cell,
+outside elements, and fails when D1, D1P, G, S or VSS of gm_cell, or a drain, G or S of mirror_cell, carries no
+wiring resistance. On gm_cell,
 ``signoff run signoff/primitives.toml`` of 2026-12-23 counted 39.42 fF of wiring in our netlist, and Magic's
 extraction of the same GDS in that run holds 37.54 fF (gm_twin: 38.75 and 37.23 fF).
 
@@ -288,10 +343,11 @@ Layout check
 
 ``pairloom check-layout GDS --cell NAME`` measures a cell's GDS against rules made from its description. The
 description says which rings must guard which kind of device, and the check finds those devices in the drawing.
-A MOS device is a gate (Activ AND GatPoly), so every finger counts, gm_cell's two shorted dummies included. An
-inductor is its IND marker together with the IND.pin boxes of its leads. Every such device must lie in the
-opening of a closed ptap ring (Activ under pSD), and in an isolated cell also in the opening of a closed NWell
-ring. The check prints the least clearance when all devices are inside, and otherwise the largest overhang. A
+A MOS device is a gate (Activ AND GatPoly), so every finger counts, gm_cell's two shorted dummies included. A
+gate that overlaps NWell is a PMOS, any other an NMOS. An inductor is its IND marker together with the IND.pin
+boxes of its leads. Every such device must lie in the opening of a closed ptap ring (Activ under pSD, outside
+NWell), in an isolated cell also in the opening of a closed NWell ring, and every PMOS of mirror_cell in the
+opening of a closed ntap ring (Activ in NWell, without pSD). The check prints the least clearance when all devices are inside, and otherwise the largest overhang. A
 cell in which no device of the kind is drawn can't be judged, and the check ends with exit 2.
 
 In an isolated cell the check also follows the well tie. Every VDD label (on Metal1.text or Metal2.text) must
@@ -300,8 +356,9 @@ devices, and its net must carry no other label. nBuLay must cover the ring's ope
 itself. A cell without a VDD label can't be judged. Note that the ntap ring need not be closed, since one
 contact ties the well.
 
-For each pair the check extracts every finger from the drawn geometry, drops the shorted dummies, and fails
-when either device's centroid lies more than 5 nm from the common centre. On gm_cell both offsets are 0 nm.
+For each pair and each mirror the check extracts every finger from the drawn geometry, PMOS and NMOS alike, drops
+the shorted dummies, and fails when any device's centroid lies more than 5 nm from the common centre. On gm_cell
+and mirror_cell every offset is 0 nm.
 The table gives the other figures that ``make check-layout`` prints for the library's cells.
 
 .. list-table:: check-layout on the library's cells
@@ -337,14 +394,28 @@ The table gives the other figures that ``make check-layout`` prints for the libr
      - 880
      -
      -
+   * - mirror_cell
+     - 12 gates
+     - 3220
+     -
+     -
+   * - mirror_twin
+     - 10 gates
+     - 3220
+     -
+     -
+
+In mirror_cell and mirror_twin every gate is a PMOS with a clearance of 1480 nm to the closed ntap ring.
 
 The twins keep less clearance because the kit's inductor2 draws its IND marker 60 nm (Ls) and 120 nm (Ld)
 wider and taller than ours, while both cells share one ring. The test case
 tests/cases/layout_check/make_outside_fingers.py draws two extra fingers outside a ring, placed so that both
-centroids stay at the centre, and the ring rule must fail on it. Two planted bugs are applied by signoff's
+centroids stay at the centre, and the ring rule must fail on it. Three planted bugs are applied by signoff's
 faults check. tests/faults/remove_guard_ring.patch removes gm_cell's ring, and check-layout must report "no
 closed ptap ring". tests/faults/vdd_pin_off_ntap.patch draws the VDD pin on the outer ptap ring, and
-check-layout must report that the label "reaches no ntap".
+check-layout must report that the label "reaches no ntap". tests/faults/mirror_off_centre.patch draws
+bias_mirror's fingers as ``BBBAABBBBB`` after the constructor has checked its order, which moves the diode one
+finger pitch left of the centre, and check-layout must report "DIODE is 2380.0 nm from the common centre".
 
 Bench results
 -------------

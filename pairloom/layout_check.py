@@ -15,8 +15,9 @@ import klayout.db as db
 
 from .tech import sg13g2
 
-RING_KINDS = {"ptap": "Activ AND pSD", "nwell": "NWell"}
-DEVICE_KINDS = {"mos": "Activ AND GatPoly", "inductor": "IND and IND.pin"}
+RING_KINDS = {"ptap": "Activ AND pSD NOT NWell", "ntap": "Activ AND NWell NOT pSD", "nwell": "NWell"}
+DEVICE_KINDS = {"mos": "Activ AND GatPoly", "pmos": "Activ AND GatPoly over NWell",
+                "nmos": "Activ AND GatPoly outside NWell", "inductor": "IND and IND.pin"}
 METALS = ("Metal1", "Metal2")
 
 
@@ -188,12 +189,18 @@ def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
 # drawn devices
 
 def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
-    """Each drawn device of `kind` (a gate, or an inductor's marker with its pins) as its bounding box."""
-    if kind == "mos":
-        shapes = region(layout, cell, "Activ") & region(layout, cell, "GatPoly")
+    """Each drawn device of `kind` (a gate, or an inductor's marker with its pins) as its bounding box.
+
+    A gate that overlaps NWell anywhere is a PMOS, every other gate an NMOS.
+    """
+    if kind == "inductor":
+        shapes = (region(layout, cell, "IND") + region(layout, cell, "IND.pin")).merged()
     else:
-        shapes = region(layout, cell, "IND") + region(layout, cell, "IND.pin")
-    boxes = [polygon.bbox() for polygon in shapes.merged().each()]
+        shapes = (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).merged()
+        if kind != "mos":
+            well = region(layout, cell, "NWell")
+            shapes = shapes.overlapping(well) if kind == "pmos" else shapes.not_overlapping(well)
+    boxes = [polygon.bbox() for polygon in shapes.each()]
     return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
 
 
@@ -213,9 +220,13 @@ def no_devices(group: str, check: str, kind: str) -> Finding:
 # guard rings
 
 def ring_region(layout: db.Layout, cell: db.Cell, kind: str) -> db.Region:
+    """The ring layer: p+ active on the substrate, n+ active in NWell, or the well itself."""
+    well = region(layout, cell, "NWell")
     if kind == "ptap":
-        return (region(layout, cell, "Activ") & region(layout, cell, "pSD")).merged()
-    return region(layout, cell, "NWell").merged()
+        return ((region(layout, cell, "Activ") & region(layout, cell, "pSD")) - well).merged()
+    if kind == "ntap":
+        return ((region(layout, cell, "Activ") & well) - region(layout, cell, "pSD")).merged()
+    return well.merged()
 
 
 def openings(ring: db.Region) -> list[db.Polygon]:

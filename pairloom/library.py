@@ -5,6 +5,8 @@ from __future__ import annotations
 from dataclasses import replace
 
 from .cells import GmCell, GmTwin
+from .mirror import Mirror
+from .mirror_cells import MirrorCell, MirrorTwin
 from .pair import RatioedPair
 from .pcell import PCellRunner
 from .spiral import Spiral
@@ -15,6 +17,15 @@ def m1_pair() -> RatioedPair:
     """M1 (30 fingers) and M1' (10 fingers) of 1.4/0.13 um."""
     return RatioedPair(name="gm_pair", fingers_a=30, ratio=3, finger_width="1.4 um", length="0.13 um",
                        device_a="M1", device_b="M1P", drain_a="D1", drain_b="D1P")
+
+
+def bias_mirror() -> Mirror:
+    """The LNA bias's PMOS mirror: a diode of 2 fingers and its copy of 8, every finger 1/2 um.
+
+    The bias ties S and B to VDD, and the diode's drain to G.
+    """
+    return Mirror(name="bias_mirror", model="sg13_lv_pmos", fingers=(2, 8), finger_width="1 um", length="2 um",
+                  device_names=("MDIODE", "MCOPY"), drains=("DIODE", "COPY"))
 
 
 def ls_spiral() -> Spiral:
@@ -37,6 +48,9 @@ def cells(runner: PCellRunner | None = None) -> list:
     pair = m1_pair()
     built = twins(GmCell(name="gm_cell", pair=pair, isolated=True),
                   GmTwin(name="gm_twin", pair=pair, isolated=True, runner=runner))
+    mirror = bias_mirror()
+    built += twins(MirrorCell(name="mirror_cell", mirror=mirror),
+                   MirrorTwin(name="mirror_twin", mirror=mirror, runner=runner))
     for name, spiral in (("ls", ls_spiral()), ("ld", ld_spiral())):
         built += twins(SpiralCell(name=f"{name}_cell", spiral=spiral),
                        SpiralTwin(name=f"{name}_twin", spiral=spiral, runner=runner))

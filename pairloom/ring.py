@@ -1,4 +1,4 @@
-"""GuardRing: a closed ptap ring, and its isolated variant on nBuLay."""
+"""GuardRing: a closed ptap ring, its isolated variant on nBuLay, and its variant around an NWell."""
 
 from __future__ import annotations
 
@@ -37,6 +37,9 @@ class GuardRing(Primitive):
 
     With `isolated`, the opening also sits on nBuLay inside an NWell ring (an ntap ring on `well_net`), and a
     second ptap ring outside it ties the substrate. The schematic then holds the kit's isolbox.
+
+    With `nwell`, the opening and a closed ntap ring around it on `well_net` sit in one NWell, and the ptap
+    ring surrounds the well at `gap`.
     """
 
     name: str = "guard_ring"
@@ -45,6 +48,7 @@ class GuardRing(Primitive):
     width: pint.Quantity = Q_(0.5, "um")
     net: str = "VSS"
     isolated: bool = False
+    nwell: bool = False
     well_net: str = "VDD"
     well_width: pint.Quantity = Q_(1.05, "um")
     gap: pint.Quantity = Q_(1.0, "um")
@@ -62,9 +66,12 @@ class GuardRing(Primitive):
         for field_name in ("net", "well_net"):
             if not getattr(self, field_name).isidentifier():
                 raise ParameterError(f"{field_name}: {getattr(self, field_name)!r} is not a net name")
-        if not isinstance(self.isolated, bool):
-            raise ParameterError(f"isolated: {self.isolated!r} is not true or false")
-        if self.isolated and self.well_net == self.net:
+        for field_name in ("isolated", "nwell"):
+            if not isinstance(getattr(self, field_name), bool):
+                raise ParameterError(f"{field_name}: {getattr(self, field_name)!r} is not true or false")
+        if self.isolated and self.nwell:
+            raise ParameterError("nwell: an isolated ring has its own NWell ring; choose one of the two")
+        if (self.isolated or self.nwell) and self.well_net == self.net:
             raise ParameterError("well_net: the NWell ring must not sit on the ptap ring's net")
 
     # geometry, nm
@@ -74,11 +81,18 @@ class GuardRing(Primitive):
         return (0, 0, units.nm(self.inner_width), units.nm(self.inner_height))
 
     def ptap_rings(self) -> list[Box]:
-        """Inner edge of each ptap ring: the first around the opening, the second outside the well."""
+        """Inner edge of each ptap ring: the first around the opening, the second outside the well. The `nwell`
+        variant has one, outside its well."""
+        if self.nwell:
+            return [grown(self.well_box(), units.nm(self.gap))]
         rings = [self.opening]
         if self.isolated:
             rings.append(grown(self.well_opening(), units.nm(self.well_width) + units.nm(self.gap)))
         return rings
+
+    def well_box(self) -> Box:
+        """The NWell of the `nwell` variant: the opening and the ntap ring, with the kit's enclosure."""
+        return grown(self.opening, units.nm(self.width) + self.technology().nm("NW_e"))
 
     def well_opening(self) -> Box:
         return grown(self.opening, units.nm(self.width) + units.nm(self.gap))
@@ -102,7 +116,7 @@ class GuardRing(Primitive):
 
     def ports(self):
         ports = [Port(self.net, "INOUT", "GROUND")]
-        if self.isolated:
+        if self.isolated or self.nwell:
             ports.append(Port(self.well_net, "INOUT", "POWER"))
         return tuple(ports)
 
@@ -115,6 +129,10 @@ class GuardRing(Primitive):
         return [f"XISO {self.net} {self.well_net} {self.net} isolbox w={width} l={length}"]
 
     def pins(self):
+        if self.nwell:
+            ring = units.nm(self.width)
+            return (Pin(self.net, "Metal1", frame(self.ptap_rings()[0], ring)[0]),
+                    Pin(self.well_net, "Metal1", frame(self.opening, ring)[0]))
         ring = units.nm(self.width)
         pins = [Pin(self.net, "Metal1", frame(inner, ring)[0]) for inner in self.ptap_rings()]
         if self.isolated:
@@ -132,6 +150,14 @@ class GuardRing(Primitive):
             for side in frame(grown(inner, -implant), ring + 2 * implant):
                 canvas.box("pSD", *side)
             self.contacts(canvas, inner, ring)
+
+        # ntap ring in the NWell
+        if self.nwell:
+            canvas.box("NWell", *self.well_box())
+            for side in frame(self.opening, ring):
+                canvas.box("Activ", *side)
+                canvas.box("Metal1", *side)
+            self.contacts(canvas, self.opening, ring)
 
         if self.isolated:
             well = units.nm(self.well_width)

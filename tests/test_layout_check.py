@@ -57,9 +57,13 @@ def draw_ring(cell, kind="ptap", gap=False, implant=30):
             draw(cell, "pSD", (left - implant, bottom - implant, right + implant, top + implant))
 
 
-def draw_finger(cell, x, y, drain, source="S"):
-    """One transistor with its gate centred on (x, y), source on the left and drain on the right."""
+def draw_finger(cell, x, y, drain, source="S", pmos=False):
+    """One transistor with its gate centred on (x, y), source on the left and drain on the right; a PMOS has
+    pSD over its active and sits in an NWell."""
     draw(cell, "Activ", (x - 400, y - 500, x + 400, y + 500))
+    if pmos:
+        draw(cell, "pSD", (x - 600, y - 800, x + 600, y + 800))
+        draw(cell, "NWell", (x - 700, y - 900, x + 700, y + 900))
     draw(cell, "GatPoly", (x - 65, y - 700, x + 65, y + 700))
     for side, net in ((-1, source), (1, drain)):
         middle = x + side * 255
@@ -110,7 +114,8 @@ def test_closed_ring_passes(tmp_path, capsys, kind):
     gds = ring_cell(tmp_path, (1000, 1000, 9000, 5000), kind=kind)
     status, lines, _ = run(tmp_path, gds, ring_rules(kind), capsys)
     assert status == 0
-    assert lines == [f"PASS core ring: closed {kind} ring ({'Activ AND pSD' if kind == 'ptap' else 'NWell'}) "
+    layers = "Activ AND pSD NOT NWell" if kind == "ptap" else "NWell"
+    assert lines == [f"PASS core ring: closed {kind} ring ({layers}) "
                      "around 1 mos device (Activ AND GatPoly), clearance 1000 nm to the nearest, "
                      "at (1000, 1000, 9000, 5000)"]
 
@@ -151,8 +156,8 @@ def test_least_clearance_is_named(tmp_path, capsys, left, right):
     status, lines, _ = run(tmp_path, ring_cell(tmp_path, *gates), ring_rules(), capsys)
     assert status == 0
     nearest = gates[0] if left == near else gates[1]
-    assert lines == [f"PASS core ring: closed ptap ring (Activ AND pSD) around 2 mos devices (Activ AND GatPoly), "
-                     f"clearance {near} nm to the nearest, at ({', '.join(map(str, nearest))})"]
+    assert lines == [f"PASS core ring: closed ptap ring (Activ AND pSD NOT NWell) around 2 mos devices "
+                     f"(Activ AND GatPoly), clearance {near} nm to the nearest, at ({', '.join(map(str, nearest))})"]
 
 
 @pytest.mark.parametrize("left, right", [(300, 700), (700, 300)])
@@ -163,8 +168,8 @@ def test_two_devices_outside_fail_on_the_larger_overhang(tmp_path, capsys, left,
     assert status == 1
     far = gates[0] if left > right else gates[1]
     assert lines == ["FAIL core ring: of 3 mos devices (Activ AND GatPoly), 2 lie outside every closed ptap ring "
-                     f"(Activ AND pSD); the one at ({', '.join(map(str, far))}) sticks out of the closest opening "
-                     "by 1700 nm"]
+                     f"(Activ AND pSD NOT NWell); the one at ({', '.join(map(str, far))}) sticks out of the closest "
+                     "opening by 1700 nm"]
 
 
 def test_one_device_outside_a_full_ring_fails(tmp_path, capsys):
@@ -188,8 +193,8 @@ def test_inductor_marker_and_pins_must_be_inside(tmp_path, capsys, pin_bottom, s
     if status:
         assert lines[0].endswith("sticks out of the closest opening by 1 nm")
     else:
-        assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD) around 1 inductor device "
-                                   "(IND and IND.pin), clearance 0 nm")
+        assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD NOT NWell) around 1 inductor "
+                                   "device (IND and IND.pin), clearance 0 nm")
 
 
 @pytest.mark.parametrize("devices, gates", [("mos", []), ("inductor", [(1000, 1000, 9000, 5000)])])
@@ -214,8 +219,8 @@ def test_fingers_outside_the_ring_fail(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert status == 1
     assert lines[0] == ("FAIL core ring: of 6 mos devices (Activ AND GatPoly), 2 lie outside every closed ptap "
-                        "ring (Activ AND pSD); the one at (-5065, 2500, -4935, 3500) sticks out of the closest "
-                        "opening by 5065 nm")
+                        "ring (Activ AND pSD NOT NWell); the one at (-5065, 2500, -4935, 3500) sticks out of the "
+                        "closest opening by 5065 nm")
     # both centroids stay at x = 5 um, so only the ring rule sees the two fingers
     assert lines[1].startswith("PASS pair centroid: largest offset 0.0 nm")
 
@@ -224,17 +229,17 @@ def test_fingers_inside_the_ring_pass(tmp_path, capsys):
     gds, rules = outside_fingers(tmp_path, "--outside")
     assert main([str(gds), "--rules", str(rules)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD) around 4 mos devices")
+    assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD NOT NWell) around 4 mos devices")
 
 
 # centroids
 
-def draw_pair(cell, first, second, dx, dy, y=0):
+def draw_pair(cell, first, second, dx, dy, y=0, pmos=False):
     """Two fingers each, the second net's moved by (dx, dy), so each device lies half of that from the centre."""
     for x in (0, 6000):
-        draw_finger(cell, x, y, first)
+        draw_finger(cell, x, y, first, pmos=pmos)
     for x in (2000, 4000):
-        draw_finger(cell, x + dx, y + dy, second)
+        draw_finger(cell, x + dx, y + dy, second, pmos=pmos)
 
 
 def offset_cell(tmp_path, dx, dy):
@@ -460,6 +465,171 @@ def test_tie_without_devices_cannot_be_decided(tmp_path, capsys):
     assert lines[0].startswith("ERROR core tie: no mos device")
 
 
+# ntap rings and the two MOS kinds
+
+NTAP = "closed ntap ring (Activ AND NWell NOT pSD)"
+PMOS = "(Activ AND GatPoly over NWell)"
+
+
+def draw_pmos_gate(cell, box):
+    """A PMOS gate: Activ and GatPoly on one box, with pSD and NWell 200 nm around it."""
+    draw_gate(cell, box)
+    draw(cell, "pSD", grown(box, 200))
+    draw(cell, "NWell", grown(box, 200))
+
+
+def ntap_cell(tmp_path, *gates, gap=False, well=True, implant=False, nmos=()):
+    """An ntap ring around OPENING in an NWell 240 nm past its outer edge, PMOS `gates` and NMOS `nmos` gates;
+    `implant` puts pSD over the ring's Activ."""
+    layout, cell = new_cell()
+    if well:
+        draw(cell, "NWell", grown(OPENING, RING + 240))
+    for side in ring_sides(gap):
+        draw(cell, "Activ", side)
+        if implant:
+            draw(cell, "pSD", side)
+    for box in gates:
+        draw_pmos_gate(cell, box)
+    for box in nmos:
+        draw_gate(cell, box)
+    return write(layout, tmp_path / "ntap.gds")
+
+
+def test_closed_ntap_ring_passes(tmp_path, capsys):
+    gds = ntap_cell(tmp_path, (1000, 1000, 9000, 5000))
+    status, lines, _ = run(tmp_path, gds, ring_rules("ntap", "pmos"), capsys)
+    assert status == 0
+    assert lines == [f"PASS core ring: {NTAP} around 1 pmos device {PMOS}, clearance 1000 nm to the nearest, "
+                     "at (1000, 1000, 9000, 5000)"]
+
+
+def test_ntap_ring_with_one_gap_fails(tmp_path, capsys):
+    gds = ntap_cell(tmp_path, (1000, 1000, 9000, 5000), gap=True)
+    status, lines, _ = run(tmp_path, gds, ring_rules("ntap", "pmos"), capsys)
+    assert status == 1
+    assert lines == [f"FAIL core ring: no {NTAP} around 1 pmos device {PMOS}; the ring layer has no opening"]
+
+
+@pytest.mark.parametrize("options, devices", [({"well": False}, "mos"), ({"implant": True}, "pmos")],
+                         ids=["active_without_well", "ptap_in_the_well"])
+def test_ring_that_is_no_ntap_fails(tmp_path, capsys, options, devices):
+    gds = ntap_cell(tmp_path, (1000, 1000, 9000, 5000), **options)
+    status, lines, _ = run(tmp_path, gds, ring_rules("ntap", devices), capsys)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL core ring: no {NTAP}")
+
+
+def test_pmos_outside_the_ntap_ring_fails(tmp_path, capsys):
+    gds = ntap_cell(tmp_path, (1000, 1000, 9000, 5000), (12500, 1000, 13500, 5000))
+    status, lines, _ = run(tmp_path, gds, ring_rules("ntap", "pmos"), capsys)
+    assert status == 1
+    assert lines == [f"FAIL core ring: of 2 pmos devices {PMOS}, 1 lies outside every {NTAP}; the one at "
+                     "(12500, 1000, 13500, 5000) sticks out of the closest opening by 3500 nm"]
+
+
+@pytest.mark.parametrize("devices, status, ending", [
+    ("pmos", 0, f"around 1 pmos device {PMOS}, clearance 1000 nm to the nearest, at (1000, 1000, 9000, 5000)"),
+    ("nmos", 1, "the one at (12500, 1000, 13500, 5000) sticks out of the closest opening by 3500 nm"),
+    ("mos", 1, "the one at (12500, 1000, 13500, 5000) sticks out of the closest opening by 3500 nm"),
+])
+def test_nmos_outside_the_ntap_ring_is_no_pmos(tmp_path, capsys, devices, status, ending):
+    gds = ntap_cell(tmp_path, (1000, 1000, 9000, 5000), nmos=[(12500, 1000, 13500, 5000)])
+    result, lines, _ = run(tmp_path, gds, ring_rules("ntap", devices), capsys)
+    assert result == status
+    assert len(lines) == 1 and lines[0].endswith(ending)
+    if devices == "nmos":
+        assert lines[0].startswith("FAIL core ring: of 1 nmos device (Activ AND GatPoly outside NWell), 1 lies "
+                                   "outside every closed ntap ring")
+
+
+@pytest.mark.parametrize("left, right", [(200, 700), (700, 200)])
+def test_least_clearance_in_an_ntap_ring_is_named(tmp_path, capsys, left, right):
+    near = min(left, right)
+    gates = [(left, 1000, 3000, 5000), (7000, 1000, 10000 - right, 5000)]
+    status, lines, _ = run(tmp_path, ntap_cell(tmp_path, *gates), ring_rules("ntap", "pmos"), capsys)
+    assert status == 0
+    nearest = gates[0] if left == near else gates[1]
+    assert lines == [f"PASS core ring: {NTAP} around 2 pmos devices {PMOS}, clearance {near} nm to the nearest, "
+                     f"at ({', '.join(map(str, nearest))})"]
+
+
+@pytest.mark.parametrize("left, right", [(300, 700), (700, 300)])
+def test_two_pmos_outside_fail_on_the_larger_overhang(tmp_path, capsys, left, right):
+    gates = [(-1000 - left, 1000, -800, 5000), (10800, 1000, 11000 + right, 5000), (4000, 1000, 6000, 5000)]
+    status, lines, _ = run(tmp_path, ntap_cell(tmp_path, *gates), ring_rules("ntap", "pmos"), capsys)
+    assert status == 1
+    far = gates[0] if left > right else gates[1]
+    assert lines == [f"FAIL core ring: of 3 pmos devices {PMOS}, 2 lie outside every {NTAP}; the one at "
+                     f"({', '.join(map(str, far))}) sticks out of the closest opening by 1700 nm"]
+
+
+def test_ntap_ring_without_pmos_fails(tmp_path, capsys):
+    gds = ntap_cell(tmp_path, nmos=[(12500, 1000, 13500, 5000)])
+    status, lines, _ = run(tmp_path, gds, ring_rules("ntap", "pmos"), capsys)
+    assert status == 2
+    assert lines == [f"ERROR core ring: no pmos device {PMOS} is drawn, so there is nothing to check"]
+
+
+@pytest.mark.parametrize("overlap, kind", [(0, "nmos"), (1, "pmos")])
+def test_gate_is_pmos_once_it_overlaps_nwell(tmp_path, capsys, overlap, kind):
+    layout, cell = new_cell()
+    draw_ring(cell)
+    draw_gate(cell, (1000, 1000, 9000, 5000))
+    draw(cell, "NWell", (9000 - overlap, 1000, 9500, 5000))
+    gds = write(layout, tmp_path / "edge.gds")
+    for devices in ("pmos", "nmos"):
+        status, lines, _ = run(tmp_path, gds, ring_rules("ptap", devices), capsys)
+        assert status == (0 if devices == kind else 2)
+        assert lines[0].startswith("PASS core ring" if devices == kind else f"ERROR core ring: no {devices} device")
+
+
+def test_pmos_in_a_ptap_ring(tmp_path, capsys):
+    # the PMOS's own pSD active lies in its NWell, so it is no part of the ptap ring
+    layout, cell = new_cell()
+    draw_ring(cell)
+    draw(cell, "NWell", (500, 500, 9500, 5500))
+    draw_pmos_gate(cell, (1000, 1000, 9000, 5000))
+    status, lines, _ = run(tmp_path, write(layout, tmp_path / "pmos.gds"), ring_rules("ptap", "pmos"), capsys)
+    assert status == 0
+    assert lines == [f"PASS core ring: closed ptap ring (Activ AND pSD NOT NWell) around 1 pmos device {PMOS}, "
+                     "clearance 1000 nm to the nearest, at (1000, 1000, 9000, 5000)"]
+
+
+def test_ptap_ring_in_an_nwell_fails(tmp_path, capsys):
+    layout, cell = new_cell()
+    draw_ring(cell)
+    draw(cell, "NWell", grown(OPENING, 1000))
+    draw_gate(cell, (1000, 1000, 9000, 5000))
+    status, lines, _ = run(tmp_path, write(layout, tmp_path / "ptap.gds"), ring_rules("ptap", "mos"), capsys)
+    assert status == 1
+    assert lines[0].startswith("FAIL core ring: no closed ptap ring (Activ AND pSD NOT NWell)")
+
+
+@pytest.mark.parametrize("dx, status, offset", [(40, 0, "20.0"), (42, 1, "21.0")])
+def test_pmos_fingers_against_tolerance(tmp_path, capsys, dx, status, offset):
+    layout, cell = new_cell()
+    draw_pair(cell, "DA", "DB", dx, 0, pmos=True)
+    result, lines, _ = run(tmp_path, write(layout, tmp_path / "pmos_pair.gds"),
+                           centroid_rules(("pair", ("DA", "DB"), 20)), capsys)
+    assert result == status
+    assert lines[0].startswith(("PASS pair centroid: largest offset" if status == 0 else
+                                "FAIL pair centroid: DA is") + f" {offset} nm")
+    assert f"DA {offset} nm over 2 fingers, DB {offset} nm over 2 fingers" in lines[0]
+
+
+def test_three_drains_fail_on_the_worst(tmp_path, capsys):
+    # DA and DB at the centre, DC's two fingers 60 nm right of it
+    layout, cell = new_cell()
+    for x, net in ((0, "DA"), (2000, "DB"), (4000, "DC"), (6000, "DC"), (8000, "DB"), (10000, "DA")):
+        draw_finger(cell, x + (60 if net == "DC" else 0), 0, net, pmos=True)
+    status, lines, _ = run(tmp_path, write(layout, tmp_path / "three.gds"),
+                           centroid_rules(("mirror", ("DA", "DB", "DC"), 20)), capsys)
+    assert status == 1
+    assert lines == ["FAIL mirror centroid: DC is 40.0 nm from the common centre, past the tolerance of 20 nm "
+                     "(DA 20.0 nm over 2 fingers, DB 20.0 nm over 2 fingers, DC 40.0 nm over 2 fingers; "
+                     "centre (5020.0, 0.0) nm)"]
+
+
 # inputs the check can't decide on
 
 def test_missing_gds_fails(tmp_path, capsys):
@@ -467,10 +637,11 @@ def test_missing_gds_fails(tmp_path, capsys):
     assert status == 2 and lines == [] and "no GDS" in error
 
 
-def test_garbled_gds_fails(tmp_path, capsys):
+@pytest.mark.parametrize("kind, devices", [("ptap", "mos"), ("ntap", "pmos")])
+def test_garbled_gds_fails(tmp_path, capsys, kind, devices):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(7).randbytes(4096))
-    status, lines, error = run(tmp_path, path, ring_rules(), capsys)
+    status, lines, error = run(tmp_path, path, ring_rules(kind, devices), capsys)
     assert status == 2 and lines == [] and "can't be read" in error
 
 
@@ -511,8 +682,11 @@ def test_rules_that_check_nothing_fail(tmp_path, capsys):
     '{"cell": "top", "rings": [{"group": "core"}]}',
     '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 9, 5], "kind": "ptap"}]}',
     '{"cell": "top", "rings": [{"group": "core", "box": [0, 0, 9, 5], "kind": "ptap", "devices": "mos"}]}',
-    '{"cell": "top", "rings": [{"group": "core", "kind": "ntap", "devices": "mos"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "pwell", "devices": "mos"}]}',
     '{"cell": "top", "rings": [{"group": "core", "kind": "ptap", "devices": "bjt"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "ntap", "devices": "cmos"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "NTAP", "devices": "pmos"}]}',
+    '{"cell": "top", "rings": [{"group": "core", "kind": "ntap", "devices": "pmos", "well": "NWell"}]}',
     '{"cell": "top", "rings": [{"group": "core", "kind": "ptap"}]}',
     '{"cell": "top", "rings": {"group": "core", "kind": "ptap", "devices": "mos"}}',
     '{"cell": "top", "well_ties": [{"group": "core", "net": "", "devices": "mos"}]}',
