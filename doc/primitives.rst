@@ -337,8 +337,8 @@ The strip length comes from the value at typ and 27 C, rounded to the 5 nm grid.
 the resistance sheet times l / (w + 12 nm) plus 35 ohm um / w at each head. Its subcircuit widens the strip by
 the 6 nm width delta of the SG13G2 Process Specification, section 2.8, and the model card adds the same 6 nm
 again. We follow the model, which every simulation uses, and at 0.5 um it gives 1.2 percent less than the 6 nm
-alone. The sizing of the LNA still takes 6 nm (``lna/circuit.py``), so its one 97.04 um strip simulates 49.42
-kohm (test_the_sizing_rb_simulates_its_value, a listed miss). The constructor refuses a segment shorter than the
+alone. The sizing of the LNA first took 6 nm, so its one 97.04 um strip simulated 49.42 kohm. It now takes the
+model's 12 nm too (98.19 um for 50 kohm), and the LNA was sized again with it (test_the_sizing_rb_simulates_its_value). The constructor refuses a segment shorter than the
 kit's 0.5 um or longer than 100 um, and a value that the segments can't give within 1 percent. On the 5 nm grid
 rounding alone stays under 0.3 percent, so that last limit bites where a segment would be shorter than 0.5 um.
 

@@ -43,7 +43,7 @@ then drawn as the spiral of the library's width, space and turns whose inductanc
 other parts are searched once more around the drawn spirals. The MIM capacitors are ideal values scaled by the
 corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz. Rb is the kit's rppd,
 0.5 um wide: the model takes its value at the corner's sheet resistance (without its temperature coefficient)
-and puts the capacitance that the kit's model gives its RFIN end (4.6 fF at 50 kohm) from RFIN to ground, and
+and puts the capacitance that the kit's model gives its RFIN end (4.7 fF at 50 kohm) from RFIN to ground, and
 the schematic-level decks use the kit's rppd itself.
 
 Pad and ESD
@@ -128,7 +128,7 @@ one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 p
 1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
 
 The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt. Its lowest MG-LP gain
-is 8.32 dB, at ss_fastpass and ss_hot alike, and its worst S11 over the band is -12.56 dB (LG at ss_fastpass), 2.56 dB inside the
+is 8.32 dB, at ss_fastpass and ss_hot alike, and its worst S11 over the band is -12.6 dB (LG at ss_fastpass), 2.6 dB inside the
 limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly the one held (0.1 dB at ss_hot and
 10 uA at ff_hot), so these two rows bind the design, and at the low end of the pad's range S11 sits on its
 limit. These figures are from the run of ``make sizing`` of 2026-12-23 that wrote the committed description.

@@ -194,11 +194,11 @@ def test_rb_capacitance_by_hand():
     from lna import description
 
     values = description.load().values
-    # 50 kohm less two 70 ohm heads at 260 ohm per square and 0.506 um: 97.04 um long; half of (97.04 + 0.86) um
-    # x 0.5 um at 0.09 fF/um2 and (97.04 + 0.86 + 0.5) um of edge at 0.025 fF/um
-    length = (50e3 - 140) * 0.506 / 260
+    # 50 kohm less two 70 ohm heads at 260 ohm per square and 0.512 um: 98.19 um long; half of (98.19 + 0.86) um
+    # x 0.5 um at 0.09 fF/um2 and (98.19 + 0.86 + 0.5) um of edge at 0.025 fF/um
+    length = (50e3 - 140) * 0.512 / 260
     expected = 0.09e-15 * 0.5 * (length + 0.86) * 0.5 + 0.025e-15 * (length + 0.86 + 0.5)
     assert values.rb == 50e3
     assert values.rb_length * 1e6 == pytest.approx(length, rel=1e-9)
     assert values.rb_capacitance == pytest.approx(expected, rel=1e-9)
-    assert values.rb_capacitance == pytest.approx(4.62e-15, rel=0.01)
+    assert values.rb_capacitance == pytest.approx(4.72e-15, rel=0.01)
