@@ -17,7 +17,8 @@ from .tech import sg13g2
 
 RING_KINDS = {"ptap": "Activ AND pSD NOT NWell", "ntap": "Activ AND NWell NOT pSD", "nwell": "NWell"}
 DEVICE_KINDS = {"mos": "Activ AND GatPoly", "pmos": "Activ AND GatPoly over NWell",
-                "nmos": "Activ AND GatPoly outside NWell", "inductor": "IND and IND.pin"}
+                "nmos": "Activ AND GatPoly outside NWell", "inductor": "IND and IND.pin",
+                "rppd": "PolyRes AND SalBlock AND pSD"}
 METALS = ("Metal1", "Metal2")
 
 
@@ -189,12 +190,15 @@ def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
 # drawn devices
 
 def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
-    """Each drawn device of `kind` (a gate, or an inductor's marker with its pins) as its bounding box.
+    """Each drawn device of `kind` (a gate, an inductor's marker with its pins, or an rppd body) as its
+    bounding box.
 
     A gate that overlaps NWell anywhere is a PMOS, every other gate an NMOS.
     """
     if kind == "inductor":
         shapes = (region(layout, cell, "IND") + region(layout, cell, "IND.pin")).merged()
+    elif kind == "rppd":
+        shapes = (region(layout, cell, "PolyRes") & region(layout, cell, "SalBlock") & region(layout, cell, "pSD")).merged()
     else:
         shapes = (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).merged()
         if kind != "mos":
