@@ -19,6 +19,7 @@ RING_KINDS = {"ptap": "Activ AND pSD NOT NWell", "ntap": "Activ AND NWell NOT pS
 DEVICE_KINDS = {"mos": "Activ AND GatPoly", "pmos": "Activ AND GatPoly over NWell",
                 "nmos": "Activ AND GatPoly outside NWell", "inductor": "IND and IND.pin",
                 "rppd": "PolyRes AND SalBlock AND pSD"}
+MOS_KINDS = ("mos", "pmos", "nmos")
 METALS = ("Metal1", "Metal2")
 
 
@@ -76,11 +77,16 @@ class WellTieRule:
 
 @dataclass(frozen=True)
 class CentroidRule:
-    """The devices on drain nets `nets` must have their centroids within `tolerance_nm` of the common centre."""
+    """The devices on drain nets `nets` must have their centroids within `tolerance_nm` of the common centre.
+
+    Only fingers of kind `devices` count, so that a PMOS mirror can be judged apart from an NMOS whose drain is
+    wired to one of its drains.
+    """
 
     group: str
     nets: tuple[str, ...]
     tolerance_nm: int
+    devices: str = "mos"
 
     def __post_init__(self):
         _name("group", self.group)
@@ -92,6 +98,8 @@ class CentroidRule:
         object.__setattr__(self, "nets", nets)
         if _integer(f"{self.group}: tolerance_nm", self.tolerance_nm) < 0:
             raise LayoutCheckError(f"{self.group}: tolerance_nm {self.tolerance_nm} is negative")
+        if self.devices not in MOS_KINDS:
+            raise LayoutCheckError(f"{self.group}: centroid devices {self.devices!r} is not one of {list(MOS_KINDS)}")
 
 
 @dataclass(frozen=True)
@@ -382,6 +390,11 @@ def extract_fingers(layout: db.Layout, cell: db.Cell, wiring: Wiring | None = No
     return fingers
 
 
+def of_kind(finger: Finger, boxes: list[db.Box]) -> bool:
+    """True when the finger's gate centre lies in one of the gates `boxes`."""
+    return any(box.left <= finger.x <= box.right and box.bottom <= finger.y <= box.top for box in boxes)
+
+
 def group_fingers(rule: CentroidRule, fingers: list[Finger]) -> dict[str, list[Finger]]:
     """Fingers by drain net; the drain is the side on one of the rule's nets."""
     wanted = set(rule.nets)
@@ -410,7 +423,8 @@ def check_centroid(rule: CentroidRule, fingers: list[Finger]) -> Finding:
     empty = [net for net, members in groups.items() if not members]
     if empty:
         return Finding(rule.group, "centroid", "error", None,
-                       f"no device found with its drain on {', '.join(empty)}")
+                       f"no {'' if rule.devices == 'mos' else rule.devices + ' '}device found with its drain on "
+                       f"{', '.join(empty)}")
 
     everything = [finger for members in groups.values() for finger in members]
     centre_x = sum(finger.x for finger in everything) / len(everything)
@@ -528,7 +542,9 @@ def check_layout(gds_path, rules: LayoutRules) -> list[Finding]:
     wiring = extract_wiring(layout, cell) if rules.centroids or rules.well_ties else None
     if rules.centroids:
         fingers = extract_fingers(layout, cell, wiring)
-        findings.extend(check_centroid(rule, fingers) for rule in rules.centroids)
+        for rule in rules.centroids:
+            boxes = device_boxes(layout, cell, rule.devices)
+            findings.append(check_centroid(rule, [finger for finger in fingers if of_kind(finger, boxes)]))
     for rule in rules.well_ties:
         findings.append(check_well_tie(rule, layout, cell, wiring, devices[rule.devices]))
     return findings

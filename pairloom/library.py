@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from dataclasses import replace
 
+from .bias_cell import BiasCell, BiasTwin
 from .cells import GmCell, GmTwin
 from .mirror import Mirror
 from .mirror_cells import MirrorCell, MirrorTwin
@@ -64,6 +65,8 @@ def cells(runner: PCellRunner | None = None) -> list:
     resistor = rb_resistor()
     built += twins(ResistorCell(name="rppd_cell", resistor=resistor),
                    ResistorTwin(name="rppd_twin", resistor=resistor, runner=runner))
+    bias = {"rb_value": resistor.value, "rb_width": resistor.width, "rb_segments": resistor.segments}
+    built += twins(BiasCell(name="bias_cell", runner=runner, **bias), BiasTwin(name="bias_twin", runner=runner, **bias))
     return built
 
 

@@ -297,6 +297,48 @@ def test_two_groups_fail_on_the_larger_offset(tmp_path, capsys, order):
     assert by_group["far"].startswith("FAIL far centroid: FA is 30.0 nm from the common centre")
 
 
+
+# centroids of one kind of device
+
+def kind_cell(tmp_path, kind):
+    """A PMOS pair in common centroid and an NMOS finger far off with its drain on DA, or the reverse."""
+    layout, cell = new_cell()
+    draw_pair(cell, "DA", "DB", 0, 0, pmos=kind == "pmos")
+    draw_finger(cell, 3000, 8000, "DA", pmos=kind == "nmos")
+    return write(layout, tmp_path / "kinds.gds")
+
+
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_centroid_counts_only_its_kind(tmp_path, capsys, kind):
+    gds = kind_cell(tmp_path, kind)
+    status, lines, _ = run(tmp_path, gds, centroid_rules(("pair", ("DA", "DB"), 5, kind)), capsys)
+    assert status == 0
+    assert lines[0].startswith("PASS pair centroid: largest offset 0.0 nm")
+    assert "DA 0.0 nm over 2 fingers, DB 0.0 nm over 2 fingers" in lines[0]
+
+
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_centroid_of_every_mos_takes_the_far_finger(tmp_path, capsys, kind):
+    gds = kind_cell(tmp_path, kind)
+    status, lines, _ = run(tmp_path, gds, centroid_rules(("pair", ("DA", "DB"), 5)), capsys)
+    assert status == 1
+    assert lines == ["FAIL pair centroid: DB is 1600.0 nm from the common centre, past the tolerance of 5 nm "
+                     "(DA 1066.7 nm over 3 fingers, DB 1600.0 nm over 2 fingers; centre (3000.0, 1600.0) nm)"]
+
+
+@pytest.mark.parametrize("kind, other", [("pmos", "nmos"), ("nmos", "pmos")])
+def test_centroid_of_a_kind_that_has_no_pair_cannot_be_decided(tmp_path, capsys, kind, other):
+    gds = kind_cell(tmp_path, kind)
+    status, lines, _ = run(tmp_path, gds, centroid_rules(("pair", ("DA", "DB"), 5, other)), capsys)
+    assert status == 2
+    assert lines == [f"ERROR pair centroid: no {other} device found with its drain on DB"]
+
+
+def test_centroid_kind_survives_json():
+    rules = centroid_rules(("pair", ("DA", "DB"), 5, "pmos"))
+    assert rules_from_json(rules_to_json(rules)).centroids[0].devices == "pmos"
+
+
 # well ties
 
 TIE_ROW = -525
@@ -696,6 +738,8 @@ def test_rules_that_check_nothing_fail(tmp_path, capsys):
     '{"cell": "top", "well_ties": 7}',
     '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA"], "tolerance_nm": 5}]}',
     '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA", "DB"], "tolerance_nm": 2.5}]}',
+    '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA", "DB"], "tolerance_nm": 5, "devices": "rppd"}]}',
+    '{"cell": "top", "centroids": [{"group": "pair", "nets": ["DA", "DB"], "tolerance_nm": 5, "devices": "PMOS"}]}',
 ])
 def test_garbled_rules_fail(tmp_path, capsys, text):
     with pytest.raises(LayoutCheckError):

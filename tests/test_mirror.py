@@ -237,10 +237,12 @@ def test_every_drawn_mirror_has_a_centroid_rule(built):
         for field in dataclasses.fields(cell):
             mirror = getattr(cell, field.name)
             if isinstance(mirror, Mirror) and mirror.name in subcells:
-                rule = CentroidRule(mirror.name, mirror.drains, CENTROID_TOLERANCE_NM)
-                assert rule in cell.layout_rules().centroids, name
+                # a rule over every MOS, or over the mirror's own kind alone
+                rules = [CentroidRule(mirror.name, mirror.drains, CENTROID_TOLERANCE_NM, kind)
+                         for kind in ("mos", mirror.kind)]
+                assert any(rule in cell.layout_rules().centroids for rule in rules), name
                 covered.append(name)
-    assert covered == ["mirror_cell"]
+    assert covered == ["mirror_cell", "bias_cell"]
 
 
 @pytest.mark.parametrize("name, lines", [
