@@ -97,6 +97,8 @@ test: unit check-layout kit-lvs signoff
 doc: views
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
 	  -rd gds=build/gds/gm_cell.gds -rd png=doc/img/gm_cell.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
+	  -rd gds=build/gds/bias_cell.gds -rd png=doc/img/bias_cell.png -rd size=800x1300
 
 clean:
 	rm -rf build

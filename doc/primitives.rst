@@ -371,6 +371,161 @@ values within 0.01 percent for the schematic at every corner. In tests/test_resi
 schematic within 1 percent of ``PolyResistor.resistance`` at each res corner and at each signoff corner's
 temperature.
 
+bias_cell: the LNA's bias
+-------------------------
+
+The sizing chose the plain mirror (doc/sizing.rst), so the bias cell is a resistor reference copied into a
+replica of M1 under its cascode. The reference rppd runs from PD to VSS and sets the current of the PMOS diode
+MDIODE, which MCOPY mirrors 4:1 into D. MCAS (gate at VDD) and MMIR, one finger each of the pair's 1.4/0.13 um,
+repeat M1 and M2, so that M1 and M1' copy MMIR's current density by their finger counts. The shift resistor
+drops D to MMIR's gate G by the current of the sink MSINK (0.15/3 um), which keeps MCAS's drain near that of
+M2 in the LNA. Rb feeds G to RFIN.
+
+.. list-table:: Ports of bias_cell and bias_twin
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - RFIN
+     - gate feed to M1 and M1', through Rb
+   * - VDD
+     - supply, the PMOS sources and their NWell
+   * - VSS
+     - ground, the ptap ring and the rppd bulk
+
+.. list-table:: Devices of the bias cell
+   :header-rows: 1
+
+   * - Device
+     - Drawn as
+     - Size
+   * - MDIODE, MCOPY
+     - one Mirror (bias_mirror), ABBBBBBBBA with a dummy at each end
+     - 2 and 8 fingers of 1/2 um, sg13_lv_pmos
+   * - MCAS, MMIR
+     - SG13_dev nmos PCells
+     - 1 finger of 1.4/0.13 um each
+   * - MSINK
+     - SG13_dev nmos PCell
+     - 0.15/3 um
+   * - Reference
+     - 8 unit segments of rppd
+     - 1 by 72.12 um each, 148.8 kohm at typ
+   * - Shift
+     - 14 unit segments of rppd
+     - 1 by 72.12 um each, 260.4 kohm at typ
+   * - Rb
+     - 4 segments, as rppd_cell
+     - 0.5 by 24.34 um each, 50.0 kohm at typ
+
+The unit length was set by ngspice at tt so that MMIR carries the description's 14.18 uA, and
+tests/test_bias_operating_point.py holds the schematic to it within 1 percent (14.180 uA). The reference and the
+shift take one unit, so that their segments match and stand in one bank. Every segment is its own instance, so
+the schematic holds each segment's heads as the layout does.
+
+The plan asks for a start-up branch whatever the law. A resistor-fed diode has one operating point: with no
+current in the diode, the resistor pulls PD to VSS and the diode conducts. The review of the sizing found one
+state over VDD swept up and down at four corners (doc/design_review.rst), so no start-up branch is drawn, as it
+would only add current. The start-up rows below show the cell at its final current 0.1 us after a 10 ns ramp.
+For the case of a reference that never starts, tests/faults/bias_no_reference.patch leaves the reference
+resistor out of the schematic of a copy, and tests/test_bias_startup.py holds the start-up bench's reading of
+it to a failed row (the whole 25 us run unsettled, the copy at a few pA).
+
+Both cells are 54.23 by 87.60 um. The 26 resistor segments stand side by side in one bank with all their ends
+at the bottom. Below the bank, Metal2 buses for PD, D and G join them to the mirror on the left, in its NWell
+with a closed ntap ring at VDD, and to MCAS, MMIR and MSINK on the right. One closed ptap ring at VSS holds
+everything, with no isolated ring, so that signoff's own LVS runs. check-layout holds every MOS and every rppd
+body in the ptap ring, every PMOS in the ntap ring, and the Mirror's PMOS fingers in common centroid (the
+centroid rule of a cell counts one kind of device, since MCAS's drain shares D with MCOPY). bias_twin draws
+the same schematic from plain SG13_dev PCells (two pmos, three nmos and one rppd a segment) in the same rings.
+signoff's drc and lvs pass both ("31 devices and 3 ports match").
+
+.. image:: img/bias_cell.png
+   :alt: bias_cell's layout
+
+Bench results
+~~~~~~~~~~~~~
+
+``benches/bias_dc.sp`` feeds each cell from its own VDD source and drives a one-finger copy of M1 (1.4/0.13 um,
+its drain under a one-finger cascode with its gate and drain at VDD) from RFIN. It prints the cell's own supply
+current and the copy's current. The copy must lie in the window of ``python -m lna.window`` at each corner:
+above the least current at which the sizing's model meets the MG-LP gain row at the corner's supply, and at
+1.2 V below the greatest current at which it meets the current rows (doc/bias_window.inc). Those rows are
+written into signoff/primitives.toml by the same command, and a test holds them to it.
+
+.. include:: bias_window.inc
+
+``benches/bias_startup.sp`` ramps VDD from 0 V to the corner's supply in 10 ns and in 10 us, with every node at
+0 V at the start (``uic``, no operating point), and writes the currents of the cell and of the copy.
+``python -m lna.startup`` reads them: the figure is the time after the ramp's end from which the slower of the
+two currents stays within 2 percent of its value at the end of the 25 us run, and a current that ends below
+1 uA counts as never started, unsettled for the whole run after the ramp. Settling before the supply is
+complete counts as zero, which is what the 10 us ramp shows, since the reference follows VDD. The bench uses
+Gear integration: with the trapezoidal rule the settled current sat 0.5 percent off the operating point and
+wobbled by 1 percent at 100 ns steps.
+
+The table gives bias_cell's figures from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
+extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
+
+.. list-table:: bias_cell at every corner
+   :header-rows: 1
+
+   * - Corner
+     - Own current at 1.2 V (at most 30)
+     - Copy at the corner's supply
+     - Copy at 1.2 V
+     - Start-up after 10 ns, 10 us (at most 5)
+   * - tt
+     - 18.97
+     - 14.48
+     - 14.48
+     -
+   * - ss_hot
+     - 16.43
+     - 11.63
+     - 12.81
+     -
+   * - ss_cold
+     - 16.32
+     - 10.84
+     - 12.11
+     - 0.104, 0
+   * - ff_cold
+     - 22.30
+     - 17.95
+     - 16.40
+     -
+   * - ff_hot
+     - 22.34
+     - 16.14
+     - 17.70
+     - 0.106, 0
+   * - ss_fastpass
+     - 19.14
+     - 14.96
+     - 14.96
+     -
+   * - ff_slowpass
+     - 18.88
+     - 13.75
+     - 13.75
+     -
+
+Every row passes. The tightest is the copy at ff_hot and 1.2 V, 17.70 uA against the greatest 18.00 uA, where
+MCAS runs in triode (review row 25) and the copy, whose drain sits higher, carries 4 percent more than MMIR.
+
+The hand calculation of ``lna/reference.py`` takes the diode by the EKV interpolation with the SG13G2 Process
+Specification's long-channel threshold (0.36 V) and subthreshold slope (81 mV a decade) and the model card's
+low-field mobility and oxide, and the resistor at 260 ohm a square. It gives 4.31 uA at tt and 1.2 V, and the
+schematic's operating point 3.83 uA (12.6 percent lower, within the 20 percent that the test holds, where a
+resistor counted twice would give 2.35 uA).
+
+The stretch rows on mismatch are missed: over 40 fixed-seed samples at tt the copy's current spreads by sigma
+over mean 13.8 percent (bias_cell) and 12.9 percent (bias_twin), against 1.67 percent for three sigma within
+5 percent. Both MMIR and the copy are single minimum-length fingers, and their threshold mismatch sets this
+spread. In the LNA, M1's 30 fingers average their own part, but MMIR's stays, about 10 percent of M1's current
+(review row 22). A larger MMIR at the same density would exceed the 30 uA budget.
+
 Extraction
 ----------
 
@@ -391,7 +546,11 @@ twin's contact bar. The model's 35 ohm um at each head already holds the contact
 extraction of this cell: it holds 1.432 fF of wiring, under half of the 13.34 fF that Magic finds", and the same
 for rppd_twin. Of Magic's 13.34 fF, 12.19 fF sits on unnamed nodes inside the strips' bodies (such as
 ``a_346_428#``), whose capacitance the kit's rppd model already holds, and Magic's netlist has 1.15 fF between
-the named nets.
+the named nets. The rppd cells and the bias cells, which hold 26 rppd segments (63.6 fF of wiring in bias_cell's
+KLayout-PEX netlist against Magic's 310.4 fF), are therefore signed off on signoff's own extraction by Magic
+(``extracted = ""`` for those cells in signoff/primitives.toml). Magic's netlist carries capacitance only, so
+their DC rows read the schematic's figures to the last digit. ``make extracted`` still writes the KLayout-PEX
+netlists of every cell, and ``tests/test_resistor.py`` simulates those of the rppd cells.
 
 The isolated ring's Recog.diode covers the NWell ring except for a slot along the ntap ring's centre line,
 exactly as wide as the contacts, and all 232 ntap contacts sit in that slot. The kit's LVS deck and KLayout-PEX's
@@ -501,9 +660,10 @@ tests/cases/layout_check/make_outside_fingers.py draws two extra fingers outside
 centroids stay at the centre, and the ring rule must fail on it. Three planted bugs are applied by signoff's
 faults check. tests/faults/remove_guard_ring.patch removes gm_cell's ring, and check-layout must report "no
 closed ptap ring". tests/faults/vdd_pin_off_ntap.patch draws the VDD pin on the outer ptap ring, and
-check-layout must report that the label "reaches no ntap". tests/faults/mirror_off_centre.patch draws
-bias_mirror's fingers as ``BBBAABBBBB`` after the constructor has checked its order, which moves the diode one
-finger pitch left of the centre, and check-layout must report "DIODE is 2380.0 nm from the common centre".
+check-layout must report that the label "reaches no ntap". tests/faults/mirror_off_centre.patch draws every
+Mirror's fingers as ``BBBAABBBBB`` without checking that order, which moves the diode one finger pitch left of
+the centre in mirror_cell and in bias_cell, and check-layout must report "DIODE is 2380.0 nm from the common
+centre".
 
 Bench results
 -------------

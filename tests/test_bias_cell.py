@@ -88,8 +88,8 @@ def test_mos_devices_are_the_schematic(built):
 
 
 @pytest.mark.parametrize("prefix, first, last, count, width, total", [
-    ("RREF", "PD", "VSS", 8, 1.0, 149.67e3),
-    ("RSHIFT", "D", "G", 14, 1.0, 261.93e3),
+    ("RREF", "PD", "VSS", 8, 1.0, 148.79e3),
+    ("RSHIFT", "D", "G", 14, 1.0, 260.38e3),
 ])
 def test_reference_and_shift_are_unit_segments(built, prefix, first, last, count, width, total):
     _, lines = body(built["bias_cell"][1]["spice"])
