@@ -88,3 +88,20 @@ def test_primitives_carry_the_specifications_corners():
     spec = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())["corner"]
     primitives = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["corner"]
     assert primitives == spec
+
+
+def test_the_greatest_current_takes_the_row_that_binds_first():
+    """The window ends where the first current row is met, whichever row that is."""
+    loaded = description.load()
+    data = committed()
+    law = bias.law(loaded.law)
+    corner = next(item for item in window.corners() if item.name == "ff_hot")
+    binding = []
+    for hg_limit in (0.75, 0.68):
+        bounds = {**sizing.limits(), "idd_hg": (None, hg_limit)}
+        mg_alone = window.window(loaded, corner, data, law, {**bounds, "idd_hg": (None, 10.0)}).most
+        hg_alone = window.window(loaded, corner, data, law, {**bounds, "idd_mg": (None, 10.0)}).most
+        both = window.window(loaded, corner, data, law, bounds).most
+        assert both == pytest.approx(min(mg_alone, hg_alone), rel=1e-6)
+        binding.append("mg" if mg_alone < hg_alone else "hg")
+    assert binding == ["mg", "hg"]
