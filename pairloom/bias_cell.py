@@ -9,9 +9,10 @@ import klayout.db as db
 import pint
 
 from . import units
-from .cells import CENTROID_TOLERANCE_NM, RingedCell, copy_cell
+from .cells import CENTROID_TOLERANCE_NM, RingedCell, _box, copy_cell
 from .layout_check import CentroidRule, LayoutRules, RingRule
 from .mirror import Mirror
+from .mirror_cells import outline
 from .pcell import PCellError, PCellRequest, PCellRunner
 from .primitive import Canvas, Pin, Port
 from .resistor import PolyResistor, rppd_resistance
@@ -106,15 +107,6 @@ def middle(box: Box) -> int:
 
 def centre_y(box: Box) -> int:
     return (box[1] + box[3]) // 2
-
-
-def outline(*boxes: Box) -> Box:
-    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
-            max(box[2] for box in boxes), max(box[3] for box in boxes))
-
-
-def _box(box: db.Box) -> Box:
-    return (box.left, box.bottom, box.right, box.top)
 
 
 def merged_boxes(layout: db.Layout, cell: db.Cell, layer) -> list[Box]:

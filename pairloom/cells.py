@@ -14,6 +14,7 @@ from .layout_check import CentroidRule, LayoutRules, RingRule, WellTieRule
 from .pcell import PCellRequest, PCellRunner
 from .primitive import Canvas, Pin, Port, Primitive
 from .ring import GuardRing
+from .tech import sg13g2
 from .units import Q_
 
 
@@ -200,18 +201,7 @@ class GmTwin(RingedCell):
 
     @cached_property
     def drawn(self) -> list[dict]:
-        """Each PCell device as drawn by the kit: its layout, strips and gates, nm."""
-        runner = self.runner or PCellRunner()
-        tech = self.technology()
-        metal = tech.layer("Metal1")
-        poly = tech.layer("GatPoly")
-        devices = []
-        for layout in runner.load(self.requests()):
-            top = layout.top_cell()
-            strips = sorted(_box(shape.box) for shape in top.shapes(layout.layer(metal.layer, metal.datatype)).each())
-            gates = sorted(_box(shape.box) for shape in top.shapes(layout.layer(poly.layer, poly.datatype)).each())
-            devices.append({"layout": layout, "cell": top, "strips": strips, "gates": gates, "bbox": _box(top.bbox())})
-        return devices
+        return pcell_devices(self.name, self.runner, self.requests(), (self.pair.fingers_a, self.pair.fingers_b))
 
     def placements(self) -> list[int]:
         """x of each device's origin in the core."""
@@ -242,53 +232,11 @@ class GmTwin(RingedCell):
 
     def gate_bar_box(self) -> tuple[int, int, int, int]:
         """Poly strap under every gate finger, in core coordinates."""
-        bottom, top = self.pair.gate_bar()
-        gates = [(x + g[0], x + g[2]) for x, device in zip(self.placements(), self.drawn) for g in device["gates"]]
-        pad = self.technology().nm("Cnt_a") // 2 + self.technology().nm("Cnt_d")
-        middle_first = (gates[0][0] + gates[0][1]) // 2
-        middle_last = (gates[-1][0] + gates[-1][1]) // 2
-        return (middle_first - pad, bottom, middle_last + pad, top)
+        return twin_gate_bar(self.placements(), self.drawn, self.pair.gate_bar(), self.technology())
 
     def draw_shapes(self, canvas: Canvas):
-        tech = canvas.tech
         pair = self.pair
-        layout = canvas.layout
-        dx, dy = self.core_offset()
-
-        # kit devices, copied in as subcells
-        for index, (x, device) in enumerate(zip(self.placements(), self.drawn)):
-            sub = copy_cell(layout, device["cell"], f"{self.name}_{'ab'[index]}")
-            canvas.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x + dx, dy)))
-
-        # gate strap
-        left, bottom, right, top = self.gate_bar_box()
-        canvas.box("GatPoly", left + dx, bottom + dy, right + dx, top + dy)
-        contact = tech.nm("Cnt_a")
-        for x, device in zip(self.placements(), self.drawn):
-            for gate in device["gates"]:
-                middle = x + (gate[0] + gate[2]) // 2 + dx
-                y = bottom + tech.nm("Cnt_d") + dy
-                canvas.box("Cont", middle - contact // 2, y, middle + contact // 2, y + contact)
-        for pin in self.pins():
-            if pin.metal == "Metal1" and pin.port == "G":
-                canvas.box("Metal1", *pin.box)
-
-        # strips up to the buses, sources on even strips
-        buses = pair.bus_y()
-        width = units.nm(pair.bus_width)
-        for (x, device), drain in zip(zip(self.placements(), self.drawn), (pair.drain_a, pair.drain_b)):
-            for index, strip in enumerate(device["strips"]):
-                net = "S" if index % 2 == 0 else drain
-                middle = x + (strip[0] + strip[2]) // 2 + dx
-                half = (strip[2] - strip[0]) // 2
-                canvas.strap(middle, half, strip[3] + dy - 10, buses[net] + dy, width)
-
-        for pin in self.pins():
-            if pin.metal == "Metal2":
-                canvas.box("Metal2", *pin.box)
-
-        ring_cell = self.ring().draw(layout, labels=False)
-        canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*self.ring_offset())))
+        draw_twin_core(self, canvas, "ab", pair.bus_y(), units.nm(pair.bus_width), (pair.drain_a, pair.drain_b))
 
 
 def copy_cell(layout: db.Layout, source: db.Cell, name: str) -> db.Cell:
@@ -301,3 +249,77 @@ def copy_cell(layout: db.Layout, source: db.Cell, name: str) -> db.Cell:
 def _box(box: db.Box) -> tuple[int, int, int, int]:
     return (box.left, box.bottom, box.right, box.top)
 
+
+# PCell twins: kit devices side by side, strapped like the drawn cell
+
+def pcell_devices(name: str, runner: PCellRunner | None, requests: list, counts) -> list[dict]:
+    """Each PCell device as drawn by the kit: its layout, Metal1 strips and gates, nm.
+
+    The pmos PCell draws its pins as a second copy of the strip or gate on the drawing layer, so repeated boxes
+    are taken once. A device of n fingers must give n + 1 strips and n gates.
+    """
+    tech = sg13g2()
+    metal, poly = tech.layer("Metal1"), tech.layer("GatPoly")
+    devices = []
+    for layout, request, count in zip((runner or PCellRunner()).load(requests), requests, counts):
+        top = layout.top_cell()
+        strips = sorted({_box(shape.box) for shape in top.shapes(layout.layer(metal.layer, metal.datatype)).each()})
+        gates = sorted({_box(shape.box) for shape in top.shapes(layout.layer(poly.layer, poly.datatype)).each()})
+        if len(strips) != count + 1 or len(gates) != count:
+            raise RuntimeError(f"{name}: the {request.pcell} PCell of {count} fingers gave {len(strips)} Metal1 "
+                               f"strips and {len(gates)} gates")
+        devices.append({"layout": layout, "cell": top, "strips": strips, "gates": gates, "bbox": _box(top.bbox())})
+    return devices
+
+
+def twin_gate_bar(placements: list[int], drawn: list[dict], bar: tuple[int, int], tech) -> tuple[int, int, int, int]:
+    """Poly strap under every gate finger of the placed devices, between `bar`'s bottom and top, core nm."""
+    bottom, top = bar
+    gates = [(x + g[0], x + g[2]) for x, device in zip(placements, drawn) for g in device["gates"]]
+    pad = tech.nm("Cnt_a") // 2 + tech.nm("Cnt_d")
+    middle_first = (gates[0][0] + gates[0][1]) // 2
+    middle_last = (gates[-1][0] + gates[-1][1]) // 2
+    return (middle_first - pad, bottom, middle_last + pad, top)
+
+
+def draw_twin_core(twin, canvas: Canvas, suffixes, buses: dict, bus_width: int, drains):
+    """A twin's PCell devices, their gate strap and straps to the buses, its Metal2 pins and its ring.
+
+    Device k is copied in as NAME_suffixes[k]; its even strips go to S and its odd strips to drains[k].
+    """
+    tech = canvas.tech
+    layout = canvas.layout
+    dx, dy = twin.core_offset()
+
+    # kit devices, copied in as subcells
+    for suffix, x, device in zip(suffixes, twin.placements(), twin.drawn):
+        sub = copy_cell(layout, device["cell"], f"{twin.name}_{suffix}")
+        canvas.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x + dx, dy)))
+
+    # gate strap
+    left, bottom, right, top = twin.gate_bar_box()
+    canvas.box("GatPoly", left + dx, bottom + dy, right + dx, top + dy)
+    contact = tech.nm("Cnt_a")
+    for x, device in zip(twin.placements(), twin.drawn):
+        for gate in device["gates"]:
+            middle = x + (gate[0] + gate[2]) // 2 + dx
+            y = bottom + tech.nm("Cnt_d") + dy
+            canvas.box("Cont", middle - contact // 2, y, middle + contact // 2, y + contact)
+    for pin in twin.pins():
+        if pin.metal == "Metal1" and pin.port == "G":
+            canvas.box("Metal1", *pin.box)
+
+    # strips up to the buses, sources on even strips
+    for x, device, drain in zip(twin.placements(), twin.drawn, drains):
+        for index, strip in enumerate(device["strips"]):
+            net = "S" if index % 2 == 0 else drain
+            middle = x + (strip[0] + strip[2]) // 2 + dx
+            half = (strip[2] - strip[0]) // 2
+            canvas.strap(middle, half, strip[3] + dy - 10, buses[net] + dy, bus_width)
+
+    for pin in twin.pins():
+        if pin.metal == "Metal2":
+            canvas.box("Metal2", *pin.box)
+
+    ring_cell = twin.ring().draw(layout, labels=False)
+    canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*twin.ring_offset())))

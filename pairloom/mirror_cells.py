@@ -9,7 +9,7 @@ import klayout.db as db
 import pint
 
 from . import units
-from .cells import CENTROID_TOLERANCE_NM, RingedCell, copy_cell, _box
+from .cells import CENTROID_TOLERANCE_NM, RingedCell, draw_twin_core, pcell_devices, twin_gate_bar
 from .layout_check import CentroidRule, LayoutRules, RingRule
 from .mirror import RING_NET, Mirror
 from .pcell import PCellRequest, PCellRunner
@@ -108,25 +108,7 @@ class MirrorTwin(MirrorCell):
 
     @cached_property
     def drawn(self) -> list[dict]:
-        """Each PCell device as drawn by the kit: its layout, strips and gates, nm.
-
-        The pmos PCell draws its pins as a second copy of the strip or gate on the drawing layer, so repeated
-        boxes are taken once.
-        """
-        runner = self.runner or PCellRunner()
-        tech = self.technology()
-        metal = tech.layer("Metal1")
-        poly = tech.layer("GatPoly")
-        devices = []
-        for layout, count in zip(runner.load(self.requests()), self.mirror.fingers):
-            top = layout.top_cell()
-            strips = sorted({_box(shape.box) for shape in top.shapes(layout.layer(*metal.spec)).each()})
-            gates = sorted({_box(shape.box) for shape in top.shapes(layout.layer(*poly.spec)).each()})
-            if len(strips) != count + 1 or len(gates) != count:
-                raise RuntimeError(f"{self.name}: the {self.mirror.kind} PCell of {count} fingers gave "
-                                   f"{len(strips)} Metal1 strips and {len(gates)} gates")
-            devices.append({"layout": layout, "cell": top, "strips": strips, "gates": gates, "bbox": _box(top.bbox())})
-        return devices
+        return pcell_devices(self.name, self.runner, self.requests(), self.mirror.fingers)
 
     def placements(self) -> list[int]:
         """x of each device's origin in the core, the first device's left edge on 0."""
@@ -148,12 +130,7 @@ class MirrorTwin(MirrorCell):
 
     def gate_bar_box(self) -> tuple[int, int, int, int]:
         """Poly strap under every gate finger, in core coordinates."""
-        bottom, top = self.mirror.gate_bar()
-        gates = [(x + g[0], x + g[2]) for x, device in zip(self.placements(), self.drawn) for g in device["gates"]]
-        pad = self.technology().nm("Cnt_a") // 2 + self.technology().nm("Cnt_d")
-        middle_first = (gates[0][0] + gates[0][1]) // 2
-        middle_last = (gates[-1][0] + gates[-1][1]) // 2
-        return (middle_first - pad, bottom, middle_last + pad, top)
+        return twin_gate_bar(self.placements(), self.drawn, self.mirror.gate_bar(), self.technology())
 
     def pins(self):
         mirror = self.mirror
@@ -175,45 +152,9 @@ class MirrorTwin(MirrorCell):
         return ()
 
     def draw_shapes(self, canvas: Canvas):
-        tech = canvas.tech
         mirror = self.mirror
-        layout = canvas.layout
-        dx, dy = self.core_offset()
-
-        # kit devices, copied in as subcells
-        for name, x, device in zip(mirror.device_names, self.placements(), self.drawn):
-            sub = copy_cell(layout, device["cell"], f"{self.name}_{name.lower()}")
-            canvas.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x + dx, dy)))
-
-        # gate strap
-        left, bottom, right, top = self.gate_bar_box()
-        canvas.box("GatPoly", left + dx, bottom + dy, right + dx, top + dy)
-        contact = tech.nm("Cnt_a")
-        for x, device in zip(self.placements(), self.drawn):
-            for gate in device["gates"]:
-                middle = x + (gate[0] + gate[2]) // 2 + dx
-                y = bottom + tech.nm("Cnt_d") + dy
-                canvas.box("Cont", middle - contact // 2, y, middle + contact // 2, y + contact)
-        for pin in self.pins():
-            if pin.metal == "Metal1" and pin.port == "G":
-                canvas.box("Metal1", *pin.box)
-
-        # strips up to the buses, sources on even strips
-        buses = mirror.bus_y()
-        width = units.nm(mirror.bus_width)
-        for x, device, drain in zip(self.placements(), self.drawn, mirror.drains):
-            for index, strip in enumerate(device["strips"]):
-                net = "S" if index % 2 == 0 else drain
-                middle = x + (strip[0] + strip[2]) // 2 + dx
-                half = (strip[2] - strip[0]) // 2
-                canvas.strap(middle, half, strip[3] + dy - 10, buses[net] + dy, width)
-
-        for pin in self.pins():
-            if pin.metal == "Metal2":
-                canvas.box("Metal2", *pin.box)
-
-        ring_cell = self.ring().draw(layout, labels=False)
-        canvas.cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(*self.ring_offset())))
+        draw_twin_core(self, canvas, [name.lower() for name in mirror.device_names], mirror.bus_y(),
+                       units.nm(mirror.bus_width), mirror.drains)
 
 
 def outline(*boxes) -> tuple[int, int, int, int]:
