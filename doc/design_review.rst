@@ -329,7 +329,7 @@ extracted netlists while they were built. These rows are what the probes found.
        49.42 kohm, 1.2 percent under 50 kohm.
      - One rppd formula in pairloom/resistor.py with the model's 12 nm, used by the sizing, the bias laws and
        the PolyResistor. The LNA was sized again with it (Rb 98.19 um; Cex, C1, C2 and the spirals moved in
-       their last digits, the lowest MG-LP gain stayed at 8.32 dB).
+       their last digits; in the make sizing run of 2026-12-23 the lowest MG-LP gain stayed at 8.32 dB).
      - test_the_sizing_rb_simulates_its_value and the rppd rows of signoff/primitives.toml at seven corners.
    * - 29
      - medium
@@ -342,14 +342,15 @@ extracted netlists while they were built. These rows are what the probes found.
      - The start-up rows, and tests/test_bias_startup.py with tests/faults/bias_no_reference.patch.
    * - 30
      - low
-     - With ngspice's trapezoidal rule the start-up transient settled 0.5 percent off the operating point and
+     - In a schematic-level probe of 2026-12-23 at ff_hot, with ngspice's trapezoidal rule the start-up
+       transient settled 0.5 percent off the operating point and
        wobbled by 1 percent at 100 ns steps, which a tighter band would read as a late start-up.
      - The start-up bench uses Gear integration, which settles on the operating point to five digits.
      - The start-up rows.
    * - 31
      - medium
-     - Over 40 mismatch samples at tt the one-finger copy of M1 spreads by 13.8 percent (sigma over mean) in
-       bias_cell, against the stretch row's 1.67 percent. It is row 22's spread, measured: MMIR is one
+     - In the signoff run of 2026-12-23, over 40 mismatch samples at tt the one-finger copy of M1 spreads by
+       13.8 percent (sigma over mean) in bias_cell, against the stretch row's 1.67 percent. It is row 22's spread, measured: MMIR is one
        minimum-length finger.
      - None within the 30 uA budget, since MMIR must keep M1's density. The stretch row records it, and the
        LNA's Monte Carlo rows will show what reaches the gain and the current.
@@ -357,4 +358,4 @@ extracted netlists while they were built. These rows are what the probes found.
 
 Row 25 stays as it was: MCAS in the drawn cell runs in triode at ff_hot as the replica did, and the copy of M1
 carries 4 percent more than MMIR there. The copy-current rows hold it (17.70 uA at ff_hot and 1.2 V against
-the greatest 18.00 uA).
+the greatest 18.00 uA in the signoff run of 2026-12-23).

@@ -419,7 +419,8 @@ M2 in the LNA. Rb feeds G to RFIN.
      - 0.5 by 24.34 um each, 50.0 kohm at typ
 
 The unit length was set by ngspice at tt so that MMIR carries the description's 14.18 uA, and
-tests/test_bias_operating_point.py holds the schematic to it within 1 percent (14.180 uA). The reference and the
+tests/test_bias_operating_point.py holds the schematic to it within 1 percent (14.180 uA in its run of
+2026-12-23). The reference and the
 shift take one unit, so that their segments match and stand in one bank. Every segment is its own instance, so
 the schematic holds each segment's heads as the layout does.
 
@@ -461,8 +462,8 @@ written into signoff/primitives.toml by the same command, and a test holds them 
 two currents stays within 2 percent of its value at the end of the 25 us run, and a current that ends below
 1 uA counts as never started, unsettled for the whole run after the ramp. Settling before the supply is
 complete counts as zero, which is what the 10 us ramp shows, since the reference follows VDD. The bench uses
-Gear integration: with the trapezoidal rule the settled current sat 0.5 percent off the operating point and
-wobbled by 1 percent at 100 ns steps.
+Gear integration: in a schematic-level probe of 2026-12-23 at ff_hot with the trapezoidal rule, the settled
+current sat 0.5 percent off the operating point and wobbled by 1 percent at 100 ns steps.
 
 The table gives bias_cell's figures from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
 extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
@@ -517,10 +518,11 @@ MCAS runs in triode (review row 25) and the copy, whose drain sits higher, carri
 The hand calculation of ``lna/reference.py`` takes the diode by the EKV interpolation with the SG13G2 Process
 Specification's long-channel threshold (0.36 V) and subthreshold slope (81 mV a decade) and the model card's
 low-field mobility and oxide, and the resistor at 260 ohm a square. It gives 4.31 uA at tt and 1.2 V, and the
-schematic's operating point 3.83 uA (12.6 percent lower, within the 20 percent that the test holds, where a
+schematic's operating point in tests/test_bias_operating_point.py (run on 2026-12-23) 3.83 uA (12.6 percent lower, within the 20 percent that the test holds, where a
 resistor counted twice would give 2.35 uA).
 
-The stretch rows on mismatch are missed: over 40 fixed-seed samples at tt the copy's current spreads by sigma
+The stretch rows on mismatch are missed in the same signoff run: over 40 fixed-seed samples at tt the copy's
+current spreads by sigma
 over mean 13.8 percent (bias_cell) and 12.9 percent (bias_twin), against 1.67 percent for three sigma within
 5 percent. Both MMIR and the copy are single minimum-length fingers, and their threshold mismatch sets this
 spread. In the LNA, M1's 30 fingers average their own part, but MMIR's stays, about 10 percent of M1's current
