@@ -18,9 +18,15 @@ from .tech import sg13g2
 RING_KINDS = {"ptap": "Activ AND pSD NOT NWell", "ntap": "Activ AND NWell NOT pSD", "nwell": "NWell"}
 DEVICE_KINDS = {"mos": "Activ AND GatPoly", "pmos": "Activ AND GatPoly over NWell",
                 "nmos": "Activ AND GatPoly outside NWell", "inductor": "IND and IND.pin",
-                "rppd": "PolyRes AND SalBlock AND pSD"}
+                "rppd": "PolyRes AND SalBlock AND pSD", "cmim": "MIM"}
 MOS_KINDS = ("mos", "pmos", "nmos")
+CENTROID_KINDS = MOS_KINDS + ("cmim",)
 METALS = ("Metal1", "Metal2")
+
+# layers of the MIM plates
+PLATE_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
+PLATE_VIAS = (("Metal4", "Via4", "Metal5"), ("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2"),
+              ("MIM", "Vmim", "TopMetal1"))
 
 
 class LayoutCheckError(Exception):
@@ -80,7 +86,7 @@ class CentroidRule:
     """The devices on drain nets `nets` must have their centroids within `tolerance_nm` of the common centre.
 
     Only fingers of kind `devices` count, so that a PMOS mirror can be judged apart from an NMOS whose drain is
-    wired to one of its drains.
+    wired to one of its drains. For "cmim" the nets are those of the units' top plates, and each MIM is a unit.
     """
 
     group: str
@@ -98,8 +104,9 @@ class CentroidRule:
         object.__setattr__(self, "nets", nets)
         if _integer(f"{self.group}: tolerance_nm", self.tolerance_nm) < 0:
             raise LayoutCheckError(f"{self.group}: tolerance_nm {self.tolerance_nm} is negative")
-        if self.devices not in MOS_KINDS:
-            raise LayoutCheckError(f"{self.group}: centroid devices {self.devices!r} is not one of {list(MOS_KINDS)}")
+        if self.devices not in CENTROID_KINDS:
+            raise LayoutCheckError(f"{self.group}: centroid devices {self.devices!r} is not one of "
+                                   f"{list(CENTROID_KINDS)}")
 
 
 @dataclass(frozen=True)
@@ -198,7 +205,7 @@ def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
 # drawn devices
 
 def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
-    """Each drawn device of `kind` (a gate, an inductor's marker with its pins, or an rppd body) as its
+    """Each drawn device of `kind` (a gate, an inductor's marker with its pins, an rppd body or a MIM) as its
     bounding box.
 
     A gate that overlaps NWell anywhere is a PMOS, every other gate an NMOS.
@@ -207,6 +214,8 @@ def device_boxes(layout: db.Layout, cell: db.Cell, kind: str) -> list[db.Box]:
         shapes = (region(layout, cell, "IND") + region(layout, cell, "IND.pin")).merged()
     elif kind == "rppd":
         shapes = (region(layout, cell, "PolyRes") & region(layout, cell, "SalBlock") & region(layout, cell, "pSD")).merged()
+    elif kind == "cmim":
+        shapes = region(layout, cell, "MIM").merged()
     else:
         shapes = (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).merged()
         if kind != "mos":
@@ -415,12 +424,88 @@ def group_fingers(rule: CentroidRule, fingers: list[Finger]) -> dict[str, list[F
     return groups
 
 
-def check_centroid(rule: CentroidRule, fingers: list[Finger]) -> Finding:
+# MIM units
+
+@dataclass(frozen=True)
+class Unit:
+    """One MIM with the nets of its top plate and of the Metal5 under it."""
+
+    x: Fraction
+    y: Fraction
+    top: frozenset[str]
+    bottom: frozenset[str]
+    shorted: bool
+
+    @property
+    def where(self) -> str:
+        return f"({float(self.x):.0f}, {float(self.y):.0f}) nm"
+
+
+def extract_units(layout: db.Layout, cell: db.Cell) -> list[Unit]:
+    """Each merged MIM polygon as one unit, centred on its bounding box, from Metal4 up to TopMetal2."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    l2n.threads = 1
+    names = {name for via in PLATE_VIAS for name in via}
+    layers = {name: l2n.make_polygon_layer(layer_index(layout, name), name) for name in sorted(names)}
+    for layer in layers.values():
+        l2n.connect(layer)
+    for lower, via, upper in PLATE_VIAS:
+        l2n.connect(layers[lower], layers[via])
+        l2n.connect(layers[via], layers[upper])
+    for metal in PLATE_METALS:
+        l2n.connect(layers[metal], l2n.make_text_layer(layer_index(layout, f"{metal}.text"), f"{metal}.text"))
+    l2n.extract_netlist()
+
+    # each net's MIM and Metal5
+    plates = []
+    for circuit in l2n.netlist().each_circuit():
+        for net in circuit.each_net():
+            plates.append((net, l2n.shapes_of_net(net, layers["MIM"], True),
+                           l2n.shapes_of_net(net, layers["Metal5"], True)))
+
+    units = []
+    for polygon in region(layout, cell, "MIM").merged().each():
+        body = db.Region(polygon)
+        tops = [net for net, mim, _ in plates if not (mim & body).is_empty()]
+        bottoms = [net for net, _, metal5 in plates if not (metal5 & body).is_empty()]
+        top = frozenset().union(*(net_names(net) for net in tops))
+        bottom = frozenset().union(*(net_names(net) for net in bottoms))
+        box = polygon.bbox()
+        units.append(Unit(Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), top, bottom,
+                          bool(top) and top == bottom))
+    return sorted(units, key=lambda unit: (unit.x, unit.y))
+
+
+def group_units(rule: CentroidRule, units: list[Unit]) -> dict[str, list[Unit]]:
+    """Units by the net of their top plate; the bottom plate only tells a dummy."""
+    groups = {net: [] for net in rule.nets}
+    for unit in units:
+        # An unnamed top plate could belong to any group, so it stops the check even on a dummy.
+        if not unit.top:
+            raise LayoutCheckError(f"the cmim unit at {unit.where} has its top plate on no labelled net, "
+                                   "so its group can't be told")
+        if len(unit.top) > 1:
+            raise LayoutCheckError(f"nets {', '.join(sorted(unit.top))} are shorted at the top plate of the cmim "
+                                   f"unit at {unit.where}")
+        if unit.shorted:
+            continue
+        net = next(iter(unit.top))
+        if net in groups:
+            groups[net].append(unit)
+    return groups
+
+
+def check_centroid(rule: CentroidRule, parts: list) -> Finding:
+    """The centroid rule over MOS fingers (Finger) or, for cmim, MIM units (Unit)."""
+    cmim = rule.devices == "cmim"
     try:
-        groups = group_fingers(rule, fingers)
+        groups = group_units(rule, parts) if cmim else group_fingers(rule, parts)
     except LayoutCheckError as error:
         return Finding(rule.group, "centroid", "error", None, str(error))
     empty = [net for net, members in groups.items() if not members]
+    if empty and cmim:
+        return Finding(rule.group, "centroid", "error", None,
+                       f"no cmim device found with its top plate on {', '.join(empty)}")
     if empty:
         return Finding(rule.group, "centroid", "error", None,
                        f"no {'' if rule.devices == 'mos' else rule.devices + ' '}device found with its drain on "
@@ -438,7 +523,8 @@ def check_centroid(rule: CentroidRule, fingers: list[Finger]) -> Finding:
 
     worst = max(rule.nets, key=lambda net: squares[net])
     figure = offsets[worst]
-    each = ", ".join(f"{net} {offsets[net]:.1f} nm over {len(groups[net])} fingers" for net in rule.nets)
+    count = (lambda net: counted(len(groups[net]), "unit")) if cmim else (lambda net: f"{len(groups[net])} fingers")
+    each = ", ".join(f"{net} {offsets[net]:.1f} nm over {count(net)}" for net in rule.nets)
     centre = f"centre ({float(centre_x):.1f}, {float(centre_y):.1f}) nm"
     if squares[worst] > rule.tolerance_nm ** 2:
         return Finding(rule.group, "centroid", "fail", figure,
@@ -539,12 +625,16 @@ def check_layout(gds_path, rules: LayoutRules) -> list[Finding]:
             rings[rule.kind] = ring_region(layout, cell, rule.kind)
         findings.append(check_ring(rule, rings[rule.kind], devices[rule.devices]))
 
-    wiring = extract_wiring(layout, cell) if rules.centroids or rules.well_ties else None
-    if rules.centroids:
-        fingers = extract_fingers(layout, cell, wiring)
-        for rule in rules.centroids:
-            boxes = device_boxes(layout, cell, rule.devices)
-            findings.append(check_centroid(rule, [finger for finger in fingers if of_kind(finger, boxes)]))
+    mos = [rule for rule in rules.centroids if rule.devices in MOS_KINDS]
+    wiring = extract_wiring(layout, cell) if mos or rules.well_ties else None
+    fingers = extract_fingers(layout, cell, wiring) if mos else []
+    units = extract_units(layout, cell) if len(mos) < len(rules.centroids) else []
+    for rule in rules.centroids:
+        if rule.devices == "cmim":
+            findings.append(check_centroid(rule, units))
+            continue
+        boxes = device_boxes(layout, cell, rule.devices)
+        findings.append(check_centroid(rule, [finger for finger in fingers if of_kind(finger, boxes)]))
     for rule in rules.well_ties:
         findings.append(check_well_tie(rule, layout, cell, wiring, devices[rule.devices]))
     return findings

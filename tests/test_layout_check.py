@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pairloom.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, WellTieRule, main,
+from pairloom.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, WellTieRule, counted, main,
                                    rules_from_json, rules_to_json)
 from pairloom.tech import sg13g2
 
@@ -861,3 +861,257 @@ def test_shorted_drains_fail(tmp_path, capsys):
     status, lines, _ = run(tmp_path, gds, centroid_rules(("pair", ("DA", "DB"), 5)), capsys)
     assert status == 2
     assert lines == ["ERROR pair centroid: nets DA, DB are shorted at the finger at (10000, 0) nm"]
+
+
+# MIM arrays
+
+PITCH = 4000
+BUS = 600
+TOP_BUSES = {"OUT": 3000, "RFOUT": 4200}
+BOTTOM_BUSES = {"RFOUT": -3000, "VSS": -4200}
+C1_C2 = ("OUT", "RFOUT")
+
+
+def draw_unit(cell, x, y=0, top=None, bottom=None, tie=False, vmim=True, grow=0):
+    """A cap_cmim unit: a MIM 2000 nm square centred on (x, y) and `grow` nm wider to the right, on a Metal5
+    plate 600 nm past it, under a TopMetal1 plate joined through Vmim. A TopMetal1 feed takes the top plate to
+    the `top` bus through TopVia2, a Metal5 tab the bottom plate to the `bottom` bus through Via4, and `tie`
+    lands the TopMetal1 on the unit's own Metal5 through TopVia1, as on a dummy."""
+    draw(cell, "MIM", (x - 1000, y - 1000, x + 1000 + grow, y + 1000))
+    draw(cell, "Metal5", (x - 1600, y - 1600, x + 1600 + grow, y + 1600))
+    if vmim:
+        draw(cell, "Vmim", (x - 200, y - 200, x + 200, y + 200))
+    draw(cell, "TopMetal1", (x - (1400 if tie else 900), y - 900, x + 900, y + 900))
+    if tie:
+        draw(cell, "TopVia1", (x - 1400, y - 200, x - 1100, y + 200))
+    if top:
+        bus = TOP_BUSES[top]
+        draw(cell, "TopMetal1", (x - 300, y, x + 300, bus + BUS))
+        draw(cell, "TopVia2", (x - 200, bus + 100, x + 200, bus + BUS - 100))
+    if bottom:
+        bus = BOTTOM_BUSES[bottom]
+        draw(cell, "Metal5", (x - 300, bus, x + 300, y))
+        draw(cell, "Via4", (x - 200, bus + 100, x + 200, bus + BUS - 100))
+
+
+def unit(x, top, **options):
+    """A C1 unit (top on OUT, bottom on RFOUT) or a C2 unit (top on RFOUT, bottom on VSS)."""
+    return dict(x=x, top=top, bottom={"OUT": "RFOUT", "RFOUT": "VSS"}[top], **options)
+
+
+def draw_buses(cell, left, right, rfout="TopMetal2"):
+    """OUT and RFOUT on TopMetal2 and RFOUT and VSS on Metal4 from `left` to `right`, with a stack from Metal4
+    to TopMetal2 past `right` that joins the two RFOUT buses; the RFOUT label sits on metal `rfout`."""
+    for layer, buses in (("TopMetal2", TOP_BUSES), ("Metal4", BOTTOM_BUSES)):
+        for net, bus in buses.items():
+            draw(cell, layer, (left, bus, right + (3000 if net == "RFOUT" else 0), bus + BUS))
+    stack, top = right + 2500, TOP_BUSES["RFOUT"]
+    draw(cell, "Metal4", (stack - 300, BOTTOM_BUSES["RFOUT"], stack + 300, top + BUS))
+    for name in ("Via4", "TopVia1", "TopVia2"):
+        draw(cell, name, (stack - 200, top + 100, stack + 200, top + BUS - 100))
+    for name in ("Metal5", "TopMetal1"):
+        draw(cell, name, (stack - 500, top, stack + 500, top + BUS))
+
+    label(cell, "TopMetal2.text", "OUT", left + 100, TOP_BUSES["OUT"] + 300)
+    label(cell, "Metal4.text", "VSS", left + 100, BOTTOM_BUSES["VSS"] + 300)
+    places = {"TopMetal2": (left + 100, top + 300), "TopMetal1": (stack, top + 300), "Metal5": (stack, top + 300),
+              "Metal4": (left + 100, BOTTOM_BUSES["RFOUT"] + 300)}
+    label(cell, f"{rfout}.text", "RFOUT", *places[rfout])
+
+
+def caps_cell(*units, dummies=True, rfout="TopMetal2"):
+    """The `units` in a row, with a VSS dummy one pitch past each end, and their buses."""
+    layout, cell = new_cell()
+    xs = [member["x"] for member in units] or [0]
+    left, right = min(xs) - PITCH, max(xs) + PITCH
+    for member in units:
+        draw_unit(cell, **member)
+    if dummies:
+        for x in (left, right):
+            draw_unit(cell, x, bottom="VSS", tie=True)
+    draw_buses(cell, left - 2000, right + 2000, rfout)
+    return layout, cell
+
+
+def ratio_row(few, moved=0):
+    """Two units on net `few` and four on the other in the order many, few, many, many, few, many; the second
+    unit on `few` is moved right by `moved` pitches, past the row."""
+    many = "RFOUT" if few == "OUT" else "OUT"
+    nets = [many, few, many, many, few, many]
+    xs = [index * PITCH for index in range(6)]
+    xs[4] += moved * PITCH
+    return [unit(x, net) for x, net in zip(xs, nets)]
+
+
+def caps_rules(nets=C1_C2, tolerance=20):
+    return centroid_rules(("caps", nets, tolerance, "cmim"))
+
+
+def check_caps(tmp_path, capsys, layout, rules=None):
+    return run(tmp_path, write(layout, tmp_path / "caps.gds"), rules or caps_rules(), capsys)
+
+
+@pytest.mark.parametrize("rfout", ["TopMetal2", "TopMetal1", "Metal5", "Metal4"])
+def test_cmim_common_centroid_passes(tmp_path, capsys, rfout):
+    # C1's bottom plate is on RFOUT through the stack, which must not make its group ambiguous
+    layout, _ = caps_cell(*ratio_row("OUT"), rfout=rfout)
+    status, lines, _ = check_caps(tmp_path, capsys, layout)
+    assert status == 0
+    assert lines == ["PASS caps centroid: largest offset 0.0 nm (OUT), tolerance 20 nm (OUT 0.0 nm over 2 units, "
+                     "RFOUT 0.0 nm over 4 units; centre (10000.0, 0.0) nm)"]
+
+
+@pytest.mark.parametrize("few", ["OUT", "RFOUT"])
+@pytest.mark.parametrize("nets", [C1_C2, C1_C2[::-1]])
+def test_cmim_unit_moved_by_one_pitch_fails(tmp_path, capsys, few, nets):
+    # the net with two units lies twice as far from the centre as the one with four
+    layout, _ = caps_cell(*ratio_row(few, moved=2))
+    status, lines, _ = check_caps(tmp_path, capsys, layout, caps_rules(nets))
+    assert status == 1
+    many = "RFOUT" if few == "OUT" else "OUT"
+    each = {few: f"{few} 2666.7 nm over 2 units", many: f"{many} 1333.3 nm over 4 units"}
+    assert lines == [f"FAIL caps centroid: {few} is 2666.7 nm from the common centre, past the tolerance of 20 nm "
+                     f"({each[nets[0]]}, {each[nets[1]]}; centre (11333.3, 0.0) nm)"]
+
+
+@pytest.mark.parametrize("dx, dy, grow, status, offset", [
+    (40, 0, 0, 0, "20.0"), (42, 0, 0, 1, "21.0"),
+    (0, 40, 0, 0, "20.0"), (0, 42, 0, 1, "21.0"),
+    (24, 32, 0, 0, "20.0"), (24, 34, 0, 1, "20.8"),
+    (39, 0, 1, 0, "19.8"), (40, 0, 1, 1, "20.2"),
+])
+def test_cmim_offset_against_tolerance(tmp_path, capsys, dx, dy, grow, status, offset):
+    # RFOUT's two units moved by (dx, dy), their MIM `grow` nm wider, so each net lies half of that out
+    units = [unit(0, "OUT"), unit(PITCH + dx, "RFOUT", y=dy, grow=grow), unit(2 * PITCH + dx, "RFOUT", y=dy, grow=grow),
+             unit(3 * PITCH, "OUT")]
+    status_found, lines, _ = check_caps(tmp_path, capsys, caps_cell(*units)[0])
+    assert status_found == status
+    assert len(lines) == 1
+    if status:
+        assert lines[0].startswith(f"FAIL caps centroid: OUT is {offset} nm from the common centre, "
+                                   "past the tolerance of 20 nm")
+    else:
+        assert lines[0].startswith(f"PASS caps centroid: largest offset {offset} nm (OUT), tolerance 20 nm")
+    assert f"(OUT {offset} nm over 2 units, RFOUT {offset} nm over 2 units;" in lines[0]
+
+
+@pytest.mark.parametrize("kind", ["tied", "labelled", "on_out", "plain"])
+def test_cmim_dummy_is_skipped(tmp_path, capsys, kind):
+    # A far unit whose plates are one net is a dummy: tied through TopVia1 onto the VSS bus, both plates labelled
+    # VSS, or tied onto the OUT bus. A plain C1 unit in its place counts.
+    layout, cell = caps_cell(*ratio_row("OUT"))
+    far = 40000
+    if kind == "tied":
+        draw_unit(cell, far, bottom="VSS", tie=True)
+    elif kind == "labelled":
+        draw_unit(cell, far, bottom="VSS")
+        label(cell, "TopMetal1.text", "VSS", far, 0)
+    elif kind == "on_out":
+        draw_unit(cell, far, top="OUT", tie=True)
+    else:
+        draw_unit(cell, **unit(far, "OUT"))
+    # the buses reach out to the far unit
+    for layer, buses in (("TopMetal2", TOP_BUSES), ("Metal4", BOTTOM_BUSES)):
+        for bus in buses.values():
+            draw(cell, layer, (0, bus, far + 1000, bus + BUS))
+    status, lines, _ = check_caps(tmp_path, capsys, layout)
+    if kind == "plain":
+        assert status == 1
+        assert lines == ["FAIL caps centroid: OUT is 5714.3 nm from the common centre, past the tolerance of 20 nm "
+                         "(OUT 5714.3 nm over 3 units, RFOUT 4285.7 nm over 4 units; centre (14285.7, 0.0) nm)"]
+    else:
+        assert status == 0
+        assert lines[0].startswith("PASS caps centroid: largest offset 0.0 nm (OUT)")
+        assert "OUT 0.0 nm over 2 units, RFOUT 0.0 nm over 4 units" in lines[0]
+
+
+@pytest.mark.parametrize("options", [{"top": None}, {"vmim": False}], ids=["no_feed", "no_vmim"])
+def test_cmim_unlabelled_top_plate_cannot_be_decided(tmp_path, capsys, options):
+    layout, cell = caps_cell(*ratio_row("OUT"), dummies=False)
+    draw_unit(cell, **{**unit(6 * PITCH + 200, "OUT"), **options})
+    status, lines, _ = check_caps(tmp_path, capsys, layout)
+    assert status == 2
+    assert lines == ["ERROR caps centroid: the cmim unit at (24200, 0) nm has its top plate on no labelled net, "
+                     "so its group can't be told"]
+
+
+def test_cmim_shorted_top_plates_cannot_be_decided(tmp_path, capsys):
+    layout, cell = caps_cell(*ratio_row("OUT"))
+    label(cell, "TopMetal2.text", "RFOUT", 10000, TOP_BUSES["OUT"] + 300)
+    status, lines, _ = check_caps(tmp_path, capsys, layout)
+    assert status == 2
+    assert lines == ["ERROR caps centroid: nets OUT, RFOUT are shorted at the top plate of the cmim unit at "
+                     "(4000, 0) nm"]
+
+
+@pytest.mark.parametrize("nets, missing", [(C1_C2, "OUT, RFOUT"), (("OUT", "VSS"), "VSS")])
+def test_cmim_group_without_units_cannot_be_decided(tmp_path, capsys, nets, missing):
+    # VSS holds only the dummies, and the first cell no MIM at all
+    layout, cell = caps_cell(*(ratio_row("OUT") if missing == "VSS" else ()), dummies=False)
+    if missing == "VSS":
+        draw_unit(cell, -PITCH, bottom="VSS", tie=True)
+    status, lines, _ = check_caps(tmp_path, capsys, layout, caps_rules(nets))
+    assert status == 2
+    assert lines == [f"ERROR caps centroid: no cmim device found with its top plate on {missing}"]
+
+
+def test_cmim_and_mos_centroids_in_one_cell(tmp_path, capsys):
+    layout, cell = caps_cell(*ratio_row("OUT"))
+    draw_pair(cell, "DA", "DB", 0, 0, y=-10000)
+    rules = centroid_rules(("pair", ("DA", "DB"), 5), ("caps", C1_C2, 20, "cmim"))
+    status, lines, _ = check_caps(tmp_path, capsys, layout, rules)
+    assert status == 0
+    assert lines[0].startswith("PASS pair centroid: largest offset 0.0 nm (DA)")
+    assert "DA 0.0 nm over 2 fingers, DB 0.0 nm over 2 fingers" in lines[0]
+    assert lines[1].startswith("PASS caps centroid: largest offset 0.0 nm (OUT)")
+
+
+@pytest.mark.parametrize("boxes, status, ending", [
+    ([(1000, 1000, 3000, 3000), (4000, 1000, 6000, 3000)], 0,
+     "around 2 cmim devices (MIM), clearance 1000 nm to the nearest, at (1000, 1000, 3000, 3000)"),
+    ([(0, 0, 2000, 2000), (4000, 1000, 6000, 3000)], 0,
+     "around 2 cmim devices (MIM), clearance 0 nm to the nearest, at (0, 0, 2000, 2000)"),
+    ([(-1, 0, 2000, 2000), (4000, 1000, 6000, 3000)], 1,
+     "the one at (-1, 0, 2000, 2000) sticks out of the closest opening by 1 nm"),
+    ([(1000, 1000, 3000, 3000), (4000, 1000, 6000, 3000), (12000, 1000, 14000, 3000)], 1,
+     "the one at (12000, 1000, 14000, 3000) sticks out of the closest opening by 4000 nm"),
+])
+def test_cmim_in_the_ring(tmp_path, capsys, boxes, status, ending):
+    layout, cell = new_cell()
+    draw_ring(cell)
+    for box in boxes:
+        draw(cell, "MIM", box)
+    # a gate outside the ring, which the cmim rule does not hold
+    draw_gate(cell, (12000, 4000, 13000, 5000))
+    result, lines, _ = run(tmp_path, write(layout, tmp_path / "ring.gds"), ring_rules(devices="cmim"), capsys)
+    assert result == status
+    assert len(lines) == 1 and lines[0].endswith(ending)
+    if status:
+        assert lines[0].startswith(f"FAIL core ring: of {counted(len(boxes), 'cmim device')} (MIM), 1 lies outside "
+                                   "every closed ptap ring (Activ AND pSD NOT NWell)")
+    else:
+        assert lines[0].startswith("PASS core ring: closed ptap ring (Activ AND pSD NOT NWell)")
+
+
+def test_cmim_ring_without_mim_cannot_be_decided(tmp_path, capsys):
+    status, lines, _ = run(tmp_path, ring_cell(tmp_path, (1000, 1000, 9000, 5000)), ring_rules(devices="cmim"), capsys)
+    assert status == 2
+    assert lines == ["ERROR core ring: no cmim device (MIM) is drawn, so there is nothing to check"]
+
+
+def test_cmim_kind_survives_json():
+    rules = LayoutRules("top", rings=(RingRule("core", "ptap", "cmim"),),
+                        centroids=(CentroidRule("caps", C1_C2, 20, "cmim"),))
+    assert rules_from_json(rules_to_json(rules)) == rules
+
+
+@pytest.mark.parametrize("devices", ["CMIM", "mim", "MIM"])
+def test_garbled_cmim_kind_fails(tmp_path, capsys, devices):
+    text = ('{"cell": "top", "centroids": [{"group": "caps", "nets": ["OUT", "RFOUT"], "tolerance_nm": 20, '
+            f'"devices": "{devices}"}}]}}')
+    with pytest.raises(LayoutCheckError):
+        rules_from_json(text)
+    layout, _ = caps_cell(*ratio_row("OUT"))
+    rules_path = tmp_path / "rules.json"
+    rules_path.write_text(text)
+    assert main([str(write(layout, tmp_path / "caps.gds")), "--rules", str(rules_path)]) == 2
