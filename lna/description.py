@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,7 @@ from pairloom.spiral_model import SpiralModel
 from pairloom.units import ParameterError, count, quantity
 
 from .circuit import Values
+from .steering import FEED_RESISTANCE, STEERING_CAPACITANCE, VDD_DECOUPLING
 
 ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "lna" / "description.toml"
@@ -21,12 +23,20 @@ class Description:
     values: Values
     law: str
     design_current: float
+    vdd_decoupling: float = VDD_DECOUPLING
+    steering_capacitance: float = STEERING_CAPACITANCE
+    steering_feed: float = FEED_RESISTANCE
 
     def __post_init__(self):
         if self.law not in LAWS:
             raise ParameterError(f"bias.law: {self.law!r} is not one of {', '.join(LAWS)}")
         if not 1e-6 <= self.design_current <= 50e-6:
             raise ParameterError(f"bias.design_current: {self.design_current * 1e6:g} uA is out of range")
+        for key, name in (("vdd", "vdd_decoupling"), ("steering_cap", "steering_capacitance"),
+                          ("steering_feed", "steering_feed")):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise ParameterError(f"decoupling.{key}: {value!r} must be a positive number")
 
 
 def _spiral(table: dict, name: str) -> SpiralModel:
@@ -60,7 +70,10 @@ def parse(text: str, source: str = "description") -> Description:
         cpad_in=get("pads", "rfin", "F"), cpad_out=get("pads", "rfout", "F"),
         cblock=get("bench", "dc_block", "F"),
         ls=_spiral(data.get("ls", {}), "ls"), ld=_spiral(data.get("ld", {}), "ld"))
-    return Description(values, get("bias", "law"), get("bias", "design_current", "A"))
+    return Description(values, get("bias", "law"), get("bias", "design_current", "A"),
+                       vdd_decoupling=get("decoupling", "vdd", "F"),
+                       steering_capacitance=get("decoupling", "steering_cap", "F"),
+                       steering_feed=get("decoupling", "steering_feed", "ohm"))
 
 
 def load(path: Path = DESCRIPTION) -> Description:
@@ -95,5 +108,9 @@ def text(description: Description, head: list[str]) -> str:
               f"c1 = {femto(values.c1)}", f"c2 = {femto(values.c2)}",
               "", "[pads]", "# bond pad and ESD diodes, between the lna cell and the off-chip parts",
               f"rfin = {femto(values.cpad_in)}", f"rfout = {femto(values.cpad_out)}",
-              "", "[bench]", "# off-chip DC block at RFIN", f"dc_block = \"{values.cblock * 1e12:.4g} pF\"", ""]
+              "", "[bench]", "# off-chip DC block at RFIN", f"dc_block = \"{values.cblock * 1e12:.4g} pF\"",
+              "", "[decoupling]", "# MIM at the typical cap corner; each steering gate has its MIM and its rppd feed",
+              f'vdd = "{description.vdd_decoupling * 1e12:.4g} pF"',
+              f'steering_cap = "{description.steering_capacitance * 1e12:.4g} pF"',
+              f'steering_feed = "{description.steering_feed / 1e3:.4g} kohm"', ""]
     return "\n".join(lines)
