@@ -20,7 +20,7 @@ export OPENBLAS_NUM_THREADS ?= 1
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SOURCES := $(wildcard pairloom/*.py) pyproject.toml
+SOURCES := $(wildcard pairloom/*.py) pyproject.toml lna/description.toml
 
 .PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs
 
@@ -113,3 +113,4 @@ commit-views: views sizing sensitivity
 	cp build/sizing/sizing_tables.inc doc/sizing_tables.inc
 	cp build/sensitivity/sensitivity.rst doc/sensitivity.rst
 	$(BIN)/python -m lna.window --rows --table doc/bias_window.inc
+	$(BIN)/python -m pairloom.mim_bench --deck benches/mim_ac.sp --rows

@@ -11,7 +11,7 @@ from pairloom.spiral_model import SpiralModel
 from pairloom.units import ParameterError, count, quantity
 
 from .circuit import Values
-from .steering import FEED_RESISTANCE, STEERING_CAPACITANCE, VDD_DECOUPLING
+from .steering import FEED_RESISTANCE, STEERING_BOUND, STEERING_CAPACITANCE, VDD_DECOUPLING
 
 ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "lna" / "description.toml"
@@ -26,6 +26,7 @@ class Description:
     vdd_decoupling: float = VDD_DECOUPLING
     steering_capacitance: float = STEERING_CAPACITANCE
     steering_feed: float = FEED_RESISTANCE
+    steering_bound: float = STEERING_BOUND
 
     def __post_init__(self):
         if self.law not in LAWS:
@@ -33,7 +34,7 @@ class Description:
         if not 1e-6 <= self.design_current <= 50e-6:
             raise ParameterError(f"bias.design_current: {self.design_current * 1e6:g} uA is out of range")
         for key, name in (("vdd", "vdd_decoupling"), ("steering_cap", "steering_capacitance"),
-                          ("steering_feed", "steering_feed")):
+                          ("steering_feed", "steering_feed"), ("steering_bound", "steering_bound")):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
                 raise ParameterError(f"decoupling.{key}: {value!r} must be a positive number")
@@ -73,7 +74,8 @@ def parse(text: str, source: str = "description") -> Description:
     return Description(values, get("bias", "law"), get("bias", "design_current", "A"),
                        vdd_decoupling=get("decoupling", "vdd", "F"),
                        steering_capacitance=get("decoupling", "steering_cap", "F"),
-                       steering_feed=get("decoupling", "steering_feed", "ohm"))
+                       steering_feed=get("decoupling", "steering_feed", "ohm"),
+                       steering_bound=get("decoupling", "steering_bound", "ohm"))
 
 
 def load(path: Path = DESCRIPTION) -> Description:
@@ -112,5 +114,7 @@ def text(description: Description, head: list[str]) -> str:
               "", "[decoupling]", "# MIM at the typical cap corner; each steering gate has its MIM and its rppd feed",
               f'vdd = "{description.vdd_decoupling * 1e12:.4g} pF"',
               f'steering_cap = "{description.steering_capacitance * 1e12:.4g} pF"',
-              f'steering_feed = "{description.steering_feed / 1e3:.4g} kohm"', ""]
+              f'steering_feed = "{description.steering_feed / 1e3:.4g} kohm"',
+              "# the impedance to VSS at 2.44 GHz that a steering gate tolerates (python -m lna.steering)",
+              f'steering_bound = "{description.steering_bound:.4g} ohm"', ""]
     return "\n".join(lines)

@@ -36,6 +36,9 @@ FEED_SEGMENTS = 2
 # VDD would need about 0.9 nF for half its bound. We stop at 40 pF, the most the block can hold, so the tank
 # shift that it leaves must go into the sizing's model.
 VDD_DECOUPLING = 40e-12
+# The least steering-gate impedance that the study found tolerated, ohm at 2.44 GHz (ff_slowpass in
+# doc/steering.inc); the MIM cells' bench holds each steering cell below it.
+STEERING_BOUND = 37.31
 MIM_DENSITY = 1.5e-15  # F/um2, cap_cmim at typ
 
 # swept MIM values at the typical cap corner

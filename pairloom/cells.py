@@ -104,6 +104,10 @@ class RingedCell(Primitive):
     def centroid_rules(self) -> tuple[CentroidRule, ...]:
         return ()
 
+    def without_own_extraction(self) -> str | None:
+        """Why KLayout-PEX does not extract this cell, or None when it does."""
+        return None
+
     def outside_elements(self) -> list[tuple[str, str, float]]:
         """Elements that the description adds to the extracted netlist (name, kind, net, net, value)."""
         return []

@@ -37,6 +37,11 @@ def extract_cells(arguments) -> int:
     out = Path(arguments.build)
     for cell in chosen_cells(arguments):
         target = out / "extracted" / f"{cell.name}.spice"
+        reason = cell.without_own_extraction()
+        if reason:
+            target.unlink(missing_ok=True)
+            print(f"{cell.name}: not extracted by KLayout-PEX, {reason}")
+            continue
         try:
             extract.extract(out / "gds" / f"{cell.name}.gds", cell.name, cell.port_names(), target,
                             cell.outside_elements(), floating_nets=cell.floating_nets(),

@@ -2,10 +2,14 @@
 
 from __future__ import annotations
 
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 
 from .bias_cell import BiasCell, BiasTwin
 from .cells import GmCell, GmTwin
+from .mim import Capacitor, MimArray, plan_units
+from .mim_cells import MimCell, SteeringCell, twin_array
 from .mirror import Mirror
 from .mirror_cells import MirrorCell, MirrorTwin
 from .pair import RatioedPair
@@ -14,6 +18,9 @@ from .resistor import PolyResistor
 from .resistor_cells import ResistorCell, ResistorTwin
 from .spiral import Spiral
 from .spiral_cells import SpiralCell, SpiralTwin
+from .units import ParameterError, Q_
+
+DESCRIPTION = Path(__file__).resolve().parent.parent / "lna" / "description.toml"
 
 
 def m1_pair() -> RatioedPair:
@@ -46,6 +53,76 @@ def rb_resistor() -> PolyResistor:
     return PolyResistor(name="rb_rppd", value="50 kohm", width="0.5 um", segments=4)
 
 
+def described(section: str, key: str, unit: str, path: Path | None = None) -> float:
+    """One value of the LNA's description, as a magnitude in `unit`."""
+    path = path or DESCRIPTION
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return Q_(data[section][key]).to(unit).magnitude
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    except KeyError:
+        raise ParameterError(f"{path}: no {section}.{key}") from None
+
+
+# Wiring capacitance of each capacitor once extracted by Magic, which its units are drawn short of. Read from
+# `signoff sim signoff/primitives.toml mim_ac --corner tt` of 2026-12-23 on the arrays as now drawn: the value
+# it gave less the value of the drawn units. Redraw, read and set again when an array's layout changes.
+WIRING = {"CEX": 0.5, "C1": 8.8, "C2": 35.0, "CDEC": 40.9, "CSTEER": 46.6}
+
+
+def mim_array(name: str, capacitors: list[tuple[str, str, str, str]], columns: int | None = None,
+              accept: float = 0.005, runner=None) -> MimArray:
+    """An array of the described values (device, description key, top, bottom), less their wiring, on a unit
+    that gives them all within `accept`."""
+    values = [described(*key.split("."), "fF") for _, key, _, _ in capacitors]
+    drawn = [value - WIRING[device] for (device, _, _, _), value in zip(capacitors, values)]
+    unit, _ = plan_units(drawn, accept=accept)
+    entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(WIRING[device], "fF"))
+                    for (device, _, top, bottom), value in zip(capacitors, values))
+    return MimArray(name=name, capacitors=entries, unit=unit, columns=columns, runner=runner)
+
+
+def cex_array(runner=None) -> MimArray:
+    """Cex from M1's gate to its source."""
+    return mim_array("cex_array", [("CEX", "capacitors.cex", "G", "S")], runner=runner)
+
+
+def cout_array(runner=None) -> MimArray:
+    """The output divider: C1 from the drain node to RFOUT and C2 from RFOUT to VSS, in common centroid.
+
+    Eleven and eight units hold the ratio within 1 percent with the fewest units, and five columns gave the
+    least wiring capacitance of the grids tried.
+    """
+    return mim_array("cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],
+                     columns=5, accept=0.01, runner=runner)
+
+
+# The VDD decoupling is drawn as this many equal arrays, repeated along VDD. One array of the whole value would
+# resonate with its own wiring near 3 GHz; an eighth resonates near 10 GHz, above the stability range.
+DECAP_ARRAYS = 8
+
+
+def decap_array(runner=None) -> MimArray:
+    """One of the DECAP_ARRAYS equal parts of the VDD decoupling."""
+    part = Q_(described("decoupling", "vdd", "fF") / DECAP_ARRAYS, "fF")
+    unit, _ = plan_units([(part.magnitude - WIRING["CDEC"])])
+    return MimArray(name="decap_array", capacitors=(Capacitor("CDEC", part, "VDD", "VSS", Q_(WIRING["CDEC"], "fF")),),
+                    unit=unit, runner=runner)
+
+
+def steer_array(runner=None) -> MimArray:
+    """The MIM of one steering gate."""
+    return mim_array("steer_array", [("CSTEER", "decoupling.steering_cap", "GATE", "VSS")], runner=runner)
+
+
+def steer_resistor() -> PolyResistor:
+    """The feed of one steering gate from its control bit."""
+    value = described("decoupling", "steering_feed", "kohm")
+    return PolyResistor(name="steer_rppd", value=Q_(value, "kohm"), width="0.5 um", segments=2, net_a="EN",
+                        net_b="GATE", device="RSTEER")
+
+
 def twins(cell, twin) -> list:
     """A cell and its PCell twin in rings of one size, so that they share one schematic."""
     size = [max(a, b) for a, b in zip(cell.ring_opening(), twin.ring_opening())]
@@ -67,6 +144,12 @@ def cells(runner: PCellRunner | None = None) -> list:
                    ResistorTwin(name="rppd_twin", resistor=resistor, runner=runner))
     bias = {"rb_value": resistor.value, "rb_width": resistor.width, "rb_segments": resistor.segments}
     built += twins(BiasCell(name="bias_cell", runner=runner, **bias), BiasTwin(name="bias_twin", runner=runner, **bias))
+    for name, array in (("cex", cex_array(runner)), ("cout", cout_array(runner)), ("decap", decap_array(runner))):
+        built += twins(MimCell(name=f"{name}_cell", array=array),
+                       MimCell(name=f"{name}_twin", array=twin_array(array, f"{name}_plain")))
+    resistor, array = steer_resistor(), steer_array(runner)
+    built += twins(SteeringCell(name="steer_cell", resistor=resistor, array=array),
+                   SteeringCell(name="steer_twin", resistor=resistor, array=twin_array(array, "steer_plain")))
     return built
 
 
