@@ -22,7 +22,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SOURCES := $(wildcard pairloom/*.py) pyproject.toml lna/description.toml
 
-.PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs
+.PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs mim-hand
 
 all: views extracted sizing sensitivity
 
@@ -92,7 +92,12 @@ check-layout: views
 kit-lvs: views
 	$(PAIRLOOM) kit-lvs --build build
 
-test: unit check-layout kit-lvs signoff
+# One VDD decoupling array by hand, six units of 23.42 um, against the bench's figure at tt in signoff's last run
+mim-hand:
+	$(BIN)/python -m pairloom.mim_hand --report build/signoff/primitives/report.json \
+	  --figure spec.decap_cell_cdec_typ --units 6 --side 23.42
+
+test: unit check-layout kit-lvs signoff mim-hand
 
 doc: views
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
