@@ -91,7 +91,7 @@ def cex_array(runner=None) -> MimArray:
 def cout_array(runner=None) -> MimArray:
     """The output divider: C1 from the drain node to RFOUT and C2 from RFOUT to VSS, in common centroid.
 
-    Eleven and eight units hold the ratio within 1 percent with the fewest units, and five columns gave the
+    Eight and five units hold both values within 1 percent with the fewest units, and five columns gave the
     least wiring capacitance of the grids tried.
     """
     return mim_array("cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],

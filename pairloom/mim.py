@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -70,7 +71,9 @@ def units_tech():
 def plan_units(values, least: float = 2.5, most: float = 25.0, accept: float = 0.005) -> tuple[pint.Quantity, list]:
     """A unit side and whole counts that give every value (fF) within `accept`, the fewest units first.
 
-    Two or more values get at most one odd count, so that they can share a common centre.
+    Two or more values get at most one odd count, so that they can share a common centre. For each set of
+    counts the unit that splits the largest error evenly between the shortest and the longest value is tried,
+    on the grid sides either side of it.
     """
     values = [float(value) for value in values]
     if not values or min(values) <= 0:
@@ -78,21 +81,25 @@ def plan_units(values, least: float = 2.5, most: float = 25.0, accept: float = 0
     total = sum(values)
     # a side of whole 10 nm keeps the unit's centre line on the 5 nm grid
     step = 2 * units.GRID.to("um").magnitude
+    area, edge = unit_capacitance(1.0) - 4 * _edge(), 4 * _edge()
     for count in range(len(values), MOST_UNITS + 1):
-        counts = [round(value / total * count) for value in values]
-        if sum(counts) != count or min(counts) < 1:
-            continue
-        if len(values) > 1 and sum(number % 2 for number in counts) > 1:
-            continue
-        share = total / count
-        area, edge = unit_capacitance(1.0) - 4 * _edge(), 4 * _edge()
-        side = (-edge + math.sqrt(edge ** 2 + 4 * area * share)) / (2 * area)
-        side = round(side / step) * step
-        if not least <= side <= most:
-            continue
-        errors = [number * unit_capacitance(side) / value - 1 for number, value in zip(counts, values)]
-        if max(abs(error) for error in errors) <= accept:
-            return Q_(round(side, 3), "um"), counts
+        choices = [sorted({max(1, math.floor(value / total * count)), max(1, math.ceil(value / total * count))})
+                   for value in values]
+        for counts in itertools.product(*choices):
+            if sum(counts) != count:
+                continue
+            if len(values) > 1 and sum(number % 2 for number in counts) > 1:
+                continue
+            shares = [number / value for number, value in zip(counts, values)]
+            unit = 2 / (min(shares) + max(shares))
+            exact = (-edge + math.sqrt(edge ** 2 + 4 * area * unit)) / (2 * area)
+            sides = []
+            for side in (math.floor(exact / step) * step, math.ceil(exact / step) * step):
+                if least <= side <= most:
+                    errors = [number * unit_capacitance(side) / value - 1 for number, value in zip(counts, values)]
+                    sides.append((max(abs(error) for error in errors), side))
+            if sides and min(sides)[0] <= accept:
+                return Q_(round(min(sides)[1], 3), "um"), list(counts)
     raise ParameterError(f"values: no unit from {least:g} to {most:g} um gives {values} fF within {accept:.1%}")
 
 
@@ -217,7 +224,9 @@ class MimArray(Primitive):
     def expected(self, device: str, corner: str = "typ") -> pint.Quantity:
         """The extracted capacitor at a cap corner: its value, with the units' share moved by the corner's MIM
         coefficient and the wiring's share unmoved, as in an extracted netlist."""
-        capacitor = next(item for item in self.capacitors if item.device == device)
+        capacitor = next((item for item in self.capacitors if item.device == device), None)
+        if capacitor is None:
+            raise ParameterError(f"device: no capacitor {device!r} in {self.name}")
         ratio = self.unit_value(corner) / self.unit_value()
         return (capacitor.value - capacitor.wiring) * ratio + capacitor.wiring
 

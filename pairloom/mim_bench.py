@@ -180,7 +180,10 @@ def rows_text(items: list[Measured], steering: list[Measured], corners: dict, bo
 
 
 def committed_rows(path: Path = CONFIG) -> str:
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
     found = re.findall(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n", text, flags=re.DOTALL)
     if len(found) != 1:
         raise BenchError(f"{path}: {len(found)} blocks of MIM rows, not one")

@@ -144,10 +144,6 @@ def test_plan_gives_the_fewest_units_within_accept(values, accept, side, counts)
         assert sum(number % 2 for number in planned) <= 1
 
 
-@pytest.mark.xfail(strict=True, reason="plan_units tries one side per count, the one of the mean share, so it "
-                   "misses counts that another side holds within accept. 9 and 2 units of 5.11 um give 362.9 and "
-                   "79.3 fF within 0.9 percent, and it returns 32 and 7 units. For 267.1 and 52.6 fF it finds no "
-                   "unit, though 10 and 2 units of 4.15 um hold them within 0.8 percent.")
 @pytest.mark.parametrize("values, side, counts", [
     ([362.9, 79.3], 5.11, [9, 2]),
     ([267.1, 52.6], 4.15, [10, 2]),
@@ -412,8 +408,6 @@ def test_unknown_cap_corner_fails():
         library.cout_array(RUNNER).expected("C1", "nokit")
 
 
-@pytest.mark.xfail(strict=True, reason="expected() looks the device up with next() and raises StopIteration, "
-                   "where capacitance() and array_inductance() raise a ParameterError that names the field")
 def test_unknown_device_fails_with_its_field():
     with pytest.raises(ParameterError, match="^device: "):
         library.cout_array(RUNNER).expected("NOKIT")

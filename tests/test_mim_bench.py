@@ -162,7 +162,7 @@ def test_committed_rows_need_exactly_one_block(tmp_path, text, count):
 
 
 def test_committed_rows_of_a_missing_file_fail(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(BenchError, match="nokit.toml"):
         mim_bench.committed_rows(tmp_path / "nokit.toml")
 
 
