@@ -104,6 +104,8 @@ doc: views
 	  -rd gds=build/gds/gm_cell.gds -rd png=doc/img/gm_cell.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
 	  -rd gds=build/gds/bias_cell.gds -rd png=doc/img/bias_cell.png -rd size=800x1300
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
+	  -rd gds=build/gds/cout_cell.gds -rd png=doc/img/cout_cell.png -rd size=1000x1000
 
 clean:
 	rm -rf build

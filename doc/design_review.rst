@@ -359,3 +359,61 @@ extracted netlists while they were built. These rows are what the probes found.
 Row 25 stays as it was: MCAS in the drawn cell runs in triode at ff_hot as the replica did, and the copy of M1
 carries 4 percent more than MMIR there. The copy-current rows hold it (17.70 uA at ff_hot and 1.2 V against
 the greatest 18.00 uA in the signoff run of 2026-12-23).
+
+Review of the MIM arrays
+------------------------
+
+The arrays were drawn, extracted by signoff's Magic and run through their bench at every corner while they were
+built, and the LNA's steering gates and VDD were loaded at schematic level with finite impedances to ground
+(``python -m lna.steering``). No outside reviewer read this change. The plan changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 32
+     - high
+     - The first divider array (18 and 13 units of 3.2 um in a ring of dummies, each channel's top and bottom
+       buses laid over each other) extracted at 324 fF for C1 and 314 fF for C2, against 286.4 and 206.2 fF,
+       in a signoff run of 2026-12-23. The buses' edges over each other and the dummies' VSS plates beside RFOUT
+       were most of it.
+     - Top and bottom buses apart in each channel, no dummies, 8 and 5 larger units, and each capacitor drawn
+       short of its value by the wiring that Magic then extracts (35.0 fF for C2, 8.8 fF for C1).
+     - The value rows of every MIM cell at seven corners.
+   * - 33
+     - medium
+     - Magic's netlist holds the wiring as fixed capacitors, while the kit's cap corners move the MIM. About a
+       sixth of C2 as drawn is wiring, so at bcs and wcs the extracted C2 differs from the sizing's scaled C2
+       by about 3.5 fF.
+     - The value rows scale only the units' share. The sizing still scales all of C1 and C2, which the netlist
+       and layout issues must take up when they re-tune from extraction.
+     - The bcs and wcs value rows; open for the sizing.
+   * - 34
+     - high
+     - VDD tolerates 0.17 ohm to ground at 2.44 GHz (ff_cold) before a figure moves past its threshold, since
+       the decoupling sits in series with Ld in the output tank's loop. The described 40 pF gives 2.05 ohm at
+       bcs and takes up to 0.24 dB of S21 at ff_cold in the study of 2026-12-23.
+     - None in the arrays: no on-chip decoupling reaches it. The sizing must carry the decoupling in its tank
+       model (the repair of the sizing).
+     - doc/steering.inc; open.
+   * - 35
+     - medium
+     - One array of the 40 pF VDD decoupling resonates with its own paths near 2.4 GHz by the path inductance
+       model, inside the band.
+     - Eight decap_cell arrays of 5 pF, repeated along VDD, each resonating at 10.0 GHz or more.
+     - decap_cell_cdec_resonance; tests/test_mim.py.
+   * - 36
+     - low
+     - KLayout-PEX 0.11.1 extracts no cap_cmim device: it writes each unit's plates as wiring with the MIM's
+       capacitance between them (739 fF of wiring on a 492 fF divider).
+     - The MIM cells are signed off on signoff's Magic extraction, and ``make extracted`` skips them with that
+       reason.
+     - The pex and lvs items of the MIM cells.
+
+The steering gates close: each tolerates 37.31 ohm (ff_slowpass), and its 5 pF and 20 kohm give 11.2 to 13.8
+ohm on the extraction in the signoff run of 2026-12-23.

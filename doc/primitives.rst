@@ -855,3 +855,190 @@ KLayout-PEX netlists of this build with each corner's model lines (``lna.corners
 The rows of signoff/primitives.toml hold each cell within 2 percent of the drawn value at the corner's res, one
 row for each res corner with the signoff corners that use it. The widest departure is 1.31 percent (rppd_cell at
 85 C), of which 1.0 percent is the temperature coefficient and 0.24 percent the extracted contacts.
+
+MIM arrays: Cex, the output divider, the VDD decoupling and the steering gates
+-------------------------------------------------------------------------------
+
+Every capacitor of the LNA is a MimArray: square cap_cmim units, each one the kit's SG13_dev cmim PCell, placed
+in rows and joined by buses. The constructor takes each capacitor's value, its top and bottom nets and one unit
+side, and counts whole units. It refuses a value that whole units can't give within 1 percent, a unit below the
+PCell's 1.14 um or narrower than the 2 um top-plate feed, and a value or side in the wrong unit. The unit side
+and the counts come from ``plan_units``, which looks for the fewest units that give every value within its
+tolerance, on a 10 nm grid so that a unit's centre line stays on the 5 nm grid.
+
+.. image:: img/cout_cell.png
+   :alt: cout_cell's layout: C1 and C2 in three rows, the top spines on the left and the bottom spines on the right
+
+Each row sends its top plates up on TopMetal1 feeds to TopMetal2 buses in the channel above it, and its bottom
+plates down on Metal5 tabs to Metal4 buses in the channel below. A channel holds the top buses of the row below
+and then, apart, the bottom buses of the row above, so that no bus lies over another. Top buses end on
+TopMetal1 spines left of the grid and bottom buses on Metal5 spines right of it, and the pins are the spines. A
+net on both plates, RFOUT of the divider, has its two spines joined by a TopMetal2 strap above the grid. The
+array sits in a ptap ring on VSS, and a ground spine drops to the ring through a via stack, which ties the
+substrate under the plates to VSS in the extraction.
+
+Two capacitors whose ratio matters share one grid in common centroid. The grid is odd by odd when one count is
+odd, that capacitor takes the centre, and every other unit has its point mirror across the centre. Each
+capacitor takes a run of mirror pairs from the outside in, so that most rows hold one capacitor and a channel
+carries few buses. The rows keep one pitch, because every channel between rows takes the height of the fullest
+one. check-layout's centroid rule groups the units by the net of their top plate and holds cout_array to 5 nm
+(0.0 nm as drawn). The patch tests/faults/cout_off_centre.patch, which moves one C1 unit into a spare place, is
+a [[fault]] of signoff/primitives.toml that check-layout must report.
+
+There are no dummy units. A first draft of the divider had a ring of dummies around the grid, and in
+``signoff sim signoff/primitives.toml mim_ac`` runs of 2026-12-23 on test variants the ring's VSS plates beside
+the RFOUT plates added 21 fF to C2. The kit's rules ask for no dummies inside a cell, and the divider's ratio
+matters to about a percent, which the common centroid holds.
+
+.. list-table:: The arrays, from the LNA's description
+   :header-rows: 1
+
+   * - Cell
+     - Capacitor (top, bottom)
+     - Value at typ
+     - Units
+     - Wiring
+   * - cex_cell
+     - CEX (G, S)
+     - 23.91 fF
+     - 1 of 3.9 um
+     - 0.5 fF
+   * - cout_cell
+     - C1 (OUT, RFOUT) and C2 (RFOUT, VSS)
+     - 286.4 and 206.2 fF
+     - 8 and 5 of 4.74 um, 3 by 5
+     - 8.8 and 35.0 fF
+   * - decap_cell
+     - CDEC (VDD, VSS), one of eight
+     - 5 pF
+     - 6 of 23.42 um
+     - 40.9 fF
+   * - steer_cell
+     - RSTEER (EN, GATE), 20 kohm in two 0.5 um rppd strips, and CSTEER (GATE, VSS)
+     - 5 pF
+     - 6 of 23.41 um
+     - 46.6 fF
+
+Wiring and the cap corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring column is the capacitance that the array's feeds, buses, spines and plate edges add between the two
+nets of a capacitor once Magic extracts the cell. The kit's cmim model leaves the plates' own fringe to the
+extraction too. Each capacitor's units are drawn short of its value by its wiring (``WIRING`` in
+pairloom/library.py), so that the extracted capacitor has the description's value. The figures were read off
+``signoff sim signoff/primitives.toml mim_ac --corner tt`` of 2026-12-23 on the arrays as now drawn, as the
+extracted value less the drawn units, and set once more until they stopped moving. C1's is the mean of cout_cell
+(11.9 fF) and cout_twin (5.6 fF), whose plain layout has less coupling between OUT and RFOUT. Most of C2's wiring
+is C1's bottom plates and RFOUT's buses to the substrate. We keep C1's bottom plate on RFOUT anyway, because
+RFOUT is the 50 ohm side with the pad on it, and capacitance there only adds to C2, where at the drain node it
+would detune the tank. When an array's layout changes, its wiring must be read and set again, or its value rows
+fail.
+
+Magic's netlist holds the wiring as plain capacitors, which the kit's cap corners do not move. A row at a cap
+corner therefore takes the description's value with the units' share moved by the corner's MIM coefficient and
+the wiring's share unmoved (``MimArray.expected``). The sizing instead scales all of C1 and C2 with the cap
+corner, so at bcs and wcs its C2 differs by a tenth of 35 fF from the drawn array as extracted. That is left to
+the netlist and layout issues, which re-tune from extraction.
+
+The VDD decoupling and the steering gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m lna.steering`` loads the schematic-level LNA with each steering gate fed through its resistor with a
+MIM to ground, and separately with VDD behind a 1 nH, 1 ohm choke and a decoupling capacitor to ground. It finds
+the largest impedance to ground at 2.44 GHz at which no S21, step or worst S11 moves past its threshold (0.02 dB on
+S21 and on each step, 0.1 dB on S11) at any of the seven corners.
+
+.. include:: steering.inc
+
+A steering gate tolerates 37.31 ohm (ff_slowpass, where the HG over MG-LP step moves first), which is the
+description's ``steering_bound`` and the bound of the steer rows. Each gate gets 5 pF and a 20 kohm feed, 100 ns
+at typ, which sets the mode switching time. VDD tolerates only 0.17 ohm, because the decoupling sits in series
+with Ld in the output tank's loop and so retunes it. No on-chip decoupling reaches that (0.88 nF would), so the
+description holds 40 pF and the sizing must carry the decoupling in its tank model. That is open for the repair
+of the sizing. The 40 pF are drawn as eight decap_cell arrays of 5 pF, repeated along VDD, because one array of
+40 pF would resonate with its own wiring near 2.4 GHz.
+
+Bench
+~~~~~
+
+``benches/mim_ac.sp`` and the rows between its markers in signoff/primitives.toml are written by
+``python -m pairloom.mim_bench --deck benches/mim_ac.sp --rows`` (part of ``make commit-views``), and a test
+holds both to the library. For each capacitor the bench drives its top port with 1 V AC and holds every other
+port at 0 V through sources that measure current. The value is the imaginary part of the current into the
+bottom port over omega, so the series capacitor of the divider counts no shunt capacitance and C2 counts
+everything from RFOUT to VSS. The extraction holds no inductance, so the self-resonance is found with a series
+inductor in the bench that stands for the array's own paths: the partial inductance matrix of every unit's path
+from the middle of its top spine to the middle of its bottom spine, all paths in parallel
+(``pairloom.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 51 pH
+for a 5 pF array. A test holds one bar of it to Greenhouse's closed form within 2 percent. The resonance is the
+frequency at which the bottom port's current turns inductive, on a sweep of 1000 points a decade up to 2 THz.
+The steering gate's figure is the impedance at GATE to VSS at 2.44 GHz, with EN at 0 V and the path inductor in
+series.
+
+The table gives the cells' figures from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
+extraction. Values are in fF at tt and at the worst corner of each cap corner, resonances the lowest over the
+seven corners. The twins of the one-capacitor arrays are their cells shape for shape, because a plain fill and
+a centred fill put their units in the same places, and they give the same figures.
+
+.. list-table:: MIM cells on the extraction (fF, GHz and ohm)
+   :header-rows: 1
+
+   * - Capacitor
+     - tt
+     - bcs (limits)
+     - wcs (limits)
+     - Lowest resonance
+   * - CEX, cex_cell
+     - 23.94
+     - 21.65 (21.20 to 22.06)
+     - 26.23 (25.66 to 26.71)
+     - 345.7
+   * - C1, cout_cell
+     - 287.54
+     - 260.52 (254.1 to 264.4)
+     - 314.56 (307.3 to 319.8)
+     - 61.6
+   * - C1, cout_twin
+     - 281.31
+     - 254.29 (254.1 to 264.4)
+     - 308.20 (307.3 to 319.8)
+     - 52.3
+   * - C2, cout_cell
+     - 209.62
+     - 192.81 (185.7 to 193.2)
+     - 226.52 (218.5 to 227.4)
+     - 46.0
+   * - C2, cout_twin
+     - 205.92
+     - 189.03 (185.7 to 193.2)
+     - 222.72 (218.5 to 227.4)
+     - 39.1
+   * - CDEC, decap_cell
+     - 4999.9
+     - 4505.2 (4416 to 4596)
+     - 5494.7 (5384 to 5604)
+     - 9.99
+   * - CSTEER, steer_cell
+     - 5001.3
+     - 4507.0 (4417 to 4597)
+     - 5495.7 (5383 to 5603)
+     - 9.99
+
+Every value lies within 2 percent of its row's nominal at every corner, and every resonance above 7.5 GHz. The
+tightest are cout_twin's C1, 0.07 percent inside its lower limit at bcs (254.29 against 254.1 fF) and 0.2
+percent at typ, because its plain layout has 6 fF less wiring than the array, and cout_cell's C2, 0.2 percent
+inside its upper limit at bcs and 0.3 percent at typ. The 8 and 5 units leave C1 0.7 percent short and C2 0.6
+percent over, which whole units of one side can't avoid; 13 and 8 units of 3.72 um round better but add more
+wiring and spread the cell and twin further apart (C1 296.5 against 288.0 fF in a run of 2026-12-23). steer_cell's gate reads
+11.2 to 13.8 ohm (ff_cold) against its bound of 37.31 ohm. A twin drawn as one plain row was tried on
+2026-12-23 and dropped: its longer buses put the decoupling's resonance at 6.3 GHz and C2 of the divider 2.3
+percent under its lower limit.
+
+By hand, one decap_cell array is six units of 23.42 um at the kit's 1.5 fF/um2 and 40 aF/um (cornerCAP.lib and
+capacitors_mod.lib): 6 times (1.5 times 548.5 plus 0.04 times 93.7) is 4959 fF. ``make mim-hand`` holds the
+bench's 5000 fF at tt in the last signoff run to that within 3 percent (it reads +0.82 percent), so a unit
+counted twice, 17 percent, can't pass.
+
+KLayout-PEX 0.11.1 knows no cap_cmim device. It writes each unit's plates as wiring with the MIM's capacitance
+between them and no device for LVS to match, so the MIM cells are signed off on signoff's Magic extraction and
+``make extracted`` skips them with that reason.
