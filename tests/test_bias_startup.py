@@ -49,6 +49,9 @@ def test_the_bias_cell_starts_within_the_row(tmp_path, name):
 def test_a_reference_that_never_starts_fails_the_row(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "pairloom", copy / "pairloom")
+    # the library's MIM cells read the LNA's description
+    (copy / "lna").mkdir()
+    shutil.copy(ROOT / "lna" / "description.toml", copy / "lna" / "description.toml")
     subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
     cells = schematic(copy)
     assert cells != schematic(ROOT)
