@@ -4,12 +4,13 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.optimize import brentq
+
+from pairloom import generated
 
 from . import bias, description, sizing
 from .corners import Corner, corners
@@ -134,19 +135,17 @@ def rows_text(found: list[Window]) -> str:
 
 
 def committed_rows(path: Path = CONFIG) -> str:
-    text = Path(path).read_text()
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n", re.DOTALL)
-    found = pattern.findall(text)
+    found = generated.blocks(Path(path).read_text(), BEGIN, END)
     if len(found) != 1:
         raise WindowError(f"{path}: {len(found)} blocks of window rows, not one")
     return found[0]
 
 
 def replace_rows(text: str, rows: str) -> str:
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n", re.DOTALL)
-    if len(pattern.findall(text)) != 1:
+    replaced = generated.swap(text, BEGIN, END, rows)
+    if replaced is None:
         raise WindowError("the configuration must hold one block of window rows to replace")
-    return pattern.sub(lambda match: rows, text)
+    return replaced
 
 
 def table_text(found: list[Window]) -> str:

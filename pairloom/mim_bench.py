@@ -3,13 +3,12 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import library
+from . import generated, library
 from .mim import CAP_CORNERS, array_inductance
 from .mim_cells import MimCell, SteeringCell
 from .units import ParameterError
@@ -184,17 +183,17 @@ def committed_rows(path: Path = CONFIG) -> str:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error}") from None
-    found = re.findall(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n", text, flags=re.DOTALL)
+    found = generated.blocks(text, BEGIN, END)
     if len(found) != 1:
         raise BenchError(f"{path}: {len(found)} blocks of MIM rows, not one")
     return found[0]
 
 
 def replace_rows(text: str, rows: str) -> str:
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n", re.DOTALL)
-    if len(pattern.findall(text)) != 1:
+    replaced = generated.swap(text, BEGIN, END, rows)
+    if replaced is None:
         raise BenchError("the configuration must hold one block of MIM rows to replace")
-    return pattern.sub(lambda match: rows, text)
+    return replaced
 
 
 def written(runner=None) -> tuple[str, str]:
