@@ -74,7 +74,7 @@ build/sensitivity/sensitivity.rst: $(BIN)/pairloom $(LNA_SOURCES) lna/descriptio
 
 sensitivity: build/sensitivity/sensitivity.rst
 
-unit: $(BIN)/pairloom .venv-pex/bin/kpex sizing sensitivity
+unit: $(BIN)/pairloom .venv-pex/bin/kpex views sizing sensitivity
 	$(BIN)/python -m pytest -q
 
 signoff: extracted
