@@ -10,7 +10,7 @@ from . import units
 from .cells import CENTROID_TOLERANCE_NM, RingedCell
 from .layout_check import CentroidRule, LayoutRules, RingRule
 from .mim import SPINE, MimArray, via_grid
-from .primitive import Canvas, Pin
+from .primitive import Canvas
 from .resistor import PolyResistor
 from .ring import frame
 
@@ -37,6 +37,14 @@ def stack(canvas: Canvas, box: Box, lowest: str, highest: str):
 def moved(box: Box, dx: int, dy: int) -> Box:
     left, bottom, right, top = box
     return (left + dx, bottom + dy, right + dx, top + dy)
+
+
+def tie_to_ring(cell: RingedCell, canvas: Canvas, spine: Box):
+    """The ground spine (in the cell's nm) down to the ring's bottom side, and a via stack onto its Metal1."""
+    ring_x, ring_y = cell.ring_offset()
+    side = moved(frame(cell.ring().opening, units.nm(cell.ring_width))[0], ring_x, ring_y)
+    canvas.box("Metal5", spine[0], side[1], spine[2], spine[1] + SPINE)
+    stack(canvas, (spine[0], side[1], spine[2], side[3]), "Metal1", "Metal5")
 
 
 @dataclass(frozen=True)
@@ -76,29 +84,12 @@ class MimCell(RingedCell):
         nets = tuple(capacitor.top for capacitor in self.array.capacitors)
         return (CentroidRule(self.array.name, nets, CENTROID_TOLERANCE_NM, "cmim"),)
 
-    def ground_tie(self) -> Box | None:
-        """Where the ground spine meets the ring's bottom side, in this cell's nm."""
-        array = self.array
-        if array.ground not in array.bottom_nets():
-            return None
-        dx, dy = self.core_offset()
-        left, _, right, _ = moved(array.spine_box(array.ground, False), dx, dy)
-        ring_x, ring_y = self.ring_offset()
-        side = moved(frame(self.ring().opening, units.nm(self.ring_width))[0], ring_x, ring_y)
-        return (left, side[1], right, side[3])
-
-    def draw_array(self, canvas: Canvas):
-        cell = self.array.draw(canvas.layout, labels=False)
-        canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(*self.core_offset())))
-
     def draw_shapes(self, canvas: Canvas):
-        self.draw_array(canvas)
-        tie = self.ground_tie()
-        if tie is not None:
-            dx, dy = self.core_offset()
-            spine = moved(self.array.spine_box(self.array.ground, False), dx, dy)
-            canvas.box("Metal5", tie[0], tie[1], tie[2], spine[1] + SPINE)
-            stack(canvas, tie, "Metal1", "Metal5")
+        array = self.array
+        cell = array.draw(canvas.layout, labels=False)
+        canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(*self.core_offset())))
+        if array.ground in array.bottom_nets():
+            tie_to_ring(self, canvas, moved(array.spine_box(array.ground, False), *self.core_offset()))
         ring = self.ring().draw(canvas.layout, labels=False)
         canvas.cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(*self.ring_offset())))
 
@@ -210,16 +201,8 @@ class SteeringCell(RingedCell):
         canvas.box("TopMetal1", *moved(riser, dx, dy))
         canvas.box("TopMetal1", *moved(strap, dx, dy))
 
-        # ground spine to the ring
-        tie_spine = moved(self.array.spine_box("VSS", False), array_x + dx, array_y + dy)
-        ring_x, ring_y = self.ring_offset()
-        side = moved(frame(self.ring().opening, units.nm(self.ring_width))[0], ring_x, ring_y)
-        canvas.box("Metal5", tie_spine[0], side[1], tie_spine[2], tie_spine[1] + SPINE)
-        stack(canvas, (tie_spine[0], side[1], tie_spine[2], side[3]), "Metal1", "Metal5")
+        tie_to_ring(self, canvas, moved(self.array.spine_box("VSS", False), array_x + dx, array_y + dy))
 
         ring = self.ring().draw(canvas.layout, labels=False)
         canvas.cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(*self.ring_offset())))
 
-
-def gate_pin(cell: SteeringCell) -> Pin:
-    return next(pin for pin in cell.pins() if pin.port == cell.resistor.net_b)
