@@ -404,7 +404,7 @@ built, and the LNA's steering gates and VDD were loaded at schematic level with 
    * - 35
      - medium
      - One array of the 40 pF VDD decoupling resonates with its own paths near 2.4 GHz by the path inductance
-       model, inside the band.
+       model (a case of tests/test_mim.py), inside the band.
      - Eight decap_cell arrays of 5 pF, repeated along VDD, each resonating at 10.0 GHz or more.
      - decap_cell_cdec_resonance; tests/test_mim.py.
    * - 36

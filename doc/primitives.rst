@@ -950,13 +950,14 @@ S21 and on each step, 0.1 dB on S11) at any of the seven corners.
 
 .. include:: steering.inc
 
-A steering gate tolerates 37.31 ohm (ff_slowpass, where the HG over MG-LP step moves first), which is the
+In that run a steering gate tolerates 37.31 ohm (ff_slowpass, where the HG over MG-LP step moves first), which is the
 description's ``steering_bound`` and the bound of the steer rows. Each gate gets 5 pF and a 20 kohm feed, 100 ns
-at typ, which sets the mode switching time. VDD tolerates only 0.17 ohm, because the decoupling sits in series
+at typ, which sets the mode switching time. VDD tolerates only 0.17 ohm in the same run, because the decoupling sits in series
 with Ld in the output tank's loop and so retunes it. No on-chip decoupling reaches that (0.88 nF would), so the
 description holds 40 pF and the sizing must carry the decoupling in its tank model. That is open for the repair
 of the sizing. The 40 pF are drawn as eight decap_cell arrays of 5 pF, repeated along VDD, because one array of
-40 pF would resonate with its own wiring near 2.4 GHz.
+40 pF would resonate with its own wiring near 2.4 GHz by the path inductance model below (the case in
+tests/test_mim.py).
 
 Bench
 ~~~~~
@@ -970,7 +971,7 @@ everything from RFOUT to VSS. The extraction holds no inductance, so the self-re
 inductor in the bench that stands for the array's own paths: the partial inductance matrix of every unit's path
 from the middle of its top spine to the middle of its bottom spine, all paths in parallel
 (``pairloom.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 51 pH
-for a 5 pF array. A test holds one bar of it to Greenhouse's closed form within 2 percent. The resonance is the
+for a 5 pF array (benches/mim_ac.sp as written on 2026-12-23). A test holds one bar of it to Greenhouse's closed form within 2 percent. The resonance is the
 frequency at which the bottom port's current turns inductive, on a sweep of 1000 points a decade up to 2 THz.
 The steering gate's figure is the impedance at GATE to VSS at 2.44 GHz, with EN at 0 V and the path inductor in
 series.
