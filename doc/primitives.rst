@@ -970,7 +970,7 @@ bottom port over omega, so the series capacitor of the divider counts no shunt c
 everything from RFOUT to VSS. The extraction holds no inductance, so the self-resonance is found with a series
 inductor in the bench that stands for the array's own paths: the partial inductance matrix of every unit's path
 from the middle of its top spine to the middle of its bottom spine, all paths in parallel
-(``pairloom.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 51 pH
+(``pairloom.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 46 pH
 for a 5 pF array (benches/mim_ac.sp as written on 2026-12-23). A test holds one bar of it to Greenhouse's closed form within 2 percent. The resonance is the
 frequency at which the bottom port's current turns inductive, on a sweep of 1000 points a decade up to 2 THz.
 The steering gate's figure is the impedance at GATE to VSS at 2.44 GHz, with EN at 0 V and the path inductor in
