@@ -14,7 +14,6 @@ from functools import lru_cache
 import numpy as np
 
 from pairloom import resistor
-from pairloom.resistor import RPPD_SHEET
 from pairloom.spiral_model import SpiralModel
 from pairloom.units import Q_
 
@@ -32,13 +31,48 @@ MODES = ("hg", "mg", "lg")
 NODES = ("p1", "a", "rfin", "s", "x1", "x2", "out", "rfout")
 
 
-# The kit's rppd model's capacitance to the substrate at each end (resistors_mod.lib: cax per um2 over half of
-# leff + lhead, cpx per um of edge). Its resistance is in pairloom.resistor.
-RPPD_AREA = 0.09e-15
-RPPD_PERIMETER = 0.025e-15
-RPPD_HEAD = 0.86
-# Rb at the rppd's least width, for the least capacitance at RFIN
-RB_WIDTH = 0.5e-6
+# The kit's poly resistor models put each strip's capacitance to the substrate at its two ends: cax per um2 over
+# half of (l + lhead) times w, and cpx per um of l + lhead + w (resistors_mod.lib).
+FEED_AREA = 0.09e-15
+FEED_PERIMETER = 0.025e-15
+FEED_HEAD = 0.86
+
+
+@dataclass(frozen=True)
+class FeedKind:
+    """A poly resistor of the kit for the gate feed, as its ngspice model has it."""
+
+    model: str
+    sheet: dict
+    # the model's width less the drawn width, um
+    widening: float
+    # each head's resistance, ohm um
+    head: float
+    sheet_tc: tuple
+    head_tc: tuple
+
+    def resistance(self, width: float, length: float, corner: str = "typ", temperature: float = 27.0) -> float:
+        """One strip of drawn width and length (um), heads included, at a res corner and a temperature (C)."""
+        rise = temperature - resistor.RPPD_NOMINAL_TEMPERATURE
+        sheet = self.sheet[corner] * (1 + self.sheet_tc[0] * rise + self.sheet_tc[1] * rise ** 2)
+        heads = 2 * self.head / width * (1 + self.head_tc[0] * rise + self.head_tc[1] * rise ** 2)
+        return sheet * length / (width + self.widening) + heads
+
+    def length(self, resistance: float, width: float) -> float:
+        """The drawn length (um) of a strip that gives `resistance` at typ and 27 C, on the 5 nm grid."""
+        exact = (resistance - 2 * self.head / width) * (width + self.widening) / self.sheet["typ"]
+        if not exact > 0:
+            raise CircuitError(f"{self.model}: {resistance:.4g} ohm at {width:g} um is less than the heads alone")
+        return round(exact * 200) / 200
+
+
+FEEDS = {
+    "rppd": FeedKind("rppd", resistor.RPPD_SHEET, resistor.RPPD_MODEL_WIDENING, resistor.RPPD_HEAD_RESISTANCE,
+                     (resistor.RPPD_TC1, resistor.RPPD_TC2), (resistor.RPPD_HEAD_TC, 0.0)),
+    # rhigh's model takes 40 nm off the drawn width in its subcircuit and again in its card
+    "rhigh": FeedKind("rhigh", {"typ": 1360.0, "bcs": 1020.0, "wcs": 1700.0}, -0.08, 80.0, (-2300e-6, 2.1e-6),
+                      (-2300e-6, 2.1e-6)),
+}
 
 
 class CircuitError(ValueError):
@@ -76,6 +110,10 @@ class Values:
     # geometries; a design that is written out has both at 1.
     ls_scale: float = 1.0
     ld_scale: float = 1.0
+    # Rb as drawn: equal strips of one width of the kit's rppd or rhigh, in series from RFIN to the bias node
+    rb_segments: int = 4
+    rb_width: float = 0.5e-6
+    feed: str = "rppd"
 
     def __post_init__(self):
         for name in ("lg", "lg_q", "cex", "c1", "c2", "rb", "cblock"):
@@ -85,21 +123,37 @@ class Values:
         for name in ("cpad_in", "cpad_out"):
             if not getattr(self, name) >= 0:
                 raise CircuitError(f"{name}: {getattr(self, name)!r} must not be negative")
-        for name in ("fingers_m1", "fingers_m1p"):
+        if self.feed not in FEEDS:
+            raise CircuitError(f"feed: {self.feed!r} is not one of {', '.join(FEEDS)}")
+        if not 0.4e-6 <= self.rb_width <= 10e-6:
+            raise CircuitError(f"rb_width: {self.rb_width!r} m is not a drawable strip width")
+        for name in ("fingers_m1", "fingers_m1p", "rb_segments"):
             if not isinstance(getattr(self, name), int) or getattr(self, name) < 1:
                 raise CircuitError(f"{name}: {getattr(self, name)!r} must be a whole number of fingers")
 
     @property
+    def feed_kind(self) -> FeedKind:
+        return FEEDS[self.feed]
+
+    @property
     def rb_length(self) -> float:
-        """Rb drawn as one rppd strip of RB_WIDTH, heads included, at typ (m)."""
-        return rppd_length(self.rb, RB_WIDTH * 1e6) * 1e-6
+        """Each of Rb's strips as drawn, heads excluded (m)."""
+        return self.feed_kind.length(self.rb / self.rb_segments, self.rb_width * 1e6) * 1e-6
 
     @property
     def rb_capacitance(self) -> float:
-        """Rb's capacitance to the substrate at its RFIN end, as the kit's rppd model puts it there (F)."""
-        length = self.rb_length * 1e6 + RPPD_HEAD
-        width = RB_WIDTH * 1e6
-        return RPPD_AREA * 0.5 * length * width + RPPD_PERIMETER * (length + width)
+        """The capacitance to the substrate that the kit's model puts at each end of one of Rb's strips (F)."""
+        length = self.rb_length * 1e6 + FEED_HEAD
+        width = self.rb_width * 1e6
+        return FEED_AREA * 0.5 * length * width + FEED_PERIMETER * (length + width)
+
+    def rb_strip(self, corner: Corner) -> float:
+        """One of Rb's strips at the corner's res corner and temperature (ohm)."""
+        return self.feed_kind.resistance(self.rb_width * 1e6, self.rb_length * 1e6, corner.res, corner.temp)
+
+    def feed_nodes(self) -> list[str]:
+        """Rb's inner nodes, from RFIN towards the bias node."""
+        return [f"feed{index}" for index in range(1, self.rb_segments)]
 
     @property
     def lg_resistance(self) -> float:
@@ -119,11 +173,11 @@ def spiral_branches(model: SpiralModel, frequency: float, temperature: float, rs
 class Network:
     """Nodal admittance matrix with the noise sources that go with it."""
 
-    def __init__(self, frequency: float, kelvin: float):
+    def __init__(self, frequency: float, kelvin: float, nodes=NODES):
         self.omega = 2 * math.pi * frequency
         self.kelvin = kelvin
-        self.index = {name: number for number, name in enumerate(NODES)}
-        self.matrix = np.zeros((len(NODES), len(NODES)), complex)
+        self.index = {name: number for number, name in enumerate(nodes)}
+        self.matrix = np.zeros((len(nodes), len(nodes)), complex)
         self.noise = []
 
     def _node(self, name):
@@ -142,7 +196,7 @@ class Network:
         self.admittance(a, b, 1j * self.omega * value, noisy=False)
 
     def current_noise(self, a: str, b: str, density: float):
-        vector = np.zeros(len(NODES), complex)
+        vector = np.zeros(len(self.index), complex)
         if self._node(a) is not None:
             vector[self._node(a)] += 1
         if self._node(b) is not None:
@@ -168,7 +222,7 @@ class Network:
         if gate_noise:
             # The gate resistance (the same in every role) as a noise voltage in series with the gate, so its
             # Norton currents are the gate column of the admittance matrix.
-            vector = np.zeros(len(NODES), complex)
+            vector = np.zeros(len(self.index), complex)
             for r, row in enumerate(TERMINALS):
                 p = self._node(nodes[row])
                 if p is not None:
@@ -209,7 +263,7 @@ class Response:
 def build(values: Values, finger: Finger, mode: str, corner: Corner, frequency: float) -> Network:
     if mode not in MODES:
         raise CircuitError(f"mode {mode!r} is not one of {', '.join(MODES)}")
-    network = Network(frequency, corner.temp + 273.15)
+    network = Network(frequency, corner.temp + 273.15, NODES + tuple(values.feed_nodes()))
     scale = corner.cap_scale
     n1, n1p = values.fingers_m1, values.fingers_m1p
 
@@ -219,10 +273,13 @@ def build(values: Values, finger: Finger, mode: str, corner: Corner, frequency: 
     network.capacitor("rfin", "0", values.cpad_in)
     network.capacitor("rfout", "0", values.cpad_out)
 
-    # input: gate feed from the decoupled bias node (rppd at the corner's sheet, without its temperature
-    # coefficient), Cex, Ls
-    network.admittance("rfin", "0", 1 / (values.rb * RPPD_SHEET[corner.res] / RPPD_SHEET["typ"]))
-    network.capacitor("rfin", "0", values.rb_capacitance)
+    # input: Rb's strips from RFIN to the decoupled bias node, each with its ends' capacitance, then Cex and Ls
+    strip = values.rb_strip(corner)
+    chain = ["rfin", *values.feed_nodes(), "0"]
+    for near, far in zip(chain, chain[1:]):
+        network.admittance(near, far, 1 / strip)
+        network.capacitor(near, "0", values.rb_capacitance)
+        network.capacitor(far, "0", values.rb_capacitance)
     network.capacitor("rfin", "s", values.cex * scale)
     network.spiral(values.ls, "s", "0", corner, frequency, values.ls_scale)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from pairloom.spiral_model import SpiralModel
 from pairloom.units import ParameterError, count, quantity
 
-from .circuit import Values
+from .circuit import FEEDS, Values
 from .steering import FEED_RESISTANCE, STEERING_BOUND, STEERING_CAPACITANCE, VDD_DECOUPLING
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +67,8 @@ def parse(text: str, source: str = "description") -> Description:
         fingers_m1p=count("devices.fingers_m1p", get("devices", "fingers_m1p")),
         lg=get("lg", "inductance", "H"), lg_q=float(get("lg", "quality")),
         cex=get("capacitors", "cex", "F"), c1=get("capacitors", "c1", "F"), c2=get("capacitors", "c2", "F"),
-        rb=get("bias", "rb", "ohm"),
+        rb=get("bias", "rb", "ohm"), rb_segments=count("bias.rb_segments", get("bias", "rb_segments")),
+        rb_width=get("bias", "rb_width", "m"), feed=feed(get("bias", "feed")),
         cpad_in=get("pads", "rfin", "F"), cpad_out=get("pads", "rfout", "F"),
         cblock=get("bench", "dc_block", "F"),
         ls=_spiral(data.get("ls", {}), "ls"), ld=_spiral(data.get("ld", {}), "ld"))
@@ -76,6 +77,12 @@ def parse(text: str, source: str = "description") -> Description:
                        steering_capacitance=get("decoupling", "steering_cap", "F"),
                        steering_feed=get("decoupling", "steering_feed", "ohm"),
                        steering_bound=get("decoupling", "steering_bound", "ohm"))
+
+
+def feed(name) -> str:
+    if name not in FEEDS:
+        raise ParameterError(f"bias.feed: {name!r} is not one of {', '.join(FEEDS)}")
+    return name
 
 
 def load(path: Path = DESCRIPTION) -> Description:
@@ -101,7 +108,9 @@ def text(description: Description, head: list[str]) -> str:
               "", "[bias]", f'law = "{description.law}"',
               "# current a finger of the mirror device, M1 and M1' at tt",
               f'design_current = "{description.design_current * 1e6:.4g} uA"',
-              f'rb = "{values.rb / 1e3:.4g} kohm"', ""]
+              "# Rb: equal strips of the kit's rppd or rhigh in series from the bias node to RFIN",
+              f'rb = "{values.rb / 1e3:.4g} kohm"', f'feed = "{values.feed}"', f"rb_segments = {values.rb_segments}",
+              f'rb_width = "{values.rb_width * 1e6:.4g} um"', ""]
     lines += _spiral_text("ls", values.ls) + [""] + _spiral_text("ld", values.ld)
     lines += ["", "[lg]", "# off chip, with its series resistance from Q at 2.44 GHz",
               f'inductance = "{values.lg * 1e9:.4g} nH"', f"quality = {values.lg_q:g}",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from pairloom.spiral_model import library_text
 
-from .circuit import MODES, RB_WIDTH, Values
+from .circuit import MODES, Values
 from .corners import Corner
 from .device_data import FINGER
 
@@ -16,6 +16,13 @@ STEERING = {"hg": (1, 0), "mg": (0, 0), "lg": (0, 1)}
 def fingers(prefix: str, count: int, drain: str, gate: str, source: str) -> list[str]:
     """One instance a finger, as the device data has them."""
     return [f"X{prefix}_{number} {drain} {gate} {source} 0 {FINGER}" for number in range(1, count + 1)]
+
+
+def feed(values: Values, near: str, far: str) -> list[str]:
+    """Rb as drawn: one instance of the kit's resistor a strip, the bulk at VSS."""
+    chain = [near, *values.feed_nodes(), far]
+    return [f"XRb_{number} {a} {b} 0 {values.feed_kind.model} w={values.rb_width * 1e6:g}u "
+            f"l={values.rb_length * 1e6:.4f}u" for number, (a, b) in enumerate(zip(chain, chain[1:]), start=1)]
 
 
 def spiral(name: str, model, la: str, lb: str) -> list[str]:
@@ -44,9 +51,9 @@ def circuit(values: Values, corner: Corner, gate_voltage: float, mode: str) -> l
              f"Cpad_in rfin 0 {values.cpad_in:.6g}",
              f"Cpad_out rfout 0 {values.cpad_out:.6g}",
              "",
-             "* input: gate feed (the kit's rppd), Cex (MIM at the corner), Ls",
-             f"XRb rfin bias 0 rppd w={RB_WIDTH * 1e6:g}u l={values.rb_length * 1e6:.4f}u",
-             f"Cex rfin s {values.cex * scale:.6g}"]
+             "* input: Rb's strips as drawn, Cex (MIM at the corner), Ls"]
+    lines += feed(values, "rfin", "bias")
+    lines += [f"Cex rfin s {values.cex * scale:.6g}"]
     lines += spiral("ls", values.ls, "s", "0")
     lines += ["", "* M1 and M2, M1' with M3 to the load and M4 to VDD"]
     lines += fingers("m1", values.fingers_m1, "x1", "rfin", "s")

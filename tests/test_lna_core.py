@@ -1,5 +1,6 @@
 import math
 import os
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -193,12 +194,44 @@ def test_an_unknown_mode_fails():
 def test_rb_capacitance_by_hand():
     from lna import description
 
-    values = description.load().values
-    # 50 kohm less two 70 ohm heads at 260 ohm per square and 0.512 um: 98.19 um long; half of (98.19 + 0.86) um
-    # x 0.5 um at 0.09 fF/um2 and (98.19 + 0.86 + 0.5) um of edge at 0.025 fF/um
-    length = (50e3 - 140) * 0.512 / 260
-    expected = 0.09e-15 * 0.5 * (length + 0.86) * 0.5 + 0.025e-15 * (length + 0.86 + 0.5)
-    assert values.rb == 50e3
-    assert values.rb_length * 1e6 == pytest.approx(length, rel=1e-9)
+    values = replace(description.load().values, rb=50e3, feed="rppd", rb_segments=4, rb_width=0.5e-6)
+    # 12.5 kohm less two 70 ohm heads at 260 ohm per square and 0.512 um: 24.34 um on the 5 nm grid; half of
+    # (24.34 + 0.86) um x 0.5 um at 0.09 fF/um2 and (24.34 + 0.86 + 0.5) um of edge at 0.025 fF/um
+    assert (12.5e3 - 140) * 0.512 / 260 == pytest.approx(24.3397, abs=1e-4)
+    expected = 0.09e-15 * 0.5 * (24.34 + 0.86) * 0.5 + 0.025e-15 * (24.34 + 0.86 + 0.5)
+    assert values.rb_length * 1e6 == pytest.approx(24.34, abs=1e-9)
     assert values.rb_capacitance == pytest.approx(expected, rel=1e-9)
-    assert values.rb_capacitance == pytest.approx(4.72e-15, rel=0.01)
+    assert values.rb_capacitance == pytest.approx(1.21e-15, rel=0.01)
+
+
+def test_rb_strips_are_the_drawn_resistor():
+    from lna import description
+    from pairloom.library import rb_resistor
+
+    values = description.load().values
+    drawn = rb_resistor()
+    assert values.feed == "rppd"
+    assert values.rb_segments == drawn.segments
+    assert values.rb_width == pytest.approx(drawn.width.to("m").magnitude)
+    assert values.rb_length == pytest.approx(drawn.length.to("m").magnitude, abs=1e-12)
+
+
+def test_rb_network_has_a_node_between_each_pair_of_strips():
+    from lna import description
+
+    values = replace(description.load().values, rb_segments=4)
+    network = build(values, device_data.committed()["tt"].at(0.55), "mg", corner("tt"), 2.44e9)
+    assert [name for name in network.index if name.startswith("feed")] == ["feed1", "feed2", "feed3"]
+    strip = values.rb_strip(corner("tt"))
+    inner = network.index["feed2"]
+    omega = 2 * math.pi * 2.44e9
+    assert network.matrix[inner, inner] == pytest.approx(2 / strip + 2j * omega * values.rb_capacitance)
+
+
+@pytest.mark.parametrize("field, value, words", [("feed", "rnokit", "feed"), ("rb_segments", 0, "rb_segments"),
+                                                 ("rb_width", 0.1e-6, "rb_width")])
+def test_a_garbled_feed_fails(field, value, words):
+    from lna import description
+
+    with pytest.raises(CircuitError, match=words):
+        replace(description.load().values, **{field: value})

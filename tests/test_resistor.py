@@ -293,12 +293,22 @@ def test_spec_rows_follow_the_description():
         assert row["figure"] == f"rppd_dc.{row['cell'].split('_')[1]}_kohm"
 
 
-def test_the_sizing_rb_simulates_its_value(tmp_path):
-    from lna.circuit import RB_WIDTH, rppd_length
+@pytest.mark.parametrize("feed, value, segments, name", [
+    ("rppd", 50e3, 4, "tt"), ("rppd", 50e3, 4, "ss_cold"), ("rppd", 50e3, 4, "ff_hot"),
+    ("rhigh", 30e3, 1, "tt"), ("rhigh", 30e3, 1, "ss_cold"), ("rhigh", 30e3, 1, "ff_hot"),
+])
+def test_the_sizing_rb_simulates_its_value(tmp_path, feed, value, segments, name):
+    from dataclasses import replace
 
-    length = rppd_length(50e3, RB_WIDTH * 1e6)
-    corner = Corner("res_typ", "tt", 1.2, 27)
-    deck = "\n".join(["* the sizing's Rb", corner.header(), "I1 0 a dc 1u",
-                      f"XRb a 0 0 rppd w={RB_WIDTH * 1e6:g}u l={length:.4f}u", ".control", "set num_threads=1", "op",
-                      "let ohm = v(a) / 1e-6", 'echo "ohm = $&ohm"', ".endc", ".end", ""])
-    assert run(deck, tmp_path, expect=("ohm",))["ohm"] == pytest.approx(50e3, rel=0.01)
+    from lna import description, schematic
+    from lna.corners import corner
+
+    values = replace(description.load().values, feed=feed, rb=value, rb_segments=segments)
+    found = corner(name)
+    deck = "\n".join(["* the sizing's Rb", found.header(), "I1 0 a dc 1u", *schematic.feed(values, "a", "0"),
+                      ".control", "set num_threads=1", "op", "let ohm = v(a) / 1e-6", 'echo "ohm = $&ohm"', ".endc",
+                      ".end", ""])
+    simulated = run(deck, tmp_path, expect=("ohm",))["ohm"]
+    assert simulated == pytest.approx(values.rb_strip(found) * segments, rel=1e-3)
+    if name == "tt":
+        assert simulated == pytest.approx(value, rel=0.01)

@@ -267,3 +267,144 @@ def test_a_spiral_solved_for_an_inductance_gives_it(sized):
     target = sizing.inductance(sized.values.ld) * 1.02
     solved = sizing.solve_diameter(sized.values.ld, target)
     assert sizing.inductance(solved) == pytest.approx(target, rel=0.01)
+
+
+# Rb as drawn, against ngspice on its strips
+
+def band_figures(values, sized, name: str, simulate: Path | None = None) -> dict:
+    """{mode: (S21 at 2.44 GHz, worst S11 over the band)} at a corner, from the model or, given a folder, from
+    ngspice at schematic level."""
+    from lna import bias, ngspice, schematic
+    from lna.circuit import CENTRE, MODES, respond
+
+    found_corner = corner(name)
+    data = committed()[name]
+    gate = bias.law(sized.law).gate_voltage(name, sized.design_current)
+    frequencies = list(sizing.FREQUENCIES) + [BAND[0] + (BAND[1] - BAND[0]) / 4, BAND[1] - (BAND[1] - BAND[0]) / 4]
+    found = {}
+    for mode in MODES:
+        if simulate is None:
+            vgs = sizing.operating_voltage(values, data, mode, gate, found_corner.temp + 273.15)
+            finger = data.at(vgs)
+            responses = [respond(values, finger, mode, found_corner, frequency) for frequency in frequencies]
+            found[mode] = (responses[frequencies.index(CENTRE)].s21_db, max(r.s11_db for r in responses))
+            continue
+        models = schematic.write_models(values, simulate)
+        deck = schematic.sp_deck(values, found_corner, gate, mode, frequencies, models)
+        figures = ngspice.run(deck, simulate / mode, expect=[f"s11_re_{index}" for index in range(len(frequencies))])
+        s = lambda key, index: complex(figures[f"{key}_re_{index}"], figures[f"{key}_im_{index}"])
+        found[mode] = (20 * math.log10(abs(s("s21", frequencies.index(CENTRE)))),
+                       max(20 * math.log10(abs(s("s11", index))) for index in range(len(frequencies))))
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn_in_ngspice(sized, tmp_path_factory):
+    return band_figures(sized.values, sized, "ss_fastpass", tmp_path_factory.mktemp("fastpass"))
+
+
+def agrees(model: dict, simulated: dict) -> bool:
+    """MG-LP S21 within 0.05 dB and the worst S11 of the three modes within 0.2 dB."""
+    worst = lambda found: max(s11 for _, s11 in found.values())
+    return abs(model["mg"][0] - simulated["mg"][0]) <= 0.05 and abs(worst(model) - worst(simulated)) <= 0.2
+
+
+def test_rb_as_drawn_agrees_with_ngspice_on_its_strips(sized, drawn_in_ngspice):
+    assert sized.values.rb_segments > 1
+    assert agrees(band_figures(sized.values, sized, "ss_fastpass"), drawn_in_ngspice)
+
+
+def test_rb_as_one_lumped_strip_misses_that_agreement(sized, drawn_in_ngspice):
+    lumped = replace(sized.values, rb_segments=1)
+    assert not agrees(band_figures(lumped, sized, "ss_fastpass"), drawn_in_ngspice)
+
+
+@pytest.mark.parametrize("model, simulated, expected", [
+    ({"mg": (8.3, -12.0)}, {"mg": (8.349, -12.0)}, True), ({"mg": (8.3, -12.0)}, {"mg": (8.351, -12.0)}, False),
+    ({"mg": (8.351, -12.0)}, {"mg": (8.3, -12.0)}, False),
+    ({"mg": (8.3, -12.0), "lg": (7.0, -11.0)}, {"mg": (8.3, -12.0), "lg": (7.0, -11.19)}, True),
+    ({"mg": (8.3, -12.0), "lg": (7.0, -11.0)}, {"mg": (8.3, -12.0), "lg": (7.0, -11.21)}, False),
+    ({"mg": (8.3, -12.0), "lg": (7.0, -11.21)}, {"mg": (8.3, -12.0), "lg": (7.0, -11.0)}, False),
+])
+def test_the_agreement_at_each_tolerance(model, simulated, expected):
+    assert agrees(model, simulated) is expected
+
+
+# The sizing's exit status
+
+SHIFTS = {
+    # row: (a change of one corner's figures that puts the row `by` past the margin that the sizing holds)
+    "s21_mg": lambda found, by: replace(found, s21={mode: value - (found.s21["mg"] - 8.0) - by
+                                                    for mode, value in found.s21.items()}),
+    "step_mg_lg": lambda found, by: replace(found, s21=dict(found.s21, lg=found.s21["mg"] - 0.8 + by)),
+    "nf_mg": lambda found, by: replace(found, nf_mg=3.5 - 0.3 + by),
+    "s11_lg": lambda found, by: replace(found, s11=dict(found.s11, lg=-11.0 + by)),
+    "idd_mg": lambda found, by: replace(found, idd_mg=(0.55 - 0.010 + by) * 1e-3, idd_hg=found.idd_hg),
+}
+
+
+@pytest.fixture(scope="module")
+def committed_outcome(sized, predicted):
+    return sizing.Outcome(sized.law, sized.values.fingers_m1, sized.values, sized.design_current, dict(predicted))
+
+
+def publish(outcome, sized, folder: Path) -> int:
+    from lna import bias
+
+    def agreeing(found, work):
+        same = {"zin_re": 50.0, "resonance": 2.44e9, "s21_mg": 9.0}
+        return {"model": dict(same), "ngspice": dict(same)}
+
+    return sizing.publish(outcome, bias.law(sized.law), outcome, {sized.law: outcome}, sizing.limits(),
+                          (sized.values.cpad_in, sized.values.cpad_out), corners(), committed(),
+                          folder / "description.toml", folder / "tables.inc", "a test",
+                          simulate=agreeing, held_pads=lambda *arguments: (None, None))
+
+
+@pytest.mark.parametrize("row", SHIFTS)
+@pytest.mark.parametrize("by, status", [(0.002, 1), (-0.0005, 0)])
+def test_the_sizing_fails_on_a_missed_margin_and_writes_nothing(committed_outcome, sized, tmp_path, row, by,
+                                                                status):
+    # the row moved at the corner where it is least already
+    figures = dict(committed_outcome.figures)
+    binding = committed_outcome.least_margins(sizing.limits())[row][1]
+    figures[binding] = SHIFTS[row](figures[binding], by)
+    outcome = replace(committed_outcome, figures=figures)
+    assert outcome.least_margins(sizing.limits())[row] == pytest.approx((-by, binding), abs=1e-9)
+    assert publish(outcome, sized, tmp_path) == status
+    assert (tmp_path / "description.toml").exists() is (status == 0)
+    assert (tmp_path / "tables.inc").exists() is (status == 0)
+
+
+def test_the_sizing_fails_where_ngspice_disagrees(committed_outcome, sized, tmp_path):
+    from lna import bias
+
+    def apart(found, work):
+        return {"model": {"zin_re": 50.0, "resonance": 2.44e9, "s21_mg": 9.0},
+                "ngspice": {"zin_re": 50.0, "resonance": 2.44e9, "s21_mg": 7.9}}
+
+    status = sizing.publish(committed_outcome, bias.law(sized.law), committed_outcome, {}, sizing.limits(), (0, 0),
+                            corners(), committed(), tmp_path / "description.toml", tmp_path / "tables.inc", "a test",
+                            simulate=apart, held_pads=lambda *arguments: (None, None))
+    assert status == 1
+    assert not list(tmp_path.iterdir())
+
+
+# Every row of the committed design, at every corner
+
+# the corners at which the lowest MG-LP gain may fall; a re-sizing that moves it elsewhere must be looked at
+WORST_GAIN_CORNERS = {"ss_hot", "ss_fastpass"}
+
+
+@pytest.mark.parametrize("name", [item.name for item in corners()])
+def test_every_row_holds_its_margin_at_every_corner(predicted, bounds, name):
+    found = sizing.margins(predicted[name], bounds)
+    short = {row: round(value - sizing.required(row), 4) for row, value in found.items()
+             if value - sizing.required(row) < (0.0 if row == "s21_mg" else -sizing.HOLD_TOLERANCE)}
+    assert not short, short
+
+
+def test_the_lowest_mg_gain_is_at_a_known_corner(predicted):
+    lowest, value = sizing.worst(predicted, lambda found: found.s21["mg"])
+    assert lowest in WORST_GAIN_CORNERS
+    assert value >= 8.0
