@@ -112,7 +112,8 @@ clean:
 
 # committed copies of the small views, compared by signoff's rebuilt check, the spiral model for the
 # library's spirals, compared by tests/test_spiral_model.py, the sizing's description and tables, and the
-# bias cell's copy-current window (its rows in signoff/primitives.toml and its table), compared by tests
+# bias cell's copy-current window (its rows in signoff/primitives.toml and its table), and RFIN's load in the
+# start-up bench, compared by tests
 commit-views: views sizing sensitivity
 	cp build/lef/*.lef views/lef/
 	$(BIN)/python -m pairloom.spiral_model models/spiral.lib
@@ -121,3 +122,4 @@ commit-views: views sizing sensitivity
 	cp build/sensitivity/sensitivity.rst doc/sensitivity.rst
 	$(BIN)/python -m lna.window --rows --table doc/bias_window.inc
 	$(BIN)/python -m pairloom.mim_bench --deck benches/mim_ac.sp --rows
+	$(BIN)/python -m lna.rfin_load --bench benches/bias_startup.sp

@@ -1,0 +1,10 @@
+# RFIN's parts of an LNA description, without the DC block
+[lg]
+inductance = "16.97 nH"
+quality = 40
+resistance = "6.5 ohm"
+
+[pads]
+rfin = "96.2 fF"
+
+[bench]
