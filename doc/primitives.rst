@@ -427,7 +427,8 @@ the schematic holds each segment's heads as the layout does.
 The plan asks for a start-up branch whatever the law. A resistor-fed diode has one operating point: with no
 current in the diode, the resistor pulls PD to VSS and the diode conducts. The review of the sizing found one
 state over VDD swept up and down at four corners (doc/design_review.rst), so no start-up branch is drawn, as it
-would only add current. The start-up rows below show the cell at its final current 0.1 us after a 10 ns ramp.
+would only add current. With RFIN loaded as in the LNA, the start-up time is set by the DC block, which charges
+through Rb and the shift resistor, and not by the reference.
 For the case of a reference that never starts, tests/faults/bias_no_reference.patch leaves the reference
 resistor out of the schematic of a copy, and tests/test_bias_startup.py holds the start-up bench's reading of
 it to a failed row (the whole 25 us run unsettled, the copy at a few pA).
@@ -457,7 +458,10 @@ written into signoff/primitives.toml by the same command, and a test holds them 
 .. include:: bias_window.inc
 
 ``benches/bias_startup.sp`` ramps VDD from 0 V to the corner's supply in 10 ns and in 10 us, with every node at
-0 V at the start (``uic``, no operating point), and writes the currents of the cell and of the copy.
+0 V at the start (``uic``, no operating point), and writes the currents of the cell and of the copy. RFIN carries
+what it carries in the LNA: the pad and ESD capacitance, Lg with its series resistance, the DC block and the
+50 ohm source. ``python -m lna.rfin_load`` writes these parts from the description into a marked block of the
+bench (``make commit-views``), and tests/test_rfin_load.py holds the committed block to the description.
 ``python -m lna.startup`` reads them: the figure is the time after the ramp's end from which the slower of the
 two currents stays within 2 percent of its value at the end of the 25 us run, and a current that ends below
 1 uA counts as never started, unsettled for the whole run after the ramp. Settling before the supply is
@@ -466,7 +470,9 @@ Gear integration: in a schematic-level probe of 2026-12-23 at ff_hot with the tr
 current sat 0.5 percent off the operating point and wobbled by 1 percent at 100 ns steps.
 
 The table gives bias_cell's figures from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
-extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
+extraction, in uA and us. The start-up column comes from ``signoff sim signoff/primitives.toml bias_startup``
+at ss_cold and at ff_hot of the same day, on Magic's extraction with the 10 pF DC block of the description.
+bias_twin gives the same currents within 0.0001 uA and the same start-up within 0.01 us.
 
 .. list-table:: bias_cell at every corner
    :header-rows: 1
@@ -490,7 +496,7 @@ extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
      - 16.32
      - 10.84
      - 12.11
-     - 0.104, 0
+     - 5.64, 2.18
    * - ff_cold
      - 22.30
      - 17.95
@@ -500,7 +506,7 @@ extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
      - 22.34
      - 16.14
      - 17.70
-     - 0.106, 0
+     - 3.65, 0.70
    * - ss_fastpass
      - 19.14
      - 14.96
@@ -512,7 +518,8 @@ extraction, in uA and us. bias_twin gives the same figures within 0.0001 uA.
      - 13.75
      -
 
-Every row passes. The tightest is the copy at ff_hot and 1.2 V, 17.70 uA against the greatest 18.00 uA, where
+Every row passes but the start-up after the 10 ns ramp at ss_cold (5.64 us against 5 us), which stands in
+signoff/pending until a smaller Rb or a start-up path around it is chosen. Of the rows that pass, the tightest is the copy at ff_hot and 1.2 V, 17.70 uA against the greatest 18.00 uA, where
 MCAS runs in triode (review row 25) and the copy, whose drain sits higher, carries 4 percent more than MMIR.
 
 The hand calculation of ``lna/reference.py`` takes the diode by the EKV interpolation with the SG13G2 Process
