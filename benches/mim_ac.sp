@@ -8,7 +8,7 @@ Vcex_cell_cex_c_s cex_cell_cex_c_s 0 dc 0
 Vcex_cell_cex_c_vss cex_cell_cex_c_vss 0 dc 0
 Xcex_cell_cex_c cex_cell_cex_c_g cex_cell_cex_c_s cex_cell_cex_c_vss cex_cell
 Vcex_cell_cex_r_g cex_cell_cex_r_g_feed 0 dc 0 ac 1
-Lcex_cell_cex_r cex_cell_cex_r_g_feed cex_cell_cex_r_g 7.605e-12
+Lcex_cell_cex_r cex_cell_cex_r_g_feed cex_cell_cex_r_g 7.628e-12
 Vcex_cell_cex_r_s cex_cell_cex_r_s 0 dc 0
 Vcex_cell_cex_r_vss cex_cell_cex_r_vss 0 dc 0
 Xcex_cell_cex_r cex_cell_cex_r_g cex_cell_cex_r_s cex_cell_cex_r_vss cex_cell
@@ -19,7 +19,7 @@ Vcex_twin_cex_c_s cex_twin_cex_c_s 0 dc 0
 Vcex_twin_cex_c_vss cex_twin_cex_c_vss 0 dc 0
 Xcex_twin_cex_c cex_twin_cex_c_g cex_twin_cex_c_s cex_twin_cex_c_vss cex_twin
 Vcex_twin_cex_r_g cex_twin_cex_r_g_feed 0 dc 0 ac 1
-Lcex_twin_cex_r cex_twin_cex_r_g_feed cex_twin_cex_r_g 7.605e-12
+Lcex_twin_cex_r cex_twin_cex_r_g_feed cex_twin_cex_r_g 7.628e-12
 Vcex_twin_cex_r_s cex_twin_cex_r_s 0 dc 0
 Vcex_twin_cex_r_vss cex_twin_cex_r_vss 0 dc 0
 Xcex_twin_cex_r cex_twin_cex_r_g cex_twin_cex_r_s cex_twin_cex_r_vss cex_twin
@@ -30,7 +30,7 @@ Vcout_cell_c1_c_rfout cout_cell_c1_c_rfout 0 dc 0
 Vcout_cell_c1_c_vss cout_cell_c1_c_vss 0 dc 0
 Xcout_cell_c1_c cout_cell_c1_c_out cout_cell_c1_c_rfout cout_cell_c1_c_vss cout_cell
 Vcout_cell_c1_r_out cout_cell_c1_r_out_feed 0 dc 0 ac 1
-Lcout_cell_c1_r cout_cell_c1_r_out_feed cout_cell_c1_r_out 2.073e-11
+Lcout_cell_c1_r cout_cell_c1_r_out_feed cout_cell_c1_r_out 2.127e-11
 Vcout_cell_c1_r_rfout cout_cell_c1_r_rfout 0 dc 0
 Vcout_cell_c1_r_vss cout_cell_c1_r_vss 0 dc 0
 Xcout_cell_c1_r cout_cell_c1_r_out cout_cell_c1_r_rfout cout_cell_c1_r_vss cout_cell
@@ -42,7 +42,7 @@ Vcout_cell_c2_c_vss cout_cell_c2_c_vss 0 dc 0
 Xcout_cell_c2_c cout_cell_c2_c_out cout_cell_c2_c_rfout cout_cell_c2_c_vss cout_cell
 Vcout_cell_c2_r_out cout_cell_c2_r_out 0 dc 0
 Vcout_cell_c2_r_rfout cout_cell_c2_r_rfout_feed 0 dc 0 ac 1
-Lcout_cell_c2_r cout_cell_c2_r_rfout_feed cout_cell_c2_r_rfout 2.218e-11
+Lcout_cell_c2_r cout_cell_c2_r_rfout_feed cout_cell_c2_r_rfout 3.006e-11
 Vcout_cell_c2_r_vss cout_cell_c2_r_vss 0 dc 0
 Xcout_cell_c2_r cout_cell_c2_r_out cout_cell_c2_r_rfout cout_cell_c2_r_vss cout_cell
 
@@ -52,7 +52,7 @@ Vcout_twin_c1_c_rfout cout_twin_c1_c_rfout 0 dc 0
 Vcout_twin_c1_c_vss cout_twin_c1_c_vss 0 dc 0
 Xcout_twin_c1_c cout_twin_c1_c_out cout_twin_c1_c_rfout cout_twin_c1_c_vss cout_twin
 Vcout_twin_c1_r_out cout_twin_c1_r_out_feed 0 dc 0 ac 1
-Lcout_twin_c1_r cout_twin_c1_r_out_feed cout_twin_c1_r_out 2.924e-11
+Lcout_twin_c1_r cout_twin_c1_r_out_feed cout_twin_c1_r_out 2.567e-11
 Vcout_twin_c1_r_rfout cout_twin_c1_r_rfout 0 dc 0
 Vcout_twin_c1_r_vss cout_twin_c1_r_vss 0 dc 0
 Xcout_twin_c1_r cout_twin_c1_r_out cout_twin_c1_r_rfout cout_twin_c1_r_vss cout_twin
@@ -64,7 +64,7 @@ Vcout_twin_c2_c_vss cout_twin_c2_c_vss 0 dc 0
 Xcout_twin_c2_c cout_twin_c2_c_out cout_twin_c2_c_rfout cout_twin_c2_c_vss cout_twin
 Vcout_twin_c2_r_out cout_twin_c2_r_out 0 dc 0
 Vcout_twin_c2_r_rfout cout_twin_c2_r_rfout_feed 0 dc 0 ac 1
-Lcout_twin_c2_r cout_twin_c2_r_rfout_feed cout_twin_c2_r_rfout 3.132e-11
+Lcout_twin_c2_r cout_twin_c2_r_rfout_feed cout_twin_c2_r_rfout 3.338e-11
 Vcout_twin_c2_r_vss cout_twin_c2_r_vss 0 dc 0
 Xcout_twin_c2_r cout_twin_c2_r_out cout_twin_c2_r_rfout cout_twin_c2_r_vss cout_twin
 

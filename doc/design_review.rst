@@ -417,3 +417,76 @@ built, and the LNA's steering gates and VDD were loaded at schematic level with 
 
 The steering gates close: each tolerates 37.31 ohm (ff_slowpass), and its 5 pF and 20 kohm give 11.2 to 13.8
 ohm on the extraction in the signoff run of 2026-12-23.
+
+Review of the sizing's margins
+------------------------------
+
+After the MIM arrays landed, the sizing and the bias cell were probed at schematic level in ngspice, with Rb
+drawn as it is in the bias cell, with RFIN's real load on the start-up bench and with the whole bias cell in
+place of the ideal gate voltage. The failing cases give the figures of those probes. Rows 37 to 40 are repaired here. Rows 41 and 42 are carried by the issues that
+build the Monte Carlo rows and the noise bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 37
+     - high
+     - The sizing took Rb as one rppd strip of 98.19 um, which the kit's model lumps at its two ends (4.7 fF at
+       RFIN). The drawn Rb is four strips of 24.34 um with loaded inner nodes, a lossy RC line at 2.44 GHz. With
+       Rb as drawn, MG-LP S21 at ss_hot fell from 8.30 to 8.20 dB and the worst S11 from -12.60 to -12.01 dB,
+       and to -9.62 dB at the low end of the pad's range, so the stated range was not true.
+     - The model and the schematic-level decks take Rb strip by strip, each with the kit's model and the
+       capacitance it puts at both ends. rppd and rhigh were compared (``python -m lna.feeds``), and the design
+       was sized again with 25 kohm of rppd. Its S11 holds from 86.4 to 117.7 fF at RFIN, and its lowest MG-LP
+       gain is 8.19 dB at ss_hot.
+     - ``tests/test_sizing.py``: the model against ngspice on the strips at ss_fastpass (S21 within 0.05 dB,
+       worst S11 within 0.2 dB), which the lumped strip misses; the pad range of the committed design.
+   * - 38
+     - high
+     - The start-up bench loaded RFIN with one finger's gate. With the pad, Lg, the 10 pF DC block and the
+       50 ohm source on RFIN, the copy current settled in 5.64 us at ss_cold after a 10 ns ramp, past the rows'
+       5 us. The block charges through Rb and, since D sits at VDD while it charges, through the bias cell's
+       262 kohm shift resistor.
+     - The bench carries RFIN's load, written from the description by ``python -m lna.rfin_load``. Rb is 25 kohm,
+       the largest rppd value that starts within 5 us at ss_cold with 10 pF and 10 percent to spare (4.30 us).
+       The start-up time against the DC block is tabulated for the datasheet (doc/primitives.rst). A start-up
+       path around Rb was tried and not drawn (doc/sizing.rst).
+     - The start-up rows of signoff/primitives.toml at ss_cold and ff_hot; ``tests/test_bias_startup.py``.
+   * - 39
+     - medium
+     - ``lna/sizing.py`` said "does not hold every margin" and still wrote the description and the tables with
+       exit status 0. Where no bias law or finger count held every margin it took all of them without a word,
+       ``Outcome.holds()`` left out the MG-LP gain, and the tests checked only the gain at ss_hot and S11.
+     - The sizing writes nothing and exits 1 when the final design misses a margin, its lowest MG-LP gain is
+       under 8 dB, ngspice disagrees at tt, or S11 misses at the description's pad. No silent fallback.
+     - ``tests/test_sizing.py``: the exit status just past and just inside each kind of margin, and every row of
+       the committed design at every corner.
+   * - 40
+     - low
+     - ``pairloom/library.py`` imported the bias cell and the spiral cells, the bias cell imported the
+       library's mirror and the spiral model imported the library to list its spirals, so a model, a cell and
+       the list of cells imported each other. The package held its modules on one level.
+     - The list of cells sits at the top and nothing below imports it. The package has rooms for the base,
+       primitives, cells and our own checks.
+     - A test that finds no import circle in the package; every view compared byte for byte before and after
+       the move.
+   * - 41
+     - high
+     - The bias mirror device is one finger. With the kit's mismatch models and 40 seeds, the MG-LP current at
+       tt has a sigma of 0.043 mA, and at ff_hot 19 of 40 samples put the MG-LP current above 0.55 mA and 11 of
+       40 the HG current above 0.75 mA. No binding row runs mismatch at ff_hot, so signoff will not show it.
+     - Carried by the issue of the two-tone bench and the Monte Carlo rows, which compares larger mirror devices
+       and other bias arrangements.
+     - Open.
+   * - 42
+     - medium
+     - ngspice's own ``sp`` noise figure takes the source at the circuit's temperature, which reads 0.4 dB low
+       at 85 C.
+     - Carried by the netlist issue's noise bench, which takes the two-port noise figure with a 290 K source.
+     - Open.

@@ -41,10 +41,15 @@ The spirals are their own model (``pairloom/spiral_model.py``) at the corner's t
 During the search a spiral's impedances are scaled for an inductance between drawn geometries; the result is
 then drawn as the spiral of the library's width, space and turns whose inductance is the searched one, and the
 other parts are searched once more around the drawn spirals. The MIM capacitors are ideal values scaled by the
-corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz. Rb is the kit's rppd,
-0.5 um wide: the model takes its value at the corner's sheet resistance (without its temperature coefficient)
-and puts the capacitance that the kit's model gives its RFIN end (4.7 fF at 50 kohm) from RFIN to ground, and
-the schematic-level decks use the kit's rppd itself.
+corner's cap_carea (0.9, 1 or 1.1 times), and Lg has a quality factor of 40 at 2.44 GHz.
+
+Rb is taken as it is drawn in the bias cell: equal strips of one of the kit's poly resistors in series, each
+strip the kit's model with its value at the corner's sheet resistance and temperature and with the capacitance
+to the substrate that the model puts at both of its ends. The inner nodes between the strips are nodes of the
+network, so a long feed acts as the lossy RC line that it is at 2.44 GHz (omega R C is about 8 for 50 kohm of
+rppd). The schematic-level decks write one kit instance a strip. Taking the same feed as one strip lumped at its
+two ends, as the sizing first did, makes the worst S11 about 0.6 dB better and the gain about 0.1 dB higher at
+ss_fastpass than ngspice gives on the strips (``tests/test_sizing.py``).
 
 Pad and ESD
 -----------
@@ -127,18 +132,49 @@ against ngspice at schematic level at tt, with the same parts, the spiral model 
 one kit instance a finger (Re(Zin) within 10 percent, the S11 minimum within 2 percent, the MG-LP gain within
 1 dB). The test ``tests/test_sizing.py`` runs the same comparison.
 
-The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt. Its lowest MG-LP gain
-is 8.32 dB, at ss_fastpass and ss_hot alike, and its worst S11 over the band is -12.6 dB (LG at ss_fastpass), 2.6 dB inside the
-limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly the one held (0.1 dB at ss_hot and
-10 uA at ff_hot), so these two rows bind the design, and at the low end of the pad's range S11 sits on its
-limit. These figures are from the run of ``make sizing`` of 2026-12-23 that wrote the committed description.
-A probe of the design before the last search (with S11 held at the pad's
-nominal value only) ran the model and ngspice side by side at every corner and mode on the same day: S21 at
-2.44 GHz agreed within 0.02 dB and the worst S11 within 0.1 dB.
+The sized design is the plain mirror with 30 and 10 fingers at 14.18 uA a finger at tt, fed through 25 kohm of
+rppd. Its lowest MG-LP gain is 8.19 dB, at ss_hot, and its worst S11 over the band is -12.5 dB (LG at
+ss_fastpass), 2.5 dB inside the limit. The margin on MG-LP's step over LG and on the MG-LP current is exactly
+the one held (0.1 dB at ss_hot and 10 uA at ff_hot), so these two rows bind the design. S11 holds its limit for
+an RFIN capacitance from 86.4 to 117.7 fF, which covers the pad's stated range, and sits on the limit at its low
+end. These figures are from the run of ``make sizing`` of 2026-12-23 that wrote the committed description. Its
+second simulation at tt, with Rb's four strips in ngspice, gave 9.26 dB against the model's 9.27 dB in MG-LP.
+
+The sizing exits with an error and writes neither the description nor the tables when the final design misses
+a margin that it holds or its lowest MG-LP gain is under 8 dB, when ngspice disagrees with the model at tt, or
+when S11 misses its limit at the description's own pad. No bias law or finger count is taken when none holds
+every margin. ``tests/test_sizing.py`` holds every row of the committed description to its margin at every
+corner and the lowest MG-LP gain to ss_hot or ss_fastpass, so a re-sizing that loses a margin or moves the worst
+gain to another corner fails ``make test``.
 
 The paper's Table VI was re-derived at tt alone, at its MG-LP current of 0.43 mA and with 30 fingers, by the same
 search with the pad in place. The paper used no pad, L 0.12 um and another kit, so only the pattern can be
 compared: with the pad at RFIN our input needs a larger Ls and Lg and almost no Cex.
+
+Gate feed
+---------
+
+Rb's value and material were chosen outside the search, by ``python -m lna.feeds``, which sizes the continuous
+parts once more around the description's spirals for each feed, and by the start-up bench. The table is from
+the run named in its first line, on the description that was sized before Rb was modelled as drawn.
+
+.. include:: feeds.inc
+
+At the same resistance, rhigh is the better feed, because it needs about a fifth of rppd's area a kohm and so
+loads RFIN less: 8.46 dB against 8.24 dB at 50 kohm. The feed also sets how fast RFIN's off-chip DC block charges
+at start-up, and there the feed is at its highest resistance, which is ss_cold. rhigh's sheet resistance at wcs
+and -40 C is 1.45 times its typical value, and rppd's only 1.09 times. The start-up bench with RFIN's load
+(doc/primitives.rst) meets 5 us at ss_cold with 10 pF and 10 percent to spare up to 25 kohm of rppd. At that
+resistance at ss_cold, rhigh (18.7 kohm) gives 8.08 dB and rppd 8.18 dB, so Rb stays rppd, at 25 kohm in four
+strips of 0.5 um. Against the 50 kohm that was drawn first, this costs about 0.06 dB of the lowest MG-LP gain
+and 0.04 dB of NF.
+
+A start-up path around Rb would let the feed grow again. A transmission gate from the bias node to RFIN, held
+on for a few microseconds after power-up by a timer on the reference current, was tried in ngspice on
+2026-12-23 (a throw-away probe, not committed). With 50 kohm it settled in 3.52 us at ss_cold with 10 pF and
+handled up to about 14 pF, and added 4.4 fF at RFIN. It was not drawn: it adds about 1,000 um2, eight devices
+and a diffusion on the pad node, and the charge that the DC block draws at start-up comes mostly through the
+bias cell's 262 kohm shift resistor, not through Rb, so no feed alone reaches 22 pF.
 
 Not done here
 -------------
@@ -147,16 +183,15 @@ Ld with TopMetal1 beside TopMetal2 was not searched, because the Spiral primitiv
 TopMetal2 alone. The spirals keep the library's width and space, and its turns wherever the PCell can draw the
 diameter that the searched inductance needs (both kept their turns here).
 
-The drawn cells of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers, Ls 2.38 nH
-and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
+The pair and the spirals of ``pairloom/library.py`` still carry the plan's start values (30 and 10 fingers,
+Ls 2.38 nH and Ld 10.5 nH), because their sign-off rows in ``signoff/primitives.toml`` are set on those values. The netlist
 and the LNA's cells take the description's parts when they are assembled. The tests check that the description's
 pair and spirals can be drawn by the primitives.
 
-The sized spirals are larger than the plan's. Their outer diameters are 248.3 um (Ls) and 275.1 um (Ld), so
-their bounding squares alone take 137,300 um2, more than the 120,000 um2 of the area stretch row, which the
+The sized spirals are larger than the plan's. Their outer diameters are 248.6 um (Ls) and 275.4 um (Ld), so
+their bounding squares alone take 137,600 um2, more than the 120,000 um2 of the area stretch row, which the
 layout will therefore miss unless the spirals are drawn smaller (figures from the committed description, read
 on 2026-12-23).
 
-Rb is held at 50 kohm and is not searched. Against 10 kohm it gave 0.4 dB more worst-corner gain in a probe of
-an earlier sizing on 2026-12-23, because the feed's noise and its loading of RFIN fall with its value. The
-crossings and the mismatch spread are not part of the sizing.
+The crossings and the mismatch spread are not part of the sizing. The VDD decoupling and the supply's own
+impedance are not in the sizing's model (review row 34); the netlist's benches will hold them.

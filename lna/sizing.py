@@ -416,6 +416,12 @@ def drawn(outcome: Outcome) -> Values:
     return replace(values, ls=ls, ld=ld, ls_scale=1.0, ld_scale=1.0)
 
 
+# Rb (material, value at typ, strips, width). The feed's noise and its loading of RFIN fall as it grows, but
+# RFIN's DC block charges through it at start-up: 25 kohm of rppd is the largest that starts within 5 us at
+# ss_cold with 10 pF and 10 percent to spare (python -m lna.feeds and the start-up bench).
+RB = ("rppd", 25e3, 4, 0.5e-6)
+
+
 # Paper: "A Proposal for Yield Improvement with Power Tradeoffs in CMOS LNAs", Table VI
 PAPER = {"current": "0.43 / 0.56 mA", "w1": "42/0.12 um", "w1p": "14/0.12 um", "ls": 2.38, "lg": 11.23, "cex": 246,
          "c1": 426, "c2": 1.59, "ld": 10.5}
@@ -428,10 +434,8 @@ def base_values(fingers: int, pads: tuple[float, float]) -> Values:
     def model(spiral):
         return SpiralModel(spiral.width, spiral.spacing, spiral.diameter, spiral.turns)
 
-    # Rb is 50 kohm of rppd (about 190 squares): the gate draws no DC current, and the feed's noise and
-    # loading at RFIN fall with its value (0.4 dB of worst-corner gain against 10 kohm).
-    return Values(fingers, fingers // 3, 11.23e-9, 40.0, 246e-15, 426e-15, 1.59e-12, 50e3, pads[0], pads[1], 10e-12,
-                  model(ls_spiral()), model(ld_spiral()))
+    return Values(fingers, fingers // 3, 11.23e-9, 40.0, 246e-15, 426e-15, 1.59e-12, RB[1], pads[0], pads[1], 10e-12,
+                  model(ls_spiral()), model(ld_spiral()), feed=RB[0], rb_segments=RB[2], rb_width=RB[3])
 
 
 def table_vi_row(outcome: Outcome, current: float) -> dict:

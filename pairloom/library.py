@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+import pint
+
 from .bias_cell import BiasCell, BiasTwin
 from .cells import GmCell, GmTwin
 from .mim import Capacitor, MimArray, plan_units
@@ -48,9 +50,20 @@ def ld_spiral() -> Spiral:
     return Spiral(name="ld_spiral", width="8 um", spacing="2.1 um", diameter="141.58 um", turns=6)
 
 
-def rb_resistor() -> PolyResistor:
-    """Rb, the LNA's gate feed: 50 kohm at typ in four rppd segments of 0.5 um."""
-    return PolyResistor(name="rb_rppd", value="50 kohm", width="0.5 um", segments=4)
+def rb_resistor(path: Path | None = None) -> PolyResistor:
+    """Rb, the LNA's gate feed, as the description gives it: equal rppd strips in series."""
+    path = path or DESCRIPTION
+    try:
+        bias = tomllib.loads(Path(path).read_text())["bias"]
+        feed, segments = bias["feed"], bias["rb_segments"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    except KeyError as missing:
+        raise ParameterError(f"{path}: no bias.{missing.args[0]}") from None
+    if feed != "rppd":
+        raise ParameterError(f"{path}: bias.feed {feed!r}: the bias cell draws Rb of rppd only")
+    return PolyResistor(name="rb_rppd", value=Q_(described("bias", "rb", "kohm", path), "kohm"),
+                        width=Q_(described("bias", "rb_width", "um", path), "um"), segments=segments)
 
 
 def described(section: str, key: str, unit: str, path: Path | None = None) -> float:
@@ -63,21 +76,24 @@ def described(section: str, key: str, unit: str, path: Path | None = None) -> fl
         raise ParameterError(f"{path}: {error}") from None
     except KeyError:
         raise ParameterError(f"{path}: no {section}.{key}") from None
+    except (pint.errors.PintError, AttributeError, TypeError, ValueError) as error:
+        raise ParameterError(f"{path}: {section}.{key}: {error}") from None
 
 
 # Wiring capacitance of each capacitor once extracted by Magic, which its units are drawn short of. Read from
 # `signoff sim signoff/primitives.toml mim_ac --corner tt` of 2026-12-23 on the arrays as now drawn: the value
-# it gave less the value of the drawn units. Redraw, read and set again when an array's layout changes.
-WIRING = {"CEX": 0.5, "C1": 8.8, "C2": 35.0, "CDEC": 40.9, "CSTEER": 46.6}
+# it gave less the value of the drawn units, for C1 and C2 the mean of the cell's and the twin's. Redraw, read and
+# set again when an array's layout changes.
+WIRING = {"CEX": 0.5, "C1": 8.1, "C2": 28.4, "CDEC": 40.9, "CSTEER": 46.6}
 
 
 def mim_array(name: str, capacitors: list[tuple[str, str, str, str]], columns: int | None = None,
-              accept: float = 0.005, runner=None) -> MimArray:
+              accept: float = 0.005, counts: tuple | None = None, runner=None) -> MimArray:
     """An array of the described values (device, description key, top, bottom), less their wiring, on a unit
-    that gives them all within `accept`."""
+    that gives them all within `accept`, in `counts` units where they are given."""
     values = [described(*key.split("."), "fF") for _, key, _, _ in capacitors]
     drawn = [value - WIRING[device] for (device, _, _, _), value in zip(capacitors, values)]
-    unit, _ = plan_units(drawn, accept=accept)
+    unit, _ = plan_units(drawn, accept=accept, counts=counts)
     entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(WIRING[device], "fF"))
                     for (device, _, top, bottom), value in zip(capacitors, values))
     return MimArray(name=name, capacitors=entries, unit=unit, columns=columns, runner=runner)
@@ -91,11 +107,12 @@ def cex_array(runner=None) -> MimArray:
 def cout_array(runner=None) -> MimArray:
     """The output divider: C1 from the drain node to RFOUT and C2 from RFOUT to VSS, in common centroid.
 
-    Eight and five units hold both values within 1 percent with the fewest units, and five columns gave the
-    least wiring capacitance of the grids tried.
+    C2's wiring grows with the number of units (20 fF at five, 35 fF at thirteen), so the fewest units that hold
+    the values with one wiring figure need another. Six and four units hold both within 1 percent with their own
+    wiring, and five columns gave the least wiring capacitance of the grids tried.
     """
     return mim_array("cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],
-                     columns=5, accept=0.01, runner=runner)
+                     columns=5, accept=0.01, counts=(6, 4), runner=runner)
 
 
 # The VDD decoupling is drawn as this many equal arrays, repeated along VDD. One array of the whole value would

@@ -68,8 +68,10 @@ def units_tech():
     return sg13g2()
 
 
-def plan_units(values, least: float = 2.5, most: float = 25.0, accept: float = 0.005) -> tuple[pint.Quantity, list]:
-    """A unit side and whole counts that give every value (fF) within `accept`, the fewest units first.
+def plan_units(values, least: float = 2.5, most: float = 25.0, accept: float = 0.005,
+               counts: tuple | None = None) -> tuple[pint.Quantity, list]:
+    """A unit side and whole counts that give every value (fF) within `accept`, the fewest units first, or
+    only the `counts` given.
 
     Two or more values get at most one odd count, so that they can share a common centre. For each set of
     counts the unit that splits the largest error evenly between the shortest and the longest value is tried,
@@ -85,22 +87,23 @@ def plan_units(values, least: float = 2.5, most: float = 25.0, accept: float = 0
     for count in range(len(values), MOST_UNITS + 1):
         choices = [sorted({max(1, math.floor(value / total * count)), max(1, math.ceil(value / total * count))})
                    for value in values]
-        for counts in itertools.product(*choices):
-            if sum(counts) != count:
+        for tried in itertools.product(*choices):
+            if sum(tried) != count or (counts is not None and list(tried) != list(counts)):
                 continue
-            if len(values) > 1 and sum(number % 2 for number in counts) > 1:
+            if len(values) > 1 and sum(number % 2 for number in tried) > 1:
                 continue
-            shares = [number / value for number, value in zip(counts, values)]
+            shares = [number / value for number, value in zip(tried, values)]
             unit = 2 / (min(shares) + max(shares))
             exact = (-edge + math.sqrt(edge ** 2 + 4 * area * unit)) / (2 * area)
             sides = []
             for side in (math.floor(exact / step) * step, math.ceil(exact / step) * step):
                 if least <= side <= most:
-                    errors = [number * unit_capacitance(side) / value - 1 for number, value in zip(counts, values)]
+                    errors = [number * unit_capacitance(side) / value - 1 for number, value in zip(tried, values)]
                     sides.append((max(abs(error) for error in errors), side))
             if sides and min(sides)[0] <= accept:
-                return Q_(round(min(sides)[1], 3), "um"), list(counts)
-    raise ParameterError(f"values: no unit from {least:g} to {most:g} um gives {values} fF within {accept:.1%}")
+                return Q_(round(min(sides)[1], 3), "um"), list(tried)
+    given = "" if counts is None else f" in {list(counts)} units"
+    raise ParameterError(f"values: no unit from {least:g} to {most:g} um gives {values} fF{given} within {accept:.1%}")
 
 
 def _edge() -> float:

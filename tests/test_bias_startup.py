@@ -38,11 +38,7 @@ def figures(cells: str, name: str, folder: Path) -> dict:
     return startup.figures(startup.read_table(folder / "startup.txt"), RAMPS, LEAST)
 
 
-SLOW_BLOCK = pytest.mark.xfail(strict=True, reason="miss: at ss_cold RFIN's 10 pF DC block, charged through the "
-                               "50 kohm Rb, holds the copy current 5.6 us after a 10 ns ramp; a smaller Rb or a "
-                               "start-up path around it is still to be chosen")
-STARTS = [pytest.param("ss_cold", "cell_fast", marks=SLOW_BLOCK), ("ss_cold", "cell_slow"),
-          pytest.param("ss_cold", "twin_fast", marks=SLOW_BLOCK), ("ss_cold", "twin_slow"),
+STARTS = [("ss_cold", "cell_fast"), ("ss_cold", "cell_slow"), ("ss_cold", "twin_fast"), ("ss_cold", "twin_slow"),
           ("ff_hot", "cell_fast"), ("ff_hot", "cell_slow"), ("ff_hot", "twin_fast"), ("ff_hot", "twin_slow")]
 
 

@@ -515,3 +515,20 @@ def test_a_garbled_pcell_answer_fails(boxes, layer):
     with pytest.raises(PCellError, match="^mim_array: the cmim PCell of 5 µm gave MIM .* not one 5000 nm square at "
                                          "the origin"):
         unit.drawn
+
+
+def test_given_counts_are_the_only_ones_tried():
+    # 3 and 2 units hold these within 1 percent with the fewest units; 6 and 4 are asked for
+    values = [279.3, 189.5]
+    assert plan_units(values, accept=0.01)[1] == [3, 2]
+    side, counts = plan_units(values, accept=0.01, counts=(6, 4))
+    assert counts == [6, 4]
+    error = largest_error(values, side, counts)
+    assert error <= 0.01
+    with pytest.raises(ParameterError, match=r"in \[6, 4\] units"):
+        plan_units(values, accept=error * 0.999999, counts=(6, 4))
+
+
+def test_counts_that_cant_share_a_centre_fail():
+    with pytest.raises(ParameterError, match=r"in \[5, 3\] units"):
+        plan_units([279.3, 167.6], accept=0.05, counts=(5, 3))

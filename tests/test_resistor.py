@@ -312,3 +312,36 @@ def test_the_sizing_rb_simulates_its_value(tmp_path, feed, value, segments, name
     assert simulated == pytest.approx(values.rb_strip(found) * segments, rel=1e-3)
     if name == "tt":
         assert simulated == pytest.approx(value, rel=0.01)
+
+
+def test_rb_is_the_described_feed(tmp_path):
+    from pairloom.library import rb_resistor
+
+    text = (ROOT / "lna" / "description.toml").read_text()
+    path = tmp_path / "description.toml"
+    path.write_text(text.replace('rb_width = "0.5 um"', 'rb_width = "1 um"'))
+    assert rb_resistor(path).width == rb_resistor().width * 2
+    assert rb_resistor(path).value == rb_resistor().value
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('feed = "rppd"', 'feed = "rhigh"', "rppd only"),
+    ("rb_segments = ", "rb_strips = ", "rb_segments"),
+    ('rb = "', 'rb = "x', "rb"),
+])
+def test_a_garbled_or_undrawable_rb_fails(tmp_path, old, new, words):
+    from pairloom.library import rb_resistor
+
+    text = (ROOT / "lna" / "description.toml").read_text()
+    assert old in text
+    path = tmp_path / "description.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ParameterError, match=words):
+        rb_resistor(path)
+
+
+def test_rb_without_a_description_fails(tmp_path):
+    from pairloom.library import rb_resistor
+
+    with pytest.raises(ParameterError):
+        rb_resistor(tmp_path / "description.toml")
