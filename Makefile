@@ -115,7 +115,7 @@ clean:
 # bias cell's copy-current window (its rows in signoff/primitives.toml and its table), compared by tests
 commit-views: views sizing sensitivity
 	cp build/lef/*.lef views/lef/
-	$(BIN)/python -m pairloom.spiral_model models/spiral.lib
+	$(PAIRLOOM) spiral-model models/spiral.lib
 	cp build/sizing/description.toml lna/description.toml
 	cp build/sizing/sizing_tables.inc doc/sizing_tables.inc
 	cp build/sensitivity/sensitivity.rst doc/sensitivity.rst

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import cached_property
 
 import klayout.db as db
@@ -35,10 +35,13 @@ INNER_NETS = ("PD", "D", "X", "G")
 
 
 def bias_mirror() -> Mirror:
-    """The library's bias mirror, MDIODE and MCOPY, with their drains on PD and D."""
-    from .library import bias_mirror as library_mirror
+    """The LNA bias's PMOS mirror: a diode of 2 fingers and its copy of 8, every finger 1/2 um, with the drains
+    on PD and D.
 
-    return replace(library_mirror(), drains=("PD", "D"))
+    The bias ties S and B to VDD, and the diode's drain to G.
+    """
+    return Mirror(name="bias_mirror", model="sg13_lv_pmos", fingers=(2, 8), finger_width="1 um", length="2 um",
+                  device_names=("MDIODE", "MCOPY"), drains=("PD", "D"))
 
 
 @dataclass(frozen=True)

@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import layout_check, library
+from . import layout_check, library, spiral_model
 from .pcell import PCellError, PCellRunner
 from .tech import KitError
 from .units import ParameterError
-from .writers import write_views
+from .writers import atomic_write, write_views
 
 
 def chosen_cells(arguments) -> list:
@@ -94,6 +94,13 @@ def check_layout(arguments) -> int:
     return layout_check.run(arguments, library.rules_for)
 
 
+def write_spiral_model(arguments) -> int:
+    text = spiral_model.library_text(library.spiral_models())
+    atomic_write(Path(arguments.out), text.encode())
+    print(arguments.out)
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="pairloom")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,6 +120,9 @@ def main(argv=None) -> int:
     command = commands.add_parser("check-layout", help="guard rings and common centroids of a cell's GDS")
     layout_check.add_arguments(command)
     command.set_defaults(run=check_layout)
+    command = commands.add_parser("spiral-model", help="the spiral SPICE model for the library's spirals")
+    command.add_argument("out", help="file to write, such as models/spiral.lib")
+    command.set_defaults(run=write_spiral_model)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)

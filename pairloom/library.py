@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+from . import bias_cell
 from .bias_cell import BiasCell, BiasTwin
 from .cells import GmCell, GmTwin
 from .mim import Capacitor, MimArray, plan_units
@@ -30,12 +31,8 @@ def m1_pair() -> RatioedPair:
 
 
 def bias_mirror() -> Mirror:
-    """The LNA bias's PMOS mirror: a diode of 2 fingers and its copy of 8, every finger 1/2 um.
-
-    The bias ties S and B to VDD, and the diode's drain to G.
-    """
-    return Mirror(name="bias_mirror", model="sg13_lv_pmos", fingers=(2, 8), finger_width="1 um", length="2 um",
-                  device_names=("MDIODE", "MCOPY"), drains=("DIODE", "COPY"))
+    """The bias cell's PMOS mirror on its own, with its drains on DIODE and COPY."""
+    return replace(bias_cell.bias_mirror(), drains=("DIODE", "COPY"))
 
 
 def ls_spiral() -> Spiral:
@@ -159,3 +156,8 @@ def rules_for(name: str):
         if cell.name == name:
             return cell.layout_rules()
     return None
+
+
+def spiral_models() -> list:
+    """The model of every spiral in the library, twins included."""
+    return [cell.model() for cell in cells() if isinstance(cell, SpiralCell)]

@@ -2,12 +2,9 @@
 
 from __future__ import annotations
 
-import argparse
 import math
-import sys
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -687,33 +684,3 @@ def library_text(models) -> str:
         for name in names:
             lines.append(f".param {name}={{{'+'.join(values[name])}}}")
     return LIBRARY_HEAD + "\n".join(lines) + "\n\n" + LIBRARY_TAIL
-
-
-def library_models() -> list:
-    from . import library
-    from .spiral_cells import SpiralCell
-
-    return [cell.model() for cell in library.cells() if isinstance(cell, SpiralCell)]
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pairloom.spiral_model",
-                                     description="write the spiral SPICE model for the library's spirals")
-    parser.add_argument("out", help="file to write, such as models/spiral.lib")
-    arguments = parser.parse_args(argv)
-    # Run as a script, this file is __main__, whose SpiralModel is not the library's class.
-    from . import spiral_model
-    from .writers import atomic_write
-
-    try:
-        text = spiral_model.library_text(spiral_model.library_models())
-    except ParameterError as error:
-        print(f"pairloom.spiral_model: {error}", file=sys.stderr)
-        return 1
-    atomic_write(Path(arguments.out), text.encode())
-    print(arguments.out)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from pairloom import spiral_model
+from pairloom.library import spiral_models
 from pairloom.spiral_model import (
     SpiralModel, crowding, greenhouse_inductance, kit_minimum_diameter, ladder, library_text, spiral_centreline,
 )
@@ -468,7 +469,7 @@ def test_library_says_it_is_a_generated_model():
 
 
 def test_committed_library_is_the_generated_one():
-    assert LIBRARY.read_text() == library_text(spiral_model.library_models())
+    assert LIBRARY.read_text() == library_text(spiral_models())
 
 
 def test_library_has_the_kits_pins_and_no_capacitor():
