@@ -20,7 +20,7 @@ export OPENBLAS_NUM_THREADS ?= 1
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SOURCES := $(wildcard pairloom/*.py) pyproject.toml lna/description.toml
+SOURCES := $(wildcard pairloom/*.py pairloom/*/*.py) pyproject.toml lna/description.toml
 
 .PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs mim-hand
 
@@ -62,7 +62,7 @@ extracted: build/.extracted
 LNA_SOURCES := $(wildcard lna/*.py) tests/cases/device_data/sg13_lv_nmos.csv tests/cases/bias/bias.csv \
   signoff/lna.limits.toml
 
-build/sizing/description.toml: $(BIN)/pairloom $(LNA_SOURCES) pairloom/spiral_model.py
+build/sizing/description.toml: $(BIN)/pairloom $(LNA_SOURCES) pairloom/primitives/spiral_model.py
 	@mkdir -p build/sizing
 	$(BIN)/python -m lna.sizing --description $@ --tables build/sizing/sizing_tables.inc
 
@@ -94,7 +94,7 @@ kit-lvs: views
 
 # One VDD decoupling array by hand, six units of 23.42 um, against the bench's figure at tt in signoff's last run
 mim-hand:
-	$(BIN)/python -m pairloom.mim_hand --report build/signoff/primitives/report.json \
+	$(BIN)/python -m pairloom.checks.mim_hand --report build/signoff/primitives/report.json \
 	  --figure spec.decap_cell_cdec_typ --units 6 --side 23.42
 
 test: unit check-layout kit-lvs signoff mim-hand

@@ -327,7 +327,7 @@ extracted netlists while they were built. These rows are what the probes found.
      - The sizing's Rb widened the rppd strip by the process specification's 6 nm alone, while the kit's model
        widens it by 12 nm (6 nm in its subcircuit and 6 nm in the model card). Its 97.04 um strip simulated
        49.42 kohm, 1.2 percent under 50 kohm.
-     - One rppd formula in pairloom/resistor.py with the model's 12 nm, used by the sizing, the bias laws and
+     - One rppd formula in pairloom/primitives/resistor.py with the model's 12 nm, used by the sizing, the bias laws and
        the PolyResistor. The LNA was sized again with it (Rb 98.19 um; Cex, C1, C2 and the spirals moved in
        their last digits; in the make sizing run of 2026-12-23 the lowest MG-LP gain stayed at 8.32 dB).
      - test_the_sizing_rb_simulates_its_value and the rppd rows of signoff/primitives.toml at seven corners.

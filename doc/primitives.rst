@@ -190,7 +190,7 @@ The spiral model
 ~~~~~~~~~~~~~~~~
 
 The kit has no inductor model, so ``models/spiral.lib`` holds ours, generated from the same description by
-``pairloom/spiral_model.py`` (``make commit-views`` rewrites it, and a test fails when the committed file is
+``pairloom/primitives/spiral_model.py`` (``make commit-views`` rewrites it, and a test fails when the committed file is
 stale). It is a model, not a measurement, and no figure in it is fitted to a measurement. The subcircuit
 ``inductor LA LB SUB`` takes the name and pin order that the kit's deck and KLayout-PEX write. It holds the
 current-sheet inductance of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances",
@@ -239,10 +239,10 @@ Held against measurement
 
 tests/fixtures/spiral holds the measured two-port of an SG13G2 octagon that no one here drew: 2 turns, w 12 um,
 s 3 um, inner diameter 200 um, on two dies ("Using OpenEMS Python with IHP SG13G2", section "Testcase: Octagon
-Inductor L3_2n0"). ``python -m pairloom.spiral_check`` reads both files with scikit-rf and holds the model of the
+Inductor L3_2n0"). ``python -m pairloom.checks.spiral_check`` reads both files with scikit-rf and holds the model of the
 same geometry to them at 2.44 GHz, differential and with LB grounded, and the DC resistance to the lowest
 measured point (0.1 GHz). tests/test_spiral_check.py runs it in CI with the limits in the table. The figures are
-from ``python -m pairloom.spiral_check tests/fixtures/spiral/*.s2p`` on 2026-12-23.
+from ``python -m pairloom.checks.spiral_check tests/fixtures/spiral/*.s2p`` on 2026-12-23.
 
 .. list-table:: Measured octagon against the model at 2.44 GHz
    :header-rows: 1
@@ -291,7 +291,7 @@ expression is on two turns. Its DC resistance is 11 and 13 percent high. The mod
 (0.09 ohm) the measured device does not have in that form, because its feed lines are 56.4 um apart and were
 de-embedded. Across the band the model follows the measurement as well: at 7.5 GHz the differential Q is 21.0
 against 22.8 to 23.0, and with LB grounded 16.2 against 16.1 to 17.1 (``SpiralModel`` and the files read with
-``pairloom.spiral_check.impedances`` at the nearest measured point, 2026-12-23, outside CI).
+``pairloom.checks.spiral_check.impedances`` at the nearest measured point, 2026-12-23, outside CI).
 
 A Greenhouse sum of partial inductances over the spiral's centreline segments, 45 degree pairs included, comes
 out 4.8 percent under the current-sheet value for Ls, 2.7 percent under for Ld (``SpiralModel.greenhouse`` on
@@ -970,7 +970,7 @@ bottom port over omega, so the series capacitor of the divider counts no shunt c
 everything from RFOUT to VSS. The extraction holds no inductance, so the self-resonance is found with a series
 inductor in the bench that stands for the array's own paths: the partial inductance matrix of every unit's path
 from the middle of its top spine to the middle of its bottom spine, all paths in parallel
-(``pairloom.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 46 pH
+(``pairloom.primitives.mim.array_inductance``, 2 by 2 um bars). That inductor is a model, not an extraction. It gives 46 pH
 for a 5 pF array (benches/mim_ac.sp as written on 2026-12-23). A test holds one bar of it to Greenhouse's closed form within 2 percent. The resonance is the
 frequency at which the bottom port's current turns inductive, on a sweep of 1000 points a decade up to 2 THz.
 The steering gate's figure is the impedance at GATE to VSS at 2.44 GHz, with EN at 0 V and the path inductor in

@@ -37,7 +37,7 @@ fingers as one instance (ng=n) gets a per-instance part of 40 ohm that n separat
 schematic-level decks write one instance a finger. The KLayout-PEX netlists give every finger rfmode=0, so
 the sign-off benches will see less gate resistance than the sizing assumes.
 
-The spirals are their own model (``pairloom/spiral_model.py``) at the corner's temperature and sheet resistance.
+The spirals are their own model (``pairloom/primitives/spiral_model.py``) at the corner's temperature and sheet resistance.
 During the search a spiral's impedances are scaled for an inductance between drawn geometries; the result is
 then drawn as the spiral of the library's width, space and turns whose inductance is the searched one, and the
 other parts are searched once more around the drawn spirals. The MIM capacitors are ideal values scaled by the

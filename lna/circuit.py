@@ -13,10 +13,10 @@ from functools import lru_cache
 
 import numpy as np
 
-from pairloom import resistor
-from pairloom.resistor import RPPD_SHEET
-from pairloom.spiral_model import SpiralModel
-from pairloom.units import Q_
+from pairloom.base.units import Q_
+from pairloom.primitives import resistor
+from pairloom.primitives.resistor import RPPD_SHEET
+from pairloom.primitives.spiral_model import SpiralModel
 
 from .corners import Corner
 from .device_data import TERMINALS, Finger

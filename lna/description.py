@@ -7,8 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pairloom.spiral_model import SpiralModel
-from pairloom.units import ParameterError, count, quantity
+from pairloom.base.units import ParameterError, count, quantity
+from pairloom.primitives.spiral_model import SpiralModel
 
 from .circuit import Values
 from .steering import FEED_RESISTANCE, STEERING_BOUND, STEERING_CAPACITANCE, VDD_DECOUPLING

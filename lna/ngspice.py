@@ -10,7 +10,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pairloom.tech import kit_path
+from pairloom.base.tech import kit_path
 
 # Lines such as "gain = 9.1" that a deck echoes; anything else on stdout is ignored.
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")

@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-from pairloom.spiral_model import FRINGE
-from pairloom.tech import kit_path
+from pairloom.base.tech import kit_path
+from pairloom.primitives.spiral_model import FRINGE
 
 from .corners import Corner, corners
 from .ngspice import SpiceError, run, run_many

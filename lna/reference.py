@@ -14,7 +14,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from pairloom.tech import kit_path
+from pairloom.base.tech import kit_path
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from pairloom.spiral_model import library_text
+from pairloom.primitives.spiral_model import library_text
 
 from .circuit import MODES, RB_WIDTH, Values
 from .corners import Corner

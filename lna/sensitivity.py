@@ -18,9 +18,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from pairloom.base.units import ParameterError
 from pairloom.library import ld_spiral, ls_spiral
-from pairloom.spiral_model import SpiralModel
-from pairloom.units import ParameterError
+from pairloom.primitives.spiral_model import SpiralModel
 
 from . import ngspice, schematic
 from .circuit import CENTRE, Values, spiral_branches

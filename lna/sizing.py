@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize
 
-from pairloom.spiral_model import SpiralModel, kit_minimum_diameter
-from pairloom.units import Q_, ParameterError
+from pairloom.base.units import Q_, ParameterError
+from pairloom.primitives.spiral_model import SpiralModel, kit_minimum_diameter
 
 from . import description as described
 from .circuit import BAND, CENTRE, MODES, Values, respond

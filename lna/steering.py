@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pairloom.resistor import RPPD_SHEET
+from pairloom.primitives.resistor import RPPD_SHEET
 
 from .circuit import BAND, CENTRE, MODES, Values
 from .corners import Corner, corners
@@ -87,7 +87,7 @@ def impedance(kind: str, capacitance: float, corner: Corner, feed: float = SWEEP
 
 def feed_resistor(value: float = FEED_RESISTANCE):
     """The feed as the PolyResistor that draws it; raises ParameterError if it can't be drawn."""
-    from pairloom.resistor import PolyResistor
+    from pairloom.primitives.resistor import PolyResistor
 
     return PolyResistor(name="steering_feed", value=f"{value:g} ohm", width=f"{FEED_WIDTH:g} um",
                         segments=FEED_SEGMENTS)
@@ -387,7 +387,7 @@ def main(argv=None) -> int:
     parser.add_argument("--work", default="build/steering", help="run folders")
     parser.add_argument("--corners", default=None, help="comma-separated corner names (default: every corner)")
     arguments = parser.parse_args(argv)
-    from pairloom.units import ParameterError
+    from pairloom.base.units import ParameterError
 
     from . import bias, description
     from .ngspice import SpiceError

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from pairloom import generated
+from pairloom.base import generated
 
 from . import bias, description, sizing
 from .corners import Corner, corners

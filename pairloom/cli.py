@@ -6,11 +6,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import layout_check, library, spiral_model
-from .pcell import PCellError, PCellRunner
-from .tech import KitError
-from .units import ParameterError
-from .writers import atomic_write, write_views
+from . import library
+from .base.pcell import PCellError, PCellRunner
+from .base.tech import KitError
+from .base.units import ParameterError
+from .base.writers import atomic_write, write_views
+from .checks import layout_check
+from .primitives import spiral_model
 
 
 def chosen_cells(arguments) -> list:
@@ -32,7 +34,7 @@ def build(arguments) -> int:
 
 
 def extract_cells(arguments) -> int:
-    from . import extract
+    from .checks import extract
 
     out = Path(arguments.build)
     for cell in chosen_cells(arguments):
@@ -60,7 +62,7 @@ def extract_cells(arguments) -> int:
 
 def kit_lvs_cells(arguments) -> int:
     """The kit's own LVS, standing in where signoff's lvs can't take the isolbox."""
-    from . import kit_lvs
+    from .checks import kit_lvs
 
     out = Path(arguments.build)
     status = 0

@@ -6,20 +6,20 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from . import bias_cell
-from .bias_cell import BiasCell, BiasTwin
-from .cells import GmCell, GmTwin
-from .mim import Capacitor, MimArray, plan_units
-from .mim_cells import MimCell, SteeringCell, twin_array
-from .mirror import Mirror
-from .mirror_cells import MirrorCell, MirrorTwin
-from .pair import RatioedPair
-from .pcell import PCellRunner
-from .resistor import PolyResistor
-from .resistor_cells import ResistorCell, ResistorTwin
-from .spiral import Spiral
-from .spiral_cells import SpiralCell, SpiralTwin
-from .units import ParameterError, Q_
+from .base.pcell import PCellRunner
+from .base.units import ParameterError, Q_
+from .cells import bias_cell
+from .cells.bias_cell import BiasCell, BiasTwin
+from .cells.gm_cells import GmCell, GmTwin
+from .cells.mim_cells import MimCell, SteeringCell, twin_array
+from .cells.mirror_cells import MirrorCell, MirrorTwin
+from .cells.resistor_cells import ResistorCell, ResistorTwin
+from .cells.spiral_cells import SpiralCell, SpiralTwin
+from .primitives.mim import Capacitor, MimArray, plan_units
+from .primitives.mirror import Mirror
+from .primitives.pair import RatioedPair
+from .primitives.resistor import PolyResistor
+from .primitives.spiral import Spiral
 
 DESCRIPTION = Path(__file__).resolve().parent.parent / "lna" / "description.toml"
 

@@ -8,10 +8,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import generated, library
-from .mim import CAP_CORNERS, array_inductance
-from .mim_cells import MimCell, SteeringCell
-from .units import ParameterError
+from . import library
+from .base import generated
+from .base.units import ParameterError
+from .cells.mim_cells import MimCell, SteeringCell
+from .primitives.mim import CAP_CORNERS, array_inductance
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mim_ac.sp"

@@ -9,8 +9,8 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 def built(tmp_path_factory):
     """Every cell's views, built once into a fresh folder."""
     from pairloom import library
-    from pairloom.pcell import PCellRunner
-    from pairloom.writers import write_views
+    from pairloom.base.pcell import PCellRunner
+    from pairloom.base.writers import write_views
 
     out = tmp_path_factory.mktemp("build")
     runner = PCellRunner(out / "pcells")

@@ -5,10 +5,10 @@ import klayout.db as db
 import pytest
 
 from lna.circuit import rppd_resistance
-from pairloom.bias_cell import BiasTwin
-from pairloom.layout_check import LayoutRules, main, rules_to_json
-from pairloom.tech import sg13g2
-from pairloom.units import ParameterError
+from pairloom.base.tech import sg13g2
+from pairloom.base.units import ParameterError
+from pairloom.cells.bias_cell import BiasTwin
+from pairloom.checks.layout_check import LayoutRules, main, rules_to_json
 
 PORTS = ["RFIN", "VDD", "VSS"]
 NAMES = ["bias_cell", "bias_twin"]
@@ -221,9 +221,9 @@ def test_open_ring_fails(built, tmp_path, capsys, name, ring, line):
 
 
 def test_two_builds_give_identical_gds(tmp_path):
-    from pairloom.bias_cell import BiasCell
-    from pairloom.pcell import PCellRunner
-    from pairloom.writers import write_views
+    from pairloom.base.pcell import PCellRunner
+    from pairloom.base.writers import write_views
+    from pairloom.cells.bias_cell import BiasCell
 
     first, second = tmp_path / "first", tmp_path / "second"
     for out in (first, second):

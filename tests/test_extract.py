@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from pairloom import extract
-from pairloom.extract import ExtractionError, has_resistor, parse, postprocess
-from pairloom.units import Q_
+from pairloom.base.units import Q_
+from pairloom.checks import extract
+from pairloom.checks.extract import ExtractionError, has_resistor, parse, postprocess
 
 CASES = Path(__file__).parent / "cases" / "extract"
 FIXTURES = Path(__file__).parent / "fixtures" / "extract"
@@ -265,9 +265,9 @@ def test_command_line_reads_the_schematic_ports(tmp_path, capsys):
 # KLayout-PEX itself
 
 def test_kpex_extracts_gm_cell(tmp_path):
-    from pairloom.cells import GmCell
+    from pairloom.base.writers import write_views
+    from pairloom.cells.gm_cells import GmCell
     from pairloom.library import m1_pair
-    from pairloom.writers import write_views
 
     views = write_views(GmCell(name="gm_cell", pair=m1_pair()), tmp_path / "build")
     ports = extract.read_ports(views["spice"], "gm_cell")
@@ -292,9 +292,9 @@ def test_model_oxide_capacitance_against_kpex_on_bare_metal(tmp_path):
     """Ls's metal extracted as wiring (IND marker and recognition removed) holds the model's oxide capacitance."""
     import klayout.db as db
 
+    from pairloom.base.writers import gds_bytes
+    from pairloom.cells.spiral_cells import SpiralCell
     from pairloom.library import ls_spiral
-    from pairloom.spiral_cells import SpiralCell
-    from pairloom.writers import gds_bytes
 
     cell = SpiralCell(name="ls_bare", spiral=ls_spiral())
     layout, top = cell.layout()

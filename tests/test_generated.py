@@ -1,6 +1,6 @@
 import pytest
 
-from pairloom import generated
+from pairloom.base import generated
 
 BEGIN, END = "# rows, written by a tool", "# end of rows"
 BLOCK = f"{BEGIN}\nold\n{END}\n"

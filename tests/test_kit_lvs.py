@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from pairloom import units
-from pairloom.kit_lvs import (DeckFormError, KitLvsError, cross_reference, deck_form, kit_prefixes, main,
-                              read_outcome)
-from pairloom.tech import KitError
+from pairloom.base import units
+from pairloom.base.tech import KitError
+from pairloom.checks.kit_lvs import (DeckFormError, KitLvsError, cross_reference, deck_form, kit_prefixes, main,
+                                     read_outcome)
 
 CASES = Path(__file__).parent / "cases" / "kit_lvs"
 DUMMY = "XDUMMY D1 D1 D1 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1"

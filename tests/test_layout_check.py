@@ -6,9 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pairloom.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, WellTieRule, counted, main,
-                                   rules_from_json, rules_to_json)
-from pairloom.tech import sg13g2
+from pairloom.base.tech import sg13g2
+from pairloom.checks.layout_check import (CentroidRule, LayoutCheckError, LayoutRules, RingRule, WellTieRule, counted,
+                                          main, rules_from_json, rules_to_json)
 
 CASES = Path(__file__).parent / "cases" / "layout_check"
 

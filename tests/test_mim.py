@@ -13,14 +13,14 @@ import numpy as np
 import pytest
 
 from pairloom import library
-from pairloom.mim import (Capacitor, MimArray, array_inductance, mutual_inductance, path_segments, plan_units,
-                          unit_capacitance)
+from pairloom.base.pcell import PCellError, PCellRunner
+from pairloom.base.tech import sg13g2
+from pairloom.base.units import ParameterError, Q_
+from pairloom.cells.mim_cells import MimCell, SteeringCell, twin_array
 from pairloom.mim_bench import LOWEST_RESONANCE
-from pairloom.mim_cells import MimCell, SteeringCell, twin_array
-from pairloom.pcell import PCellError, PCellRunner
-from pairloom.spiral_model import _self_inductance
-from pairloom.tech import sg13g2
-from pairloom.units import ParameterError, Q_
+from pairloom.primitives.mim import (Capacitor, MimArray, array_inductance, mutual_inductance, path_segments,
+                                     plan_units, unit_capacitance)
+from pairloom.primitives.spiral_model import _self_inductance
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

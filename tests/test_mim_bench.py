@@ -5,10 +5,10 @@ from pathlib import Path
 import pytest
 
 from pairloom import library, mim_bench
+from pairloom.base.pcell import PCellRunner
+from pairloom.base.units import ParameterError
+from pairloom.cells.mim_cells import SteeringCell
 from pairloom.mim_bench import BEGIN, END, BenchError
-from pairloom.mim_cells import SteeringCell
-from pairloom.pcell import PCellRunner
-from pairloom.units import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = PCellRunner(ROOT / "build" / "pcells")

@@ -3,8 +3,8 @@ import shutil
 
 import pytest
 
-from pairloom import mim_hand
-from pairloom.mim_hand import HandError
+from pairloom.checks import mim_hand
+from pairloom.checks.mim_hand import HandError
 
 FIGURE = "spec.decap_cell_cdec_typ"
 HAND = 6 * (1.5e-15 * 23.42 ** 2 + 40e-18 * 4 * 23.42) * 1e15

@@ -7,14 +7,14 @@ import klayout.db as db
 import pytest
 
 from pairloom import library
-from pairloom.centroid import centroid, centroid_pattern, check_pattern
-from pairloom.cells import CENTROID_TOLERANCE_NM
-from pairloom.layout_check import CentroidRule, check_layout
-from pairloom.mirror import Mirror
-from pairloom.mirror_cells import MirrorCell
-from pairloom.tech import sg13g2
-from pairloom.units import ParameterError
-from pairloom.writers import write_views
+from pairloom.base.tech import sg13g2
+from pairloom.base.units import ParameterError
+from pairloom.base.writers import write_views
+from pairloom.cells.mirror_cells import MirrorCell
+from pairloom.cells.ringed import CENTROID_TOLERANCE_NM
+from pairloom.checks.layout_check import CentroidRule, check_layout
+from pairloom.primitives.centroid import centroid, centroid_pattern, check_pattern
+from pairloom.primitives.mirror import Mirror
 
 PORTS = ["DIODE", "COPY", "G", "S", "B", "VSS"]
 

@@ -8,7 +8,7 @@ from lna import pad
 from lna.corners import corner, corners
 from lna.ngspice import SpiceError
 from lna.pad import PadError
-from pairloom.tech import kit_path
+from pairloom.base.tech import kit_path
 
 # Model cards of sg13g2_esd.lib: area DEV_A, cj0, m and vj of diodevdd_mod (PAD to VDD) and diodevss_mod (VSS to PAD)
 TO_VDD = (35, 8.716e-16, 0.3294, 0.6621)

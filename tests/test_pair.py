@@ -1,7 +1,7 @@
 import pytest
 
-from pairloom.pair import RatioedPair, centroid, centroid_pattern, check_pattern, drain_parity
-from pairloom.units import ParameterError
+from pairloom.base.units import ParameterError
+from pairloom.primitives.pair import RatioedPair, centroid, centroid_pattern, check_pattern, drain_parity
 
 
 def test_m1_pair_pattern():

@@ -1,7 +1,7 @@
 import pytest
 
-from pairloom.pcell import PCellError, PCellRequest, PCellRunner
-from pairloom.tech import KitError, klayout_path
+from pairloom.base.pcell import PCellError, PCellRequest, PCellRunner
+from pairloom.base.tech import KitError, klayout_path
 
 
 def nmos(width="2.8u", fingers="2"):

@@ -7,12 +7,12 @@ import pytest
 
 from lna.corners import Corner, corners
 from lna.ngspice import run
-from pairloom import extract
-from pairloom.layout_check import LayoutRules, RingRule, check_layout
+from pairloom.base.tech import kit_path, sg13g2
+from pairloom.base.units import ParameterError, Q_
+from pairloom.checks import extract
+from pairloom.checks.layout_check import LayoutRules, RingRule, check_layout
 from pairloom.library import rb_resistor
-from pairloom.resistor import PolyResistor, rppd_resistance
-from pairloom.tech import kit_path, sg13g2
-from pairloom.units import ParameterError, Q_
+from pairloom.primitives.resistor import PolyResistor, rppd_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "rppd_dc.sp"

@@ -11,9 +11,9 @@ from lna.circuit import BAND
 from lna.corners import corner, corners
 from lna.device_data import committed
 from lna.sensitivity import Inputs, SensitivityError, noise_factor
-from pairloom.pair import RatioedPair
-from pairloom.spiral import Spiral
-from pairloom.units import ParameterError
+from pairloom.base.units import ParameterError
+from pairloom.primitives.pair import RatioedPair
+from pairloom.primitives.spiral import Spiral
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 

@@ -1,7 +1,7 @@
 import pytest
 
+from pairloom.base.spice import SpiceError, logical_lines
 from pairloom.cli import main
-from pairloom.spice import SpiceError, logical_lines
 
 
 def test_continuations_are_joined_and_comments_dropped():

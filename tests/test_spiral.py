@@ -5,11 +5,11 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from pairloom.spiral import Spiral
-from pairloom.spiral_cells import SpiralCell
-from pairloom.tech import klayout_path
-from pairloom.units import ParameterError
-from pairloom.writers import write_views
+from pairloom.base.tech import klayout_path
+from pairloom.base.units import ParameterError
+from pairloom.base.writers import write_views
+from pairloom.cells.spiral_cells import SpiralCell
+from pairloom.primitives.spiral import Spiral
 
 DEVICE = re.compile(r"\binductor\s+w=(\S+)u\s+s=(\S+)u\s+d=(\S+)u\s+nr_r=(\d+)", re.I)
 

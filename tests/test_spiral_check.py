@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 import skrf
 
-from pairloom import spiral_check
-from pairloom.spiral_check import LIMITS, MeasurementError, hold, measured_model, read_two_port
-from pairloom.units import Q_
+from pairloom.base.units import Q_
+from pairloom.checks import spiral_check
+from pairloom.checks.spiral_check import LIMITS, MeasurementError, hold, measured_model, read_two_port
 
 FIXTURES = Path(__file__).parent / "fixtures" / "spiral"
 CASES = Path(__file__).parent / "cases" / "spiral_check"

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pairloom import spiral_model
+from pairloom.base.units import Q_, ParameterError
 from pairloom.library import spiral_models
-from pairloom.spiral_model import (
+from pairloom.primitives import spiral_model
+from pairloom.primitives.spiral_model import (
     SpiralModel, crowding, greenhouse_inductance, kit_minimum_diameter, ladder, library_text, spiral_centreline,
 )
-from pairloom.units import Q_, ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "spiral.lib"
@@ -172,8 +172,8 @@ def test_centreline_turns_one_way():
 
 
 def test_centreline_matches_the_kits_pcell(tmp_path):
-    from pairloom.pcell import PCellRequest, PCellRunner
-    from pairloom.tech import sg13g2
+    from pairloom.base.pcell import PCellRequest, PCellRunner
+    from pairloom.base.tech import sg13g2
     import klayout.db as db
 
     if shutil.which("klayout") is None:

@@ -5,7 +5,7 @@ import pytest
 from lna import description, ngspice
 from lna import steering as st
 from lna.corners import corner
-from pairloom.units import ParameterError
+from pairloom.base.units import ParameterError
 
 IDEAL = {"s21_hg": 10.0, "s21_mg": 9.0, "s21_lg": 8.0, "step_hg_mg": 1.0, "step_mg_lg": 1.0,
          "s11_hg": -15.0, "s11_mg": -16.0, "s11_lg": -14.0}

@@ -1,6 +1,6 @@
 import pytest
 
-from pairloom.units import Q_, ParameterError, count, length, quantity, ratio
+from pairloom.base.units import Q_, ParameterError, count, length, quantity, ratio
 
 
 def test_length_is_converted_to_um():

@@ -3,12 +3,12 @@ import re
 import klayout.db as db
 import pytest
 
-from pairloom.cells import GmCell
-from pairloom.pair import RatioedPair
-from pairloom.ring import GuardRing
-from pairloom.tech import sg13g2
-from pairloom.units import ParameterError
-from pairloom.writers import write_views
+from pairloom.base.tech import sg13g2
+from pairloom.base.units import ParameterError
+from pairloom.base.writers import write_views
+from pairloom.cells.gm_cells import GmCell
+from pairloom.primitives.pair import RatioedPair
+from pairloom.primitives.ring import GuardRing
 
 
 def gds_labels(path):
@@ -53,7 +53,7 @@ def test_twin_shares_the_schematic(built):
 
 def test_two_builds_give_identical_gds(tmp_path):
     from pairloom import library
-    from pairloom.pcell import PCellRunner
+    from pairloom.base.pcell import PCellRunner
 
     first, second = tmp_path / "first", tmp_path / "second"
     for out in (first, second):

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pairloom.layout_check import CentroidRule, LayoutRules, RingRule, rules_to_json
-from pairloom.tech import sg13g2
+from pairloom.base.tech import sg13g2
+from pairloom.checks.layout_check import CentroidRule, LayoutRules, RingRule, rules_to_json
 
 CELL = "outside_fingers"
 OPENING = (0, 0, 10_000, 6_000)

@@ -6,10 +6,10 @@ from dataclasses import dataclass
 
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError, Q_
 from .centroid import CentroidRow, centroid_pattern, check_pattern
 from .primitive import Canvas, Port, Primitive
-from .units import ParameterError, Q_
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 NETS = ("G", "S", "B")

@@ -7,9 +7,9 @@ from dataclasses import dataclass
 import klayout.db as db
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError, Q_
 from .primitive import Canvas, Pin, Port, Primitive
-from .units import ParameterError, Q_
 
 Box = tuple[int, int, int, int]
 NBL_INSET = 400

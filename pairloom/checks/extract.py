@@ -13,10 +13,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
-from .writers import atomic_write
+from ..base import spice
+from ..base.writers import atomic_write
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 PDK = "ihp-sg13g2"
 TIMEOUT = 900.0
@@ -296,7 +296,7 @@ def run_kpex(gds: Path, cell: str, work: Path, *, floating_nets=None, kpex: Path
     if report.get("errors") or report.get("stage") != "done":
         raise ExtractionError(f"KLayout-PEX stopped at {report.get('stage')} on {cell}: {report.get('errors')}")
     for note in judge_warnings(cell, report["warnings"], floating_nets):
-        print(f"pairloom.extract: {cell}: KLayout-PEX warns: {note}", file=sys.stderr)
+        print(f"pairloom.checks.extract: {cell}: KLayout-PEX warns: {note}", file=sys.stderr)
     version = f"KLayout-PEX {report.get('kpex_version', '')}".strip()
     return netlist, version
 
@@ -442,7 +442,7 @@ def read_ports(schematic, cell: str) -> list[str]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pairloom.extract",
+    parser = argparse.ArgumentParser(prog="python -m pairloom.checks.extract",
                                      description="extract a cell with KLayout-PEX for signoff")
     parser.add_argument("gds")
     parser.add_argument("cell")
@@ -458,7 +458,7 @@ def main(argv=None) -> int:
                       for index, (first, second, value) in enumerate(arguments.capacitor, start=1)]
         path = extract(arguments.gds, arguments.cell, ports, arguments.out, capacitors, timeout=arguments.timeout)
     except (ExtractionError, OSError) as error:
-        print(f"pairloom.extract: {error}", file=sys.stderr)
+        print(f"pairloom.checks.extract: {error}", file=sys.stderr)
         return 1
     print(path)
     return 0

@@ -8,16 +8,16 @@ from functools import cached_property
 import klayout.db as db
 import pint
 
-from . import units
-from .cells import CENTROID_TOLERANCE_NM, RingedCell, _box, copy_cell
-from .layout_check import CentroidRule, LayoutRules, RingRule
-from .mirror import Mirror
+from ..base import units
+from ..base.pcell import PCellError, PCellRequest, PCellRunner
+from ..base.units import ParameterError, Q_
+from ..checks.layout_check import CentroidRule, LayoutRules, RingRule
+from ..primitives.mirror import Mirror
+from ..primitives.primitive import Canvas, Pin, Port, copy_cell
+from ..primitives.resistor import PolyResistor, rppd_resistance
+from ..primitives.ring import frame, grown
 from .mirror_cells import outline
-from .pcell import PCellError, PCellRequest, PCellRunner
-from .primitive import Canvas, Pin, Port
-from .resistor import PolyResistor, rppd_resistance
-from .ring import frame, grown
-from .units import ParameterError, Q_
+from .ringed import CENTROID_TOLERANCE_NM, RingedCell, _box
 
 Box = tuple[int, int, int, int]
 

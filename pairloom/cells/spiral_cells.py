@@ -7,12 +7,12 @@ from functools import cached_property
 
 import klayout.db as db
 
-from . import units
-from .cells import RingedCell, copy_cell
-from .pcell import PCellRequest, PCellRunner
-from .primitive import Canvas, Pin, Port
-from .spiral import PIN_DEPTH, Spiral
-from .spiral_model import SpiralModel
+from ..base import units
+from ..base.pcell import PCellRequest, PCellRunner
+from ..primitives.primitive import Canvas, Pin, Port, copy_cell
+from ..primitives.spiral import PIN_DEPTH, Spiral
+from ..primitives.spiral_model import SpiralModel
+from .ringed import RingedCell
 
 
 @dataclass(frozen=True)

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spiral_model import BAND_CENTRE, SpiralModel
-from .units import Q_
+from ..base.units import Q_
+from ..primitives.spiral_model import BAND_CENTRE, SpiralModel
 
 # Geometry of the measured octagon, from "Using OpenEMS Python with IHP SG13G2", section "Testcase: Octagon
 # Inductor L3_2n0"
@@ -134,7 +134,7 @@ def measured_model() -> SpiralModel:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pairloom.spiral_check",
+    parser = argparse.ArgumentParser(prog="python -m pairloom.checks.spiral_check",
                                      description="hold the spiral model against measured 2-port files of the "
                                                  "12/3/200 um two-turn octagon")
     parser.add_argument("touchstone", nargs="+")
@@ -145,7 +145,7 @@ def main(argv=None) -> int:
         try:
             findings = hold(model, read_two_port(path), Path(path).name)
         except MeasurementError as error:
-            print(f"pairloom.spiral_check: {error}", file=sys.stderr)
+            print(f"pairloom.checks.spiral_check: {error}", file=sys.stderr)
             return 2
         for finding in findings:
             print(finding.line())

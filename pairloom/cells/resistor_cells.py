@@ -7,11 +7,11 @@ from functools import cached_property
 
 import klayout.db as db
 
-from . import units
-from .cells import RingedCell, copy_cell
-from .pcell import PCellError, PCellRequest, PCellRunner
-from .primitive import Canvas, Pin
-from .resistor import PolyResistor
+from ..base import units
+from ..base.pcell import PCellError, PCellRequest, PCellRunner
+from ..primitives.primitive import Canvas, Pin, copy_cell
+from ..primitives.resistor import PolyResistor
+from .ringed import RingedCell
 
 Box = tuple[int, int, int, int]
 

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 import klayout.db as db
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError, Q_
 from .primitive import Canvas, Pin, Port, Primitive
-from .units import ParameterError, Q_
 
 ROOT2 = math.sqrt(2)
 MARGIN = 30_000         # spiral to IND edge, as the kit's PCell

@@ -9,7 +9,7 @@ from functools import lru_cache
 import numpy as np
 from scipy.optimize import least_squares
 
-from .units import Q_, ParameterError, count, length, quantity
+from ..base.units import Q_, ParameterError, count, length, quantity
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12

@@ -8,14 +8,14 @@ from functools import cached_property
 import klayout.db as db
 import pint
 
-from . import units
-from .cells import CENTROID_TOLERANCE_NM, RingedCell, draw_twin_core, pcell_devices, twin_gate_bar
-from .layout_check import CentroidRule, LayoutRules, RingRule
-from .mirror import RING_NET, Mirror
-from .pcell import PCellRequest, PCellRunner
-from .primitive import Canvas, Pin
-from .ring import GuardRing
-from .units import ParameterError, Q_
+from ..base import units
+from ..base.pcell import PCellRequest, PCellRunner
+from ..base.units import ParameterError, Q_
+from ..checks.layout_check import CentroidRule, LayoutRules, RingRule
+from ..primitives.mirror import RING_NET, Mirror
+from ..primitives.primitive import Canvas, Pin
+from ..primitives.ring import GuardRing
+from .ringed import CENTROID_TOLERANCE_NM, RingedCell, draw_twin_core, pcell_devices, twin_gate_bar
 
 
 @dataclass(frozen=True)

@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError, Q_
 from .primitive import Canvas, Pin, Port, Primitive
-from .units import ParameterError, Q_
 
 # The kit's rppd (SG13G2 Process Specification, section 2.8): sheet resistance in ohm at each res corner of the
 # kit's models (the specification gives 260 ohm, from 235 to 285), line width delta in um, metal-to-body

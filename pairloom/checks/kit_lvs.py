@@ -14,8 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import spice
-from .tech import KitError, kit_path
+from ..base import spice
+from ..base.tech import KitError, kit_path
 
 TIMEOUT = 300.0
 MATCH_LINE = "Congratulations! Netlists match."
@@ -400,7 +400,7 @@ def describe(device) -> str:
 # command line
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pairloom.kit_lvs",
+    parser = argparse.ArgumentParser(prog="python -m pairloom.checks.kit_lvs",
                                      description="The kit's KLayout LVS on the deck form of a cell's schematic.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("schematic", type=Path)

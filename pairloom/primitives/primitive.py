@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .tech import Technology, sg13g2
+from ..base.tech import Technology, sg13g2
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "GROUND", "POWER", "ANALOG")
@@ -129,7 +129,14 @@ class Primitive:
         return layout, cell
 
     def lef(self) -> str:
-        from .lef import write_lef
+        from ..base.lef import write_lef
 
         layout, cell = self.layout()
         return write_lef(self, layout, cell)
+
+
+def copy_cell(layout: db.Layout, source: db.Cell, name: str) -> db.Cell:
+    """A flat copy of a cell from another layout, under a name of ours."""
+    cell = layout.create_cell(name)
+    cell.copy_tree(source)
+    return cell

@@ -11,10 +11,10 @@ from functools import cached_property
 import klayout.db as db
 import pint
 
-from . import units
-from .pcell import PCellError, PCellRequest, PCellRunner
-from .primitive import Canvas, Pin, Port, Primitive
-from .units import ParameterError, Q_
+from ..base import units
+from ..base.pcell import PCellError, PCellRequest, PCellRunner
+from ..base.units import ParameterError, Q_
+from .primitive import Canvas, Pin, Port, Primitive, copy_cell
 
 Box = tuple[int, int, int, int]
 
@@ -63,7 +63,7 @@ def unit_capacitance(side: float, corner: str = "typ", tech=None) -> float:
 
 
 def units_tech():
-    from .tech import sg13g2
+    from ..base.tech import sg13g2
 
     return sg13g2()
 
@@ -472,8 +472,6 @@ class MimArray(Primitive):
         return layout
 
     def draw_shapes(self, canvas: Canvas):
-        from .cells import copy_cell
-
         unit = copy_cell(canvas.layout, self.drawn.top_cell(), f"{self.name}_unit")
         plan = self.layout_plan
         side = units.nm(self.unit)

@@ -6,13 +6,13 @@ from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
-from . import units
-from .cells import CENTROID_TOLERANCE_NM, RingedCell
-from .layout_check import CentroidRule, LayoutRules, RingRule
-from .mim import SPINE, MimArray, via_grid
-from .primitive import Canvas
-from .resistor import PolyResistor
-from .ring import frame
+from ..base import units
+from ..checks.layout_check import CentroidRule, LayoutRules, RingRule
+from ..primitives.mim import SPINE, MimArray, via_grid
+from ..primitives.primitive import Canvas
+from ..primitives.resistor import PolyResistor
+from ..primitives.ring import frame
+from .ringed import CENTROID_TOLERANCE_NM, RingedCell
 
 Box = tuple[int, int, int, int]
 

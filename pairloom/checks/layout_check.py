@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import sg13g2
+from ..base.tech import sg13g2
 
 RING_KINDS = {"ptap": "Activ AND pSD NOT NWell", "ntap": "Activ AND NWell NOT pSD", "nwell": "NWell"}
 DEVICE_KINDS = {"mos": "Activ AND GatPoly", "pmos": "Activ AND GatPoly over NWell",

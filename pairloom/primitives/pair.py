@@ -7,10 +7,10 @@ from fractions import Fraction
 
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError, Q_
 from .centroid import CentroidRow, centroid, centroid_pattern, check_pattern, drain_parity
 from .primitive import Port, Primitive
-from .units import ParameterError, Q_
 
 # the order functions stay importable from here, where they began
 __all__ = ["MODELS", "RatioedPair", "centroid", "centroid_pattern", "check_pattern", "drain_parity"]

@@ -6,9 +6,9 @@ from fractions import Fraction
 
 import pint
 
-from . import units
+from ..base import units
+from ..base.units import ParameterError
 from .primitive import Canvas, Pin
-from .units import ParameterError
 
 LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from .tech import KitError, kit_path
+from ..base.tech import KitError, kit_path
 
 
 class HandError(RuntimeError):
@@ -86,7 +86,7 @@ def bench_figure(report: Path, figure: str) -> float:
 
 def main(argv=None) -> int:
     """0 when the bench is within the tolerance of the hand figure, 1 when it is not, 2 when it can't be told."""
-    parser = argparse.ArgumentParser(prog="python -m pairloom.mim_hand")
+    parser = argparse.ArgumentParser(prog="python -m pairloom.checks.mim_hand")
     parser.add_argument("--report", type=Path, required=True, help="signoff's report.json")
     parser.add_argument("--figure", required=True, help="the bench's figure at tt, fF, as report.json names it")
     parser.add_argument("--units", type=int, required=True)
@@ -101,7 +101,7 @@ def main(argv=None) -> int:
         hand = by_hand(arguments.units, arguments.side, arguments.side, area, edge)
         bench = bench_figure(arguments.report, arguments.figure)
     except (HandError, KitError) as error:
-        print(f"pairloom.mim_hand: {error}", file=sys.stderr)
+        print(f"pairloom.checks.mim_hand: {error}", file=sys.stderr)
         return 2
     difference = bench / hand - 1
     verdict = "PASS" if abs(difference) <= arguments.tolerance else "FAIL"

@@ -1,0 +1,1 @@
+"""Units, the kit's technology and PCells, and the writers of the views."""

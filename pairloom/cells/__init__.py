@@ -1,0 +1,1 @@
+"""Cells for sign-off: primitives in their guard rings, and their PCell twins."""

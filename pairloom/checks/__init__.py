@@ -1,0 +1,1 @@
+"""Our own checks of layouts, models and benches, and the extraction for sign-off."""

@@ -1,0 +1,1 @@
+"""Devices and device groups, each drawn from its own description."""
