@@ -1,0 +1,5 @@
+from . import missing
+
+
+def broken(:
+    return missing
