@@ -1,6 +1,6 @@
 * MIM cells: each capacitor at 2.44 GHz, its self-resonance with its own path inductance, and the steering gate; written by python -m pairloom.mim_bench, don't edit
 * A capacitor's value is the current into its bottom port over the AC drive at its top, every other port at 0 V.
-* The series inductors are the arrays' own paths (pairloom.mim.array_inductance), which the extraction leaves out.
+* The series inductors are the arrays' own paths (pairloom.primitives.mim.array_inductance), which the extraction leaves out.
 
 * cex_cell: CEX from G to S
 Vcex_cell_cex_c_g cex_cell_cex_c_g 0 dc 0 ac 1

@@ -113,8 +113,8 @@ def deck_text(items: list[Measured], steering: list[Measured]) -> str:
              "steering gate; written by python -m pairloom.mim_bench, don't edit",
              "* A capacitor's value is the current into its bottom port over the AC drive at its top, every other "
              "port at 0 V.",
-             "* The series inductors are the arrays' own paths (pairloom.mim.array_inductance), which the extraction "
-             "leaves out.", ""]
+             "* The series inductors are the arrays' own paths (pairloom.primitives.mim.array_inductance), which the "
+             "extraction leaves out.", ""]
     for item in items:
         lines += [f"* {item.cell}: {item.device} from {item.top} to {item.bottom}"]
         lines += instance(item, "c", item.top)

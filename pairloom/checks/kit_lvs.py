@@ -213,7 +213,7 @@ def deck_form(spice: str, dummies: list[str] | tuple[str, ...] = (),
     if repeated:
         raise DeckFormError(f"device names {', '.join(repeated)} appear more than once in the deck form")
 
-    text = [f"* {cell} in the deck form of the kit's KLayout LVS, written by pairloom.kit_lvs",
+    text = [f"* {cell} in the deck form of the kit's KLayout LVS, written by pairloom.checks.kit_lvs",
             *comments, f".subckt {cell} {' '.join(ports)}".rstrip(), *(device.line() for device in written),
             *notes, f".ends {cell}", *trailer, ""]
     return DeckForm(cell, "\n".join(text), tuple(changes))
