@@ -33,7 +33,7 @@ NODES = ("p1", "a", "rfin", "s", "x1", "x2", "out", "rfout")
 
 
 # The kit's rppd model's capacitance to the substrate at each end (resistors_mod.lib: cax per um2 over half of
-# leff + lhead, cpx per um of edge). Its resistance is in pairloom.resistor.
+# leff + lhead, cpx per um of edge). Its resistance is in pairloom.primitives.resistor.
 RPPD_AREA = 0.09e-15
 RPPD_PERIMETER = 0.025e-15
 RPPD_HEAD = 0.86
