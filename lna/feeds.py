@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from pairloom.units import ParameterError
+from pairloom.base.units import ParameterError
 
 from . import description as described
 from .corners import corner, corners

@@ -9,8 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pairloom import generated
-from pairloom.units import ParameterError, quantity
+from pairloom.base import generated
+from pairloom.base.units import ParameterError, quantity
 
 from .circuit import Z0
 from .description import DESCRIPTION

@@ -8,19 +8,20 @@ from pathlib import Path
 
 import pint
 
-from .bias_cell import BiasCell, BiasTwin
-from .cells import GmCell, GmTwin
-from .mim import Capacitor, MimArray, plan_units
-from .mim_cells import MimCell, SteeringCell, twin_array
-from .mirror import Mirror
-from .mirror_cells import MirrorCell, MirrorTwin
-from .pair import RatioedPair
-from .pcell import PCellRunner
-from .resistor import PolyResistor
-from .resistor_cells import ResistorCell, ResistorTwin
-from .spiral import Spiral
-from .spiral_cells import SpiralCell, SpiralTwin
-from .units import ParameterError, Q_
+from .base.pcell import PCellRunner
+from .base.units import ParameterError, Q_
+from .cells import bias_cell
+from .cells.bias_cell import BiasCell, BiasTwin
+from .cells.gm_cells import GmCell, GmTwin
+from .cells.mim_cells import MimCell, SteeringCell, twin_array
+from .cells.mirror_cells import MirrorCell, MirrorTwin
+from .cells.resistor_cells import ResistorCell, ResistorTwin
+from .cells.spiral_cells import SpiralCell, SpiralTwin
+from .primitives.mim import Capacitor, MimArray, plan_units
+from .primitives.mirror import Mirror
+from .primitives.pair import RatioedPair
+from .primitives.resistor import PolyResistor
+from .primitives.spiral import Spiral
 
 DESCRIPTION = Path(__file__).resolve().parent.parent / "lna" / "description.toml"
 
@@ -32,12 +33,8 @@ def m1_pair() -> RatioedPair:
 
 
 def bias_mirror() -> Mirror:
-    """The LNA bias's PMOS mirror: a diode of 2 fingers and its copy of 8, every finger 1/2 um.
-
-    The bias ties S and B to VDD, and the diode's drain to G.
-    """
-    return Mirror(name="bias_mirror", model="sg13_lv_pmos", fingers=(2, 8), finger_width="1 um", length="2 um",
-                  device_names=("MDIODE", "MCOPY"), drains=("DIODE", "COPY"))
+    """The bias cell's PMOS mirror on its own, with its drains on DIODE and COPY."""
+    return replace(bias_cell.bias_mirror(), drains=("DIODE", "COPY"))
 
 
 def ls_spiral() -> Spiral:
@@ -176,3 +173,8 @@ def rules_for(name: str):
         if cell.name == name:
             return cell.layout_rules()
     return None
+
+
+def spiral_models() -> list:
+    """The model of every spiral in the library, twins included."""
+    return [cell.model() for cell in cells() if isinstance(cell, SpiralCell)]

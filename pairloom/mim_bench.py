@@ -8,10 +8,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import generated, library
-from .mim import CAP_CORNERS, array_inductance
-from .mim_cells import MimCell, SteeringCell
-from .units import ParameterError
+from . import library
+from .base import generated
+from .base.units import ParameterError
+from .cells.mim_cells import MimCell, SteeringCell
+from .primitives.mim import CAP_CORNERS, array_inductance
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mim_ac.sp"
@@ -112,8 +113,8 @@ def deck_text(items: list[Measured], steering: list[Measured]) -> str:
              "steering gate; written by python -m pairloom.mim_bench, don't edit",
              "* A capacitor's value is the current into its bottom port over the AC drive at its top, every other "
              "port at 0 V.",
-             "* The series inductors are the arrays' own paths (pairloom.mim.array_inductance), which the extraction "
-             "leaves out.", ""]
+             "* The series inductors are the arrays' own paths (pairloom.primitives.mim.array_inductance), which the "
+             "extraction leaves out.", ""]
     for item in items:
         lines += [f"* {item.cell}: {item.device} from {item.top} to {item.bottom}"]
         lines += instance(item, "c", item.top)

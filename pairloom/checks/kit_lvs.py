@@ -14,8 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import spice
-from .tech import KitError, kit_path
+from ..base import spice
+from ..base.tech import KitError, kit_path
 
 TIMEOUT = 300.0
 MATCH_LINE = "Congratulations! Netlists match."
@@ -213,7 +213,7 @@ def deck_form(spice: str, dummies: list[str] | tuple[str, ...] = (),
     if repeated:
         raise DeckFormError(f"device names {', '.join(repeated)} appear more than once in the deck form")
 
-    text = [f"* {cell} in the deck form of the kit's KLayout LVS, written by pairloom.kit_lvs",
+    text = [f"* {cell} in the deck form of the kit's KLayout LVS, written by pairloom.checks.kit_lvs",
             *comments, f".subckt {cell} {' '.join(ports)}".rstrip(), *(device.line() for device in written),
             *notes, f".ends {cell}", *trailer, ""]
     return DeckForm(cell, "\n".join(text), tuple(changes))
@@ -400,7 +400,7 @@ def describe(device) -> str:
 # command line
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pairloom.kit_lvs",
+    parser = argparse.ArgumentParser(prog="python -m pairloom.checks.kit_lvs",
                                      description="The kit's KLayout LVS on the deck form of a cell's schematic.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("schematic", type=Path)
