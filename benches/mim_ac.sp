@@ -30,7 +30,7 @@ Vcout_cell_c1_c_rfout cout_cell_c1_c_rfout 0 dc 0
 Vcout_cell_c1_c_vss cout_cell_c1_c_vss 0 dc 0
 Xcout_cell_c1_c cout_cell_c1_c_out cout_cell_c1_c_rfout cout_cell_c1_c_vss cout_cell
 Vcout_cell_c1_r_out cout_cell_c1_r_out_feed 0 dc 0 ac 1
-Lcout_cell_c1_r cout_cell_c1_r_out_feed cout_cell_c1_r_out 2.127e-11
+Lcout_cell_c1_r cout_cell_c1_r_out_feed cout_cell_c1_r_out 5.515e-11
 Vcout_cell_c1_r_rfout cout_cell_c1_r_rfout 0 dc 0
 Vcout_cell_c1_r_vss cout_cell_c1_r_vss 0 dc 0
 Xcout_cell_c1_r cout_cell_c1_r_out cout_cell_c1_r_rfout cout_cell_c1_r_vss cout_cell
@@ -42,7 +42,7 @@ Vcout_cell_c2_c_vss cout_cell_c2_c_vss 0 dc 0
 Xcout_cell_c2_c cout_cell_c2_c_out cout_cell_c2_c_rfout cout_cell_c2_c_vss cout_cell
 Vcout_cell_c2_r_out cout_cell_c2_r_out 0 dc 0
 Vcout_cell_c2_r_rfout cout_cell_c2_r_rfout_feed 0 dc 0 ac 1
-Lcout_cell_c2_r cout_cell_c2_r_rfout_feed cout_cell_c2_r_rfout 3.006e-11
+Lcout_cell_c2_r cout_cell_c2_r_rfout_feed cout_cell_c2_r_rfout 7.166e-11
 Vcout_cell_c2_r_vss cout_cell_c2_r_vss 0 dc 0
 Xcout_cell_c2_r cout_cell_c2_r_out cout_cell_c2_r_rfout cout_cell_c2_r_vss cout_cell
 
@@ -52,7 +52,7 @@ Vcout_twin_c1_c_rfout cout_twin_c1_c_rfout 0 dc 0
 Vcout_twin_c1_c_vss cout_twin_c1_c_vss 0 dc 0
 Xcout_twin_c1_c cout_twin_c1_c_out cout_twin_c1_c_rfout cout_twin_c1_c_vss cout_twin
 Vcout_twin_c1_r_out cout_twin_c1_r_out_feed 0 dc 0 ac 1
-Lcout_twin_c1_r cout_twin_c1_r_out_feed cout_twin_c1_r_out 2.567e-11
+Lcout_twin_c1_r cout_twin_c1_r_out_feed cout_twin_c1_r_out 2.57e-11
 Vcout_twin_c1_r_rfout cout_twin_c1_r_rfout 0 dc 0
 Vcout_twin_c1_r_vss cout_twin_c1_r_vss 0 dc 0
 Xcout_twin_c1_r cout_twin_c1_r_out cout_twin_c1_r_rfout cout_twin_c1_r_vss cout_twin
@@ -64,7 +64,7 @@ Vcout_twin_c2_c_vss cout_twin_c2_c_vss 0 dc 0
 Xcout_twin_c2_c cout_twin_c2_c_out cout_twin_c2_c_rfout cout_twin_c2_c_vss cout_twin
 Vcout_twin_c2_r_out cout_twin_c2_r_out 0 dc 0
 Vcout_twin_c2_r_rfout cout_twin_c2_r_rfout_feed 0 dc 0 ac 1
-Lcout_twin_c2_r cout_twin_c2_r_rfout_feed cout_twin_c2_r_rfout 3.338e-11
+Lcout_twin_c2_r cout_twin_c2_r_rfout_feed cout_twin_c2_r_rfout 3.342e-11
 Vcout_twin_c2_r_vss cout_twin_c2_r_vss 0 dc 0
 Xcout_twin_c2_r cout_twin_c2_r_out cout_twin_c2_r_rfout cout_twin_c2_r_vss cout_twin
 

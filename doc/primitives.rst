@@ -303,8 +303,9 @@ does not read the GDS.
 rppd_cell: Rb in unit segments
 ------------------------------
 
-Rb, the LNA's gate feed, is 50 kohm of the kit's rppd (unsalicided p+ poly) at the least width of 0.5 um. We
-draw it as a PolyResistor of four equal straight strips of 24.34 um, side by side at 1 um, joined in series by
+Rb, the LNA's gate feed, is 25 kohm of the kit's rppd (unsalicided p+ poly) at the least width of 0.5 um, as the
+LNA's description gives it (doc/sizing.rst tells why). We draw it as a PolyResistor of four equal straight
+strips of 12.03 um, side by side at 1 um, joined in series by
 Metal1 links between their contact heads, alternately at the top and at the bottom. A and B then sit on the
 bottom heads of the first and the last strip. Each strip is what the kit's rppd PCell draws with no bend: PolyRes
 over the body under SalBlock, GatPoly heads, and pSD and EXTBlock over body and heads. The heads hold square
@@ -329,8 +330,8 @@ Magic each find one rppd in every strip, of the drawn width and length. The stri
      - ptap ring, the substrate and the rppd bulk
 
 The schematic holds one kit rppd for each strip, in series, with the inner nodes link1 to link3, which are
-labelled on the Metal1 links as well (``XR1 A link1 VSS rppd w=0.5u l=24.34u`` and so on, no ``m=``). The cell
-is 8.46 by 28.62 um. rppd_twin holds the same four strips drawn by the SG13_dev rppd PCell (w 0.5u, l 24.34u),
+labelled on the Metal1 links as well (``XR1 A link1 VSS rppd w=0.5u l=12.03u`` and so on, no ``m=``). The cell
+is 8.46 by 16.31 um. rppd_twin holds the same four strips drawn by the SG13_dev rppd PCell (w 0.5u, l 12.03u),
 one instance each at the same places, with the same links, labels and ring, and shares rppd_cell's schematic.
 
 The strip length comes from the value at typ and 27 C, rounded to the 5 nm grid. The kit's model gives a strip
@@ -338,7 +339,8 @@ the resistance sheet times l / (w + 12 nm) plus 35 ohm um / w at each head. Its 
 the 6 nm width delta of the SG13G2 Process Specification, section 2.8, and the model card adds the same 6 nm
 again. We follow the model, which every simulation uses, and at 0.5 um it gives 1.2 percent less than the 6 nm
 alone. The sizing of the LNA first took 6 nm, so its one 97.04 um strip simulated 49.42 kohm. It now takes the
-model's 12 nm too (98.19 um for 50 kohm), and the LNA was sized again with it (test_the_sizing_rb_simulates_its_value). The constructor refuses a segment shorter than the
+model's 12 nm too, and the LNA was sized again with it. The sizing now takes Rb strip by strip as drawn
+(test_the_sizing_rb_simulates_its_value). The constructor refuses a segment shorter than the
 kit's 0.5 um or longer than 100 um, and a value that the segments can't give within 1 percent. On the 5 nm grid
 rounding alone stays under 0.3 percent, so that last limit bites where a segment would be shorter than 0.5 um.
 
@@ -352,18 +354,18 @@ rounding alone stays under 0.3 percent, so that last limit bites where a segment
      - At 85 C
    * - typ
      - 260
-     - 50.00
-     - -0.9 percent
+     - 25.00
+     - -0.8 percent
      - +1.0 percent
    * - bcs
      - 234
-     - 45.06
-     - -0.9 percent
+     - 22.55
+     - -0.8 percent
      - +1.0 percent
    * - wcs
      - 286
-     - 54.94
-     - -0.9 percent
+     - 27.44
+     - -0.8 percent
      - +1.0 percent
 
 The temperature coefficients are those of section 2.8, with -950 ppm/K on the heads, and ngspice gives the same
@@ -416,7 +418,7 @@ M2 in the LNA. Rb feeds G to RFIN.
      - 1 by 72.12 um each, 260.4 kohm at typ
    * - Rb
      - 4 segments, as rppd_cell
-     - 0.5 by 24.34 um each, 50.0 kohm at typ
+     - 0.5 by 12.03 um each, 25.0 kohm at typ
 
 The unit length was set by ngspice at tt so that MMIR carries the description's 14.18 uA, and
 tests/test_bias_operating_point.py holds the schematic to it within 1 percent (14.180 uA in its run of

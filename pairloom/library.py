@@ -81,19 +81,24 @@ def described(section: str, key: str, unit: str, path: Path | None = None) -> fl
 # `signoff sim signoff/primitives.toml mim_ac --corner tt` of 2026-12-23 on the arrays as now drawn: the value
 # it gave less the value of the drawn units, for C1 and C2 the mean of the cell's and the twin's. Redraw, read and
 # set again when an array's layout changes.
-WIRING = {"CEX": 0.5, "C1": 8.1, "C2": 28.4, "CDEC": 40.9, "CSTEER": 46.6}
+WIRING = {"CEX": 0.5, "C1": 7.7, "C2": 26.6, "CDEC": 40.9, "CSTEER": 46.6}
 
 
 def mim_array(name: str, capacitors: list[tuple[str, str, str, str]], columns: int | None = None,
-              accept: float = 0.005, counts: tuple | None = None, runner=None) -> MimArray:
+              accept: float = 0.005, counts: tuple | None = None, side: float | None = None,
+              runner=None) -> MimArray:
     """An array of the described values (device, description key, top, bottom), less their wiring, on a unit
-    that gives them all within `accept`, in `counts` units where they are given."""
+    that gives them all within `accept`, in `counts` units where they are given, or of `side` um."""
     values = [described(*key.split("."), "fF") for _, key, _, _ in capacitors]
     drawn = [value - WIRING[device] for (device, _, _, _), value in zip(capacitors, values)]
-    unit, _ = plan_units(drawn, accept=accept, counts=counts)
+    unit = Q_(side, "um") if side is not None else plan_units(drawn, accept=accept, counts=counts)[0]
     entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(WIRING[device], "fF"))
                     for (device, _, top, bottom), value in zip(capacitors, values))
-    return MimArray(name=name, capacitors=entries, unit=unit, columns=columns, runner=runner)
+    array = MimArray(name=name, capacitors=entries, unit=unit, columns=columns, tolerance=max(accept, 0.01),
+                     runner=runner)
+    if counts is not None and array.counts() != list(counts):
+        raise ParameterError(f"{name}: {side} um units give {array.counts()} units, not {list(counts)}")
+    return array
 
 
 def cex_array(runner=None) -> MimArray:
@@ -104,12 +109,14 @@ def cex_array(runner=None) -> MimArray:
 def cout_array(runner=None) -> MimArray:
     """The output divider: C1 from the drain node to RFOUT and C2 from RFOUT to VSS, in common centroid.
 
-    C2's wiring grows with the number of units (20 fF at five, 35 fF at thirteen), so the fewest units that hold
-    the values with one wiring figure need another. Six and four units hold both within 1 percent with their own
-    wiring, and five columns gave the least wiring capacitance of the grids tried.
+    C1's bottom plate and the buses put RFOUT's wiring into C2, and it grows with the units (20 fF at five,
+    35 fF at thirteen), so the ratio of the units that C1 and C2 need moves with their count. Six and four
+    units in one row come nearest. Their ratio of 1.5 against the 1.46 needed leaves C1 1 percent over and C2
+    1.5 percent under their values less the wiring. Of the two grid sides either side, 5.55 um keeps the cell's
+    C1 (whose wiring is 2 fF over the mean) and the twin's C2 (1 fF under) furthest inside the rows' 2 percent.
     """
     return mim_array("cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],
-                     columns=5, accept=0.01, counts=(6, 4), runner=runner)
+                     columns=10, accept=0.016, counts=(6, 4), side=5.55, runner=runner)
 
 
 # The VDD decoupling is drawn as this many equal arrays, repeated along VDD. One array of the whole value would

@@ -114,7 +114,8 @@ def test_rb_takes_the_segments_of_rppd_cell(built):
     for nodes, bulk, parameters in segments:
         assert bulk == "VSS"
         assert parameters == [f"w={rb.width.to('um').magnitude:g}u", f"l={rb.length.to('um').magnitude:g}u"]
-    assert rb.resistance().to("kohm").magnitude == pytest.approx(50, rel=0.01)
+    # the description's 25 kohm
+    assert rb.resistance().to("kohm").magnitude == pytest.approx(25, rel=0.01)
 
 
 def test_no_multiplier_and_one_instance_a_segment(built):

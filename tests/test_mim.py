@@ -247,9 +247,9 @@ def test_every_pair_is_point_symmetric(name):
 
 def test_the_divider_grid():
     array = library.cout_array(RUNNER)
-    assert array.unit == Q_(4.74, "um")
-    assert array.counts() == [8, 5]
-    assert (array.rows, array.column_count) == (3, 5)
+    assert array.unit == Q_(5.55, "um")
+    assert array.counts() == [6, 4]
+    assert (array.rows, array.column_count) == (1, 10)
 
 
 @pytest.mark.parametrize("name", ["cout"] + list(PLACED))
@@ -387,10 +387,10 @@ def test_corners_move_only_the_units_share():
 
 def test_corners_of_the_divider_scale_each_value_less_its_wiring():
     array = library.cout_array(RUNNER)
-    # one 4.74 um unit: 33.7014 fF of area and 0.7584 fF of edge at typ
+    # one 5.55 um unit: 46.20375 fF of area (1.5 fF/um2) and 0.888 fF of edge (0.04 fF/um) at typ
     for cap_corner, scale in (("typ", 1.0), ("bcs", 0.9), ("wcs", 1.1)):
-        ratio = (scale * 33.7014 + 0.7584) / 34.4598
-        for device, value, wiring in (("C1", 286.4, 8.8), ("C2", 206.2, 35.0)):
+        ratio = (scale * 46.20375 + 0.888) / 47.09175
+        for device, value, wiring in (("C1", 287.4, 7.7), ("C2", 217.9, 26.6)):
             found = array.expected(device, cap_corner).to("fF").magnitude
             assert found == pytest.approx((value - wiring) * ratio + wiring, rel=1e-9), (device, cap_corner)
 
@@ -532,3 +532,25 @@ def test_given_counts_are_the_only_ones_tried():
 def test_counts_that_cant_share_a_centre_fail():
     with pytest.raises(ParameterError, match=r"in \[5, 3\] units"):
         plan_units([279.3, 167.6], accept=0.05, counts=(5, 3))
+
+
+@pytest.mark.parametrize("tolerance", [0.0, 0.05, True, "1%"])
+def test_a_garbled_tolerance_fails(tolerance):
+    with pytest.raises(ParameterError, match="^tolerance: "):
+        MimArray(capacitors=(cap("C1", 3 * UNIT),), unit="5 um", tolerance=tolerance)
+
+
+def test_a_wider_tolerance_takes_a_value_that_one_percent_refuses():
+    # 3 units of 38.3 fF against 116.1 fF less nothing: 1.03 percent short
+    with pytest.raises(ParameterError, match="within 1%"):
+        MimArray(capacitors=(cap("C1", 116.1),), unit="5 um")
+    assert MimArray(capacitors=(cap("C1", 116.1),), unit="5 um", tolerance=0.011).counts() == [3]
+    with pytest.raises(ParameterError, match="within 1.02%"):
+        MimArray(capacitors=(cap("C1", 116.1),), unit="5 um", tolerance=0.0102)
+
+
+def test_a_described_array_of_other_counts_fails():
+    with pytest.raises(ParameterError, match="not \\[5, 4\\]"):
+        library.mim_array("cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"),
+                                         ("C2", "capacitors.c2", "RFOUT", "VSS")],
+                          columns=10, accept=0.016, counts=(5, 4), side=5.55)

@@ -110,16 +110,17 @@ def test_value_below_the_heads_fails():
 
 def test_segment_length_is_on_the_grid_and_gives_the_value():
     resistor = rb_resistor()
-    assert resistor.length == Q_(24.34, "um")
+    # 6.25 kohm less two 70 ohm heads at 260 ohm a square over 0.512 um: 12.032 um
+    assert resistor.length == Q_(12.03, "um")
     assert round(resistor.length.to("nm").magnitude) % 5 == 0
-    assert resistor.resistance().to("ohm").magnitude == pytest.approx(50e3, rel=1e-4)
+    assert resistor.resistance().to("ohm").magnitude == pytest.approx(25e3, rel=1e-3)
 
 
 # Schematic
 
 def test_one_kit_instance_per_segment_in_series():
     lines = rb_resistor().devices()
-    assert lines == [f"XR{index} {a} {b} VSS rppd w=0.5u l=24.34u" for index, (a, b) in
+    assert lines == [f"XR{index} {a} {b} VSS rppd w=0.5u l=12.03u" for index, (a, b) in
                      enumerate([("A", "link1"), ("link1", "link2"), ("link2", "link3"), ("link3", "B")], start=1)]
     assert not any(" m=" in line for line in lines)
 
@@ -211,7 +212,7 @@ def test_cell_and_twin_are_one_size(built):
         layout.read(str(built[name][1]["gds"]))
         box = layout.top_cell().bbox()
         sizes.append((box.left, box.bottom, box.right, box.top))
-    assert sizes[0] == sizes[1] == (0, 0, 8460, 28620)
+    assert sizes[0] == sizes[1] == (0, 0, 8460, 16310)
 
 
 def test_the_twin_draws_one_pcell_per_segment(built):
@@ -260,7 +261,7 @@ def test_kpex_extracts_each_segment_with_its_size(extracted, name):
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 4
     for words in devices:
-        assert words[3:6] == ["VSS", "rppd", "w=5e-07"] and words[6] == "l=2.434e-05"
+        assert words[3:6] == ["VSS", "rppd", "w=5e-07"] and words[6] == "l=1.203e-05"
     assert text.splitlines()[1] == f".subckt {name} A B VSS"
 
 

@@ -298,9 +298,18 @@ def band_figures(values, sized, name: str, simulate: Path | None = None) -> dict
     return found
 
 
+# the feed that the bias cell drew first, whose strips are long enough for lumping to show
+FIFTY = dict(rb=50e3, rb_segments=4)
+
+
 @pytest.fixture(scope="module")
 def drawn_in_ngspice(sized, tmp_path_factory):
     return band_figures(sized.values, sized, "ss_fastpass", tmp_path_factory.mktemp("fastpass"))
+
+
+@pytest.fixture(scope="module")
+def fifty_in_ngspice(sized, tmp_path_factory):
+    return band_figures(replace(sized.values, **FIFTY), sized, "ss_fastpass", tmp_path_factory.mktemp("fifty"))
 
 
 def agrees(model: dict, simulated: dict) -> bool:
@@ -314,9 +323,10 @@ def test_rb_as_drawn_agrees_with_ngspice_on_its_strips(sized, drawn_in_ngspice):
     assert agrees(band_figures(sized.values, sized, "ss_fastpass"), drawn_in_ngspice)
 
 
-def test_rb_as_one_lumped_strip_misses_that_agreement(sized, drawn_in_ngspice):
-    lumped = replace(sized.values, rb_segments=1)
-    assert not agrees(band_figures(lumped, sized, "ss_fastpass"), drawn_in_ngspice)
+def test_fifty_kohm_as_drawn_agrees_and_as_one_lumped_strip_misses(sized, fifty_in_ngspice):
+    drawn = replace(sized.values, **FIFTY)
+    assert agrees(band_figures(drawn, sized, "ss_fastpass"), fifty_in_ngspice)
+    assert not agrees(band_figures(replace(drawn, rb_segments=1), sized, "ss_fastpass"), fifty_in_ngspice)
 
 
 @pytest.mark.parametrize("model, simulated, expected", [

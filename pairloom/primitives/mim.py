@@ -147,11 +147,16 @@ class MimArray(Primitive):
     plain: bool = False
     columns: int | None = None
     ground: str = "VSS"
+    # how far each capacitor's units may lie from its value less its wiring
+    tolerance: float = TOLERANCE
     runner: PCellRunner | None = field(default=None, compare=False, repr=False)
 
     def __post_init__(self):
         tech = self.technology()
         set_ = lambda key, value: object.__setattr__(self, key, value)
+        if isinstance(self.tolerance, bool) or not isinstance(self.tolerance, (int, float)) \
+                or not 0 < self.tolerance < 0.05:
+            raise ParameterError(f"tolerance: {self.tolerance!r} is not a share between 0 and 0.05")
         least = Q_(_si(tech.rules["cmim_minLW"]) * 1e6, "um")
         set_("unit", units.length("unit", self.unit, minimum=least, maximum=LARGEST_UNIT))
         if units.nm(self.unit) < FEED:
@@ -199,18 +204,18 @@ class MimArray(Primitive):
         return unit_capacitance(self.unit.to("um").magnitude, corner, self.technology())
 
     def counts(self) -> list[int]:
-        """Whole units of each capacitor, each within one percent of its value less its wiring, at typ."""
+        """Whole units of each capacitor, each within `tolerance` of its value less its wiring, at typ."""
         unit = self.unit_value()
         counts = []
         for index, capacitor in enumerate(self.capacitors):
             wanted = (capacitor.value - capacitor.wiring).to("fF").magnitude
             number = round(wanted / unit)
             got = number * unit
-            if number < 1 or abs(got / wanted - 1) > TOLERANCE:
+            if number < 1 or abs(got / wanted - 1) > self.tolerance:
                 nearest = max(number, 1)
                 raise ParameterError(
                     f"capacitors[{index}].value: {capacitor.device} of {wanted:.4g} fF can't be made of whole "
-                    f"{unit:.4g} fF units within {TOLERANCE:.0%}; the nearest, {nearest}, give "
+                    f"{unit:.4g} fF units within {self.tolerance * 100:g}%; the nearest, {nearest}, give "
                     f"{nearest * unit:.4g} fF")
             counts.append(number)
         if sum(counts) > MOST_UNITS:
