@@ -105,7 +105,7 @@ doc: views
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
 	  -rd gds=build/gds/bias_cell.gds -rd png=doc/img/bias_cell.png -rd size=800x1300
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
-	  -rd gds=build/gds/cout_cell.gds -rd png=doc/img/cout_cell.png -rd size=1000x1000
+	  -rd gds=build/gds/cout_cell.gds -rd png=doc/img/cout_cell.png -rd size=1400x700
 
 clean:
 	rm -rf build

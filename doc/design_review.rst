@@ -398,8 +398,9 @@ built, and the LNA's steering gates and VDD were loaded at schematic level with 
      - VDD tolerates 0.17 ohm to ground at 2.44 GHz (ff_cold) before a figure moves past its threshold, since
        the decoupling sits in series with Ld in the output tank's loop. The described 40 pF gives 2.05 ohm at
        bcs and takes up to 0.24 dB of S21 at ff_cold in the study of 2026-12-23.
-     - None in the arrays: no on-chip decoupling reaches it. The sizing must carry the decoupling in its tank
-       model (the repair of the sizing).
+     - None in the arrays: no on-chip decoupling reaches it. The repair of the sizing (rows 37 to 40) left the
+       supply's impedance out of the sizing's model, because it depends on the supply feed that the netlist's
+       benches will define. Those benches must carry the decoupling and the feed, and the sizing follows.
      - doc/steering.inc; open.
    * - 35
      - medium
@@ -452,7 +453,7 @@ build the Monte Carlo rows and the noise bench.
      - The start-up bench loaded RFIN with one finger's gate. With the pad, Lg, the 10 pF DC block and the
        50 ohm source on RFIN, the copy current settled in 5.64 us at ss_cold after a 10 ns ramp, past the rows'
        5 us. The block charges through Rb and, since D sits at VDD while it charges, through the bias cell's
-       262 kohm shift resistor.
+       260 kohm shift resistor.
      - The bench carries RFIN's load, written from the description by ``python -m lna.rfin_load``. Rb is 25 kohm,
        the largest rppd value that starts within 5 us at ss_cold with 10 pF and 10 percent to spare (4.30 us).
        The start-up time against the DC block is tabulated for the datasheet (doc/primitives.rst). A start-up

@@ -472,9 +472,8 @@ Gear integration: in a schematic-level probe of 2026-12-23 at ff_hot with the tr
 current sat 0.5 percent off the operating point and wobbled by 1 percent at 100 ns steps.
 
 The table gives bias_cell's figures from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
-extraction, in uA and us. The start-up column comes from ``signoff sim signoff/primitives.toml bias_startup``
-at ss_cold and at ff_hot of the same day, on Magic's extraction with the 10 pF DC block of the description.
-bias_twin gives the same currents within 0.0001 uA and the same start-up within 0.01 us.
+extraction, with Rb at 25 kohm and the 10 pF DC block of the description, in uA and us. bias_twin gives the
+same currents within 0.0001 uA and the same start-up within 0.01 us.
 
 .. list-table:: bias_cell at every corner
    :header-rows: 1
@@ -498,7 +497,7 @@ bias_twin gives the same currents within 0.0001 uA and the same start-up within 
      - 16.32
      - 10.84
      - 12.11
-     - 5.64, 2.18
+     - 4.30, 1.01
    * - ff_cold
      - 22.30
      - 17.95
@@ -508,7 +507,7 @@ bias_twin gives the same currents within 0.0001 uA and the same start-up within 
      - 22.34
      - 16.14
      - 17.70
-     - 3.65, 0.70
+     - 2.59, 0.22
    * - ss_fastpass
      - 19.14
      - 14.96
@@ -520,9 +519,17 @@ bias_twin gives the same currents within 0.0001 uA and the same start-up within 
      - 13.75
      -
 
-Every row passes but the start-up after the 10 ns ramp at ss_cold (5.64 us against 5 us), which stands in
-signoff/pending until a smaller Rb or a start-up path around it is chosen. Of the rows that pass, the tightest is the copy at ff_hot and 1.2 V, 17.70 uA against the greatest 18.00 uA, where
+Every row passes. With the 50 kohm Rb that was drawn first, the start-up after the 10 ns ramp at ss_cold took
+5.64 us (``signoff sim`` of 2026-12-23), which is why Rb is now 25 kohm (doc/sizing.rst). The tightest row is
+the copy at ff_hot and 1.2 V, 17.70 uA against the greatest 18.00 uA, where
 MCAS runs in triode (review row 25) and the copy, whose drain sits higher, carries 4 percent more than MMIR.
+
+The start-up time grows with the DC block, because the block charges through Rb and, while it charges, through
+the 260 kohm shift resistor from D, which then sits at VDD. The datasheet will state the table below, from the
+schematic of bias_cell with the bench's RFIN load and only the block changed (``python -m lna.startup_blocks``,
+its run named in the first line). The 5 us rows hold up to 11 pF.
+
+.. include:: startup_blocks.inc
 
 The hand calculation of ``lna/reference.py`` takes the diode by the EKV interpolation with the SG13G2 Process
 Specification's long-channel threshold (0.36 V) and subthreshold slope (81 mV a decade) and the model card's
@@ -548,7 +555,7 @@ wiring resistance. On gm_cell,
 ``signoff run signoff/primitives.toml`` of 2026-12-23 counted 39.42 fF of wiring in our netlist, and Magic's
 extraction of the same GDS in that run holds 37.54 fF (gm_twin: 38.75 and 37.23 fF).
 
-KLayout-PEX extracts every strip of rppd_cell and rppd_twin as one kit rppd with w=5e-07 and l=2.434e-05, and
+KLayout-PEX extracts every strip of rppd_cell and rppd_twin as one kit rppd with w=5e-07 and l=1.203e-05, and
 makes a port of every labelled net. A cell's ``inner_nets()`` names the nets it labels inside (link1 to link3
 here), which stay nodes, and a listed net without its label fails. KLayout-PEX also puts its own contact
 resistance between each head's Metal1 and its poly, 15 ohm for rppd_cell's single contact and 6.67 ohm for the
@@ -823,9 +830,9 @@ Rb
 ~~
 
 The bench ``benches/rppd_dc.sp`` drives 1 uA into A of each cell with B and VSS grounded and prints the
-resistance. signoff can't run it on our netlists (see Extraction), so the figures below are ngspice on the
-KLayout-PEX netlists of this build with each corner's model lines (``lna.corners``), outside signoff, on
-2026-12-23. tests/test_resistor.py runs the same bench at every corner and holds it to the rows.
+resistance. The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on Magic's
+extraction, in which both cells give the same values. tests/test_resistor.py runs the same bench on the
+KLayout-PEX netlists at every corner and holds it to the rows.
 
 .. list-table:: Rb from A to B on the extracted cells (kohm), against its value at the corner's res and 27 C
    :header-rows: 1
@@ -833,37 +840,31 @@ KLayout-PEX netlists of this build with each corner's model lines (``lna.corners
    * - Corner
      - res, temperature
      - Drawn
-     - rppd_cell
-     - rppd_twin
+     - rppd_cell and rppd_twin
    * - tt
      - typ, 27 C
-     - 50.001
-     - 50.122
-     - 50.056
+     - 24.996
+     - 24.996
    * - ss_hot
      - wcs, 85 C
-     - 54.945
-     - 55.645
-     - 55.578
+     - 27.440
+     - 27.710
    * - ss_cold, ff_slowpass
      - wcs, -40 C
-     - 54.945
-     - 54.580
-     - 54.514
+     - 27.440
+     - 27.217
    * - ff_cold
      - bcs, -40 C
-     - 45.057
-     - 44.787
-     - 44.720
+     - 22.552
+     - 22.377
    * - ff_hot, ss_fastpass
      - bcs, 85 C
-     - 45.057
-     - 45.646
-     - 45.579
+     - 22.552
+     - 22.768
 
 The rows of signoff/primitives.toml hold each cell within 2 percent of the drawn value at the corner's res, one
-row for each res corner with the signoff corners that use it. The widest departure is 1.31 percent (rppd_cell at
-85 C), of which 1.0 percent is the temperature coefficient and 0.24 percent the extracted contacts.
+row for each res corner with the signoff corners that use it. The widest departure is 0.98 percent (ss_hot), all
+of it the temperature coefficient.
 
 MIM arrays: Cex, the output divider, the VDD decoupling and the steering gates
 -------------------------------------------------------------------------------
@@ -876,7 +877,7 @@ and the counts come from ``plan_units``, which looks for the fewest units that g
 tolerance, on a 10 nm grid so that a unit's centre line stays on the 5 nm grid.
 
 .. image:: img/cout_cell.png
-   :alt: cout_cell's layout: C1 and C2 in three rows, the top spines on the left and the bottom spines on the right
+   :alt: cout_cell's layout: C1 and C2 in one row, the top spines on the left and the bottom spines on the right
 
 Each row sends its top plates up on TopMetal1 feeds to TopMetal2 buses in the channel above it, and its bottom
 plates down on Metal5 tabs to Metal4 buses in the channel below. A channel holds the top buses of the row below
@@ -891,8 +892,8 @@ odd, that capacitor takes the centre, and every other unit has its point mirror 
 capacitor takes a run of mirror pairs from the outside in, so that most rows hold one capacitor and a channel
 carries few buses. The rows keep one pitch, because every channel between rows takes the height of the fullest
 one. check-layout's centroid rule groups the units by the net of their top plate and holds cout_array to 5 nm
-(0.0 nm as drawn). The patch tests/faults/cout_off_centre.patch, which moves one C1 unit into a spare place, is
-a [[fault]] of signoff/primitives.toml that check-layout must report.
+(0.0 nm as drawn). The patch tests/faults/cout_off_centre.patch, which swaps a C1 unit with the C2 unit nearest
+it, is a [[fault]] of signoff/primitives.toml that check-layout must report.
 
 There are no dummy units. A first draft of the divider had a ring of dummies around the grid, and in
 ``signoff sim signoff/primitives.toml mim_ac`` runs of 2026-12-23 on test variants the ring's VSS plates beside
@@ -909,14 +910,14 @@ matters to about a percent, which the common centroid holds.
      - Wiring
    * - cex_cell
      - CEX (G, S)
-     - 23.91 fF
-     - 1 of 3.9 um
+     - 24.22 fF
+     - 1 of 3.92 um
      - 0.5 fF
    * - cout_cell
      - C1 (OUT, RFOUT) and C2 (RFOUT, VSS)
-     - 286.4 and 206.2 fF
-     - 8 and 5 of 4.74 um, 3 by 5
-     - 8.8 and 35.0 fF
+     - 287.4 and 217.9 fF
+     - 6 and 4 of 5.55 um, 1 by 10
+     - 7.7 and 26.6 fF
    * - decap_cell
      - CDEC (VDD, VSS), one of eight
      - 5 pF
@@ -936,17 +937,25 @@ nets of a capacitor once Magic extracts the cell. The kit's cmim model leaves th
 extraction too. Each capacitor's units are drawn short of its value by its wiring (``WIRING`` in
 pairloom/library.py), so that the extracted capacitor has the description's value. The figures were read off
 ``signoff sim signoff/primitives.toml mim_ac --corner tt`` of 2026-12-23 on the arrays as now drawn, as the
-extracted value less the drawn units, and set once more until they stopped moving. C1's is the mean of cout_cell
-(11.9 fF) and cout_twin (5.6 fF), whose plain layout has less coupling between OUT and RFOUT. Most of C2's wiring
+extracted value less the drawn units. C1's is the mean of cout_cell (9.8 fF) and cout_twin (5.5 fF), whose plain
+layout has less coupling between OUT and RFOUT, and C2's the mean of 27.3 and 26.0 fF. Most of C2's wiring
 is C1's bottom plates and RFOUT's buses to the substrate. We keep C1's bottom plate on RFOUT anyway, because
 RFOUT is the 50 ohm side with the pad on it, and capacitance there only adds to C2, where at the drain node it
 would detune the tank. When an array's layout changes, its wiring must be read and set again, or its value rows
 fail.
 
+C2's wiring grows with the divider's units, 20 fF at five units and 35 fF at thirteen in the signoff sim runs of
+2026-12-23, so the ratio of units that C1 and C2 need moves with their count, and the fewest-units plan went back
+and forth between three and two units and ten and seven. The divider is therefore drawn in six and four units,
+whose ratio of 1.5 comes nearest to the 1.46 that their own wiring needs, in one row, where the cell's wiring is
+closest to the twin's. The 2.6 percent between the two ratios leaves C1's units 1 percent over and C2's
+1.5 percent under their values less the wiring, and of the two grid sides either side 5.55 um keeps the cell's
+C1 and the twin's C2 furthest inside the rows' 2 percent.
+
 Magic's netlist holds the wiring as plain capacitors, which the kit's cap corners do not move. A row at a cap
 corner therefore takes the description's value with the units' share moved by the corner's MIM coefficient and
 the wiring's share unmoved (``MimArray.expected``). The sizing instead scales all of C1 and C2 with the cap
-corner, so at bcs and wcs its C2 differs by a tenth of 35 fF from the drawn array as extracted. That is left to
+corner, so at bcs and wcs its C2 differs by a tenth of 27 fF from the drawn array as extracted. That is left to
 the netlist and layout issues, which re-tune from extraction.
 
 The VDD decoupling and the steering gates
@@ -999,47 +1008,45 @@ a centred fill put their units in the same places, and they give the same figure
      - wcs (limits)
      - Lowest resonance
    * - CEX, cex_cell
-     - 23.94
-     - 21.65 (21.20 to 22.06)
-     - 26.23 (25.66 to 26.71)
-     - 345.7
+     - 24.17
+     - 21.86 (21.47 to 22.35)
+     - 26.47 (26.00 to 27.06)
+     - 343.9
    * - C1, cout_cell
-     - 287.54
-     - 260.52 (254.1 to 264.4)
-     - 314.56 (307.3 to 319.8)
-     - 61.6
+     - 292.37
+     - 264.70 (254.8 to 265.2)
+     - 320.16 (308.5 to 321.1)
+     - 37.4
    * - C1, cout_twin
-     - 281.31
-     - 254.29 (254.1 to 264.4)
-     - 308.20 (307.3 to 319.8)
-     - 52.3
+     - 288.07
+     - 260.40 (254.8 to 265.2)
+     - 315.86 (308.5 to 321.1)
+     - 55.1
    * - C2, cout_cell
-     - 209.62
-     - 192.81 (185.7 to 193.2)
-     - 226.52 (218.5 to 227.4)
-     - 46.0
+     - 215.70
+     - 197.18 (195.1 to 203.1)
+     - 234.13 (231.9 to 241.4)
+     - 25.3
    * - C2, cout_twin
-     - 205.92
-     - 189.03 (185.7 to 193.2)
-     - 222.72 (218.5 to 227.4)
-     - 39.1
+     - 214.38
+     - 195.86 (195.1 to 203.1)
+     - 232.81 (231.9 to 241.4)
+     - 37.2
    * - CDEC, decap_cell
      - 4999.9
-     - 4505.2 (4416 to 4596)
-     - 5494.7 (5384 to 5604)
+     - 4507.2 (4416 to 4596)
+     - 5492.2 (5384 to 5604)
      - 9.99
    * - CSTEER, steer_cell
      - 5001.3
-     - 4507.0 (4417 to 4597)
+     - 4509.0 (4417 to 4597)
      - 5495.7 (5383 to 5603)
      - 9.99
 
 Every value lies within 2 percent of its row's nominal at every corner, and every resonance above 7.5 GHz. The
-tightest are cout_twin's C1, 0.07 percent inside its lower limit at bcs (254.29 against 254.1 fF) and 0.2
-percent at typ, because its plain layout has 6 fF less wiring than the array, and cout_cell's C2, 0.2 percent
-inside its upper limit at bcs and 0.3 percent at typ. The 8 and 5 units leave C1 0.7 percent short and C2 0.6
-percent over, which whole units of one side can't avoid; 13 and 8 units of 3.72 um round better but add more
-wiring and spread the cell and twin further apart (C1 296.5 against 288.0 fF in a run of 2026-12-23). steer_cell's gate reads
+tightest are cout_cell's C1, 0.19 percent inside its upper limit at bcs (264.70 against 265.2 fF) and 0.25
+percent at typ, and cout_twin's C2, 0.39 percent inside its lower limit at bcs and at wcs. The six and four
+units put C1 over and C2 under (see above), and the cell's C1 has 4.3 fF more wiring than the twin's. steer_cell's gate reads
 11.2 to 13.8 ohm (ff_cold) against its bound of 37.31 ohm. A twin drawn as one plain row was tried on
 2026-12-23 and dropped: its longer buses put the decoupling's resonance at 6.3 GHz and C2 of the divider 2.3
 percent under its lower limit.

@@ -174,7 +174,7 @@ on for a few microseconds after power-up by a timer on the reference current, wa
 2026-12-23 (a throw-away probe, not committed). With 50 kohm it settled in 3.52 us at ss_cold with 10 pF and
 handled up to about 14 pF, and added 4.4 fF at RFIN. It was not drawn: it adds about 1,000 um2, eight devices
 and a diffusion on the pad node, and the charge that the DC block draws at start-up comes mostly through the
-bias cell's 262 kohm shift resistor, not through Rb, so no feed alone reaches 22 pF.
+bias cell's 260 kohm shift resistor, not through Rb, so no feed alone reaches 22 pF.
 
 Not done here
 -------------

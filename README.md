@@ -38,7 +38,10 @@ LVS on the cells that hold an isolbox, and `make sizing` sizes the LNA for its w
 LEF views into views/lef, writes models/spiral.lib for the library's spirals, and copies the sizing's description
 and tables and the sensitivity table to lna/ and doc/, writes the bias cell's copy-current window (its rows in
 signoff/primitives.toml and doc/bias_window.inc) with `python -m lna.window`, and writes the MIM cells' bench
-and rows with `python -m pairloom.mim_bench`. `make mim-hand`, the last step of `make test`, holds one
+and rows with `python -m pairloom.mim_bench` and RFIN's load in the start-up bench with `python -m lna.rfin_load`.
+Two studies run outside `make`, each writing a table that doc/ includes: `python -m lna.feeds --out
+doc/feeds.inc` compares gate feeds for Rb, and `python -m lna.startup_blocks --out doc/startup_blocks.inc --work
+DIR` gives the bias cell's start-up time against the DC block at RFIN. `make mim-hand`, the last step of `make test`, holds one
 decoupling array's capacitance by hand against the bench's figure in the last signoff run.
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test` with an empty HOME, prints
@@ -68,7 +71,7 @@ met or not built yet stands in `signoff/pending`, which CI prints.
 | pairloom/checks/ | the layout check, the spiral model's check against a measured spiral, the kit-LVS stand-in, the hand check of a decoupling array, and the KLayout-PEX extraction |
 | pairloom/primitives/ | the Primitive base, the primitives (pair, mirror, rppd resistor, guard ring, spiral, MIM array) and the spiral model |
 | pairloom/base/ | units, technology data read from the kit, the PCell runner, and the writers of the SPICE, GDS and LEF views |
-| lna/ | the LNA's description, its small-signal model, the steering gates' and VDD's study of tolerated impedance, the device data and bias laws it reads, the pad and ESD capacitance, the sizing and the sensitivity study, the bias cell's copy-current window, the reading of its start-up bench and the hand calculation of its reference |
+| lna/ | the LNA's description, its small-signal model, the steering gates' and VDD's study of tolerated impedance, the device data and bias laws it reads, the pad and ESD capacitance, the sizing, the gate-feed and sensitivity studies, the bias cell's copy-current window, RFIN's load in its start-up bench, the reading of that bench and its start-up time against the DC block, and the hand calculation of its reference |
 | models/ | the spiral's SPICE model for the library's spirals, written by `pairloom spiral-model` |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | signoff/ | the configurations, the copy of the locked specification and the pending list |
