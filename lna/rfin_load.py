@@ -95,21 +95,11 @@ def block_text(found: Load) -> str:
 
 
 def committed_block(path: Path = BENCH) -> str:
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LoadError(f"{path}: {error.strerror}") from None
-    found = generated.blocks(text, BEGIN, END)
-    if len(found) != 1:
-        raise LoadError(f"{path}: {len(found)} blocks of RFIN's load, not one")
-    return found[0]
+    return generated.committed(path, BEGIN, END, "RFIN's load", LoadError)
 
 
 def replace_block(text: str, block: str) -> str:
-    replaced = generated.swap(text, BEGIN, END, block)
-    if replaced is None:
-        raise LoadError("the bench must hold one block of RFIN's load to replace")
-    return replaced
+    return generated.replace(text, BEGIN, END, block, "RFIN's load", LoadError, holder="bench")
 
 
 def main(argv=None) -> int:

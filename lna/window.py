@@ -135,17 +135,11 @@ def rows_text(found: list[Window]) -> str:
 
 
 def committed_rows(path: Path = CONFIG) -> str:
-    found = generated.blocks(Path(path).read_text(), BEGIN, END)
-    if len(found) != 1:
-        raise WindowError(f"{path}: {len(found)} blocks of window rows, not one")
-    return found[0]
+    return generated.committed(path, BEGIN, END, "window rows", WindowError)
 
 
 def replace_rows(text: str, rows: str) -> str:
-    replaced = generated.swap(text, BEGIN, END, rows)
-    if replaced is None:
-        raise WindowError("the configuration must hold one block of window rows to replace")
-    return replaced
+    return generated.replace(text, BEGIN, END, rows, "window rows", WindowError, holder="configuration")
 
 
 def table_text(found: list[Window]) -> str:

@@ -180,21 +180,11 @@ def rows_text(items: list[Measured], steering: list[Measured], corners: dict, bo
 
 
 def committed_rows(path: Path = CONFIG) -> str:
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from None
-    found = generated.blocks(text, BEGIN, END)
-    if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} blocks of MIM rows, not one")
-    return found[0]
+    return generated.committed(path, BEGIN, END, "MIM rows", BenchError)
 
 
 def replace_rows(text: str, rows: str) -> str:
-    replaced = generated.swap(text, BEGIN, END, rows)
-    if replaced is None:
-        raise BenchError("the configuration must hold one block of MIM rows to replace")
-    return replaced
+    return generated.replace(text, BEGIN, END, rows, "MIM rows", BenchError, holder="configuration")
 
 
 def written(runner=None) -> tuple[str, str]:
