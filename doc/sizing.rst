@@ -163,8 +163,9 @@ the run named in its first line, on the description that was sized before Rb was
 At the same resistance, rhigh is the better feed, because it needs about a fifth of rppd's area a kohm and so
 loads RFIN less: 8.46 dB against 8.24 dB at 50 kohm. The feed also sets how fast RFIN's off-chip DC block charges
 at start-up, and there the feed is at its highest resistance, which is ss_cold. rhigh's sheet resistance at wcs
-and -40 C is 1.45 times its typical value, and rppd's only 1.09 times. The start-up bench with RFIN's load
-(doc/primitives.rst) meets 5 us at ss_cold with 10 pF and 10 percent to spare up to 25 kohm of rppd. At that
+and -40 C is 1.45 times its typical value, and rppd's only 1.09 times. In a sweep of Rb on the bias cell's schematic with the
+start-up bench's RFIN load (ngspice, 2026-12-23, not committed), 5 us at ss_cold held with 10 pF and 10 percent
+to spare up to 25 kohm of rppd (4.30 us, and 4.73 us at 11 pF), and 30 kohm took 4.55 us. At that
 resistance at ss_cold, rhigh (18.7 kohm) gives 8.08 dB and rppd 8.18 dB, so Rb stays rppd, at 25 kohm in four
 strips of 0.5 um. Against the 50 kohm that was drawn first, this costs about 0.06 dB of the lowest MG-LP gain
 and 0.04 dB of NF.
