@@ -15,11 +15,11 @@ from .checks import layout_check
 from .primitives import spiral_model
 
 
-def chosen_cells(arguments) -> list:
+def chosen_cells(arguments, schematic_only: tuple = ()) -> list:
     """The library's cells, or those named by --only; an unknown name is an error."""
     cells = library.cells(PCellRunner(Path(arguments.build) / "pcells"))
     chosen = [cell for cell in cells if not arguments.only or cell.name in arguments.only]
-    unknown = set(arguments.only or []) - {cell.name for cell in chosen}
+    unknown = set(arguments.only or []) - {cell.name for cell in chosen} - set(schematic_only)
     if unknown:
         raise ParameterError(f"--only: no cell named {', '.join(sorted(unknown))}")
     return chosen
@@ -27,9 +27,14 @@ def chosen_cells(arguments) -> list:
 
 def build(arguments) -> int:
     out = Path(arguments.build)
-    for cell in chosen_cells(arguments):
+    for cell in chosen_cells(arguments, schematic_only=("lna",)):
         views = write_views(cell, out)
         print(f"{cell.name}: " + " ".join(str(path) for path in views.values()))
+    # the lna has a schematic only, until it is laid out
+    if not arguments.only or "lna" in arguments.only:
+        path = out / "spice" / "lna.spice"
+        atomic_write(path, library.lna_cell().spice().encode())
+        print(f"lna: {path}")
     return 0
 
 

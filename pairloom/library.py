@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import tomllib
+from fractions import Fraction
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from .base.units import ParameterError, Q_
 from .cells import bias_cell
 from .cells.bias_cell import BiasCell, BiasTwin
 from .cells.gm_cells import GmCell, GmTwin
+from .cells.lna_cell import LnaCell
 from .cells.mim_cells import MimCell, SteeringCell, twin_array
 from .cells.mirror_cells import MirrorCell, MirrorTwin
 from .cells.resistor_cells import ResistorCell, ResistorTwin
@@ -26,9 +28,9 @@ from .primitives.spiral import Spiral
 DESCRIPTION = Path(__file__).resolve().parent.parent / "lna" / "description.toml"
 
 
-def m1_pair() -> RatioedPair:
+def m1_pair(fingers: int = 30, ratio=3) -> RatioedPair:
     """M1 (30 fingers) and M1' (10 fingers) of 1.4/0.13 um."""
-    return RatioedPair(name="gm_pair", fingers_a=30, ratio=3, finger_width="1.4 um", length="0.13 um",
+    return RatioedPair(name="gm_pair", fingers_a=fingers, ratio=ratio, finger_width="1.4 um", length="0.13 um",
                        device_a="M1", device_b="M1P", drain_a="D1", drain_b="D1P")
 
 
@@ -86,13 +88,14 @@ WIRING = {"CEX": 0.5, "C1": 7.7, "C2": 26.6, "CDEC": 40.9, "CSTEER": 46.6}
 
 def mim_array(name: str, capacitors: list[tuple[str, str, str, str]], columns: int | None = None,
               accept: float = 0.005, counts: tuple | None = None, side: float | None = None,
-              runner=None) -> MimArray:
+              runner=None, wiring: dict | None = None) -> MimArray:
     """An array of the described values (device, description key, top, bottom), less their wiring, on a unit
     that gives them all within `accept`, in `counts` units where they are given, or of `side` um."""
+    wiring = WIRING if wiring is None else wiring
     values = [described(*key.split("."), "fF") for _, key, _, _ in capacitors]
-    drawn = [value - WIRING[device] for (device, _, _, _), value in zip(capacitors, values)]
+    drawn = [value - wiring[device] for (device, _, _, _), value in zip(capacitors, values)]
     unit = Q_(side, "um") if side is not None else plan_units(drawn, accept=accept, counts=counts)[0]
-    entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(WIRING[device], "fF"))
+    entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(wiring[device], "fF"))
                     for (device, _, top, bottom), value in zip(capacitors, values))
     array = MimArray(name=name, capacitors=entries, unit=unit, columns=columns, tolerance=max(accept, 0.01),
                      runner=runner)
@@ -183,5 +186,54 @@ def rules_for(name: str):
 
 
 def spiral_models() -> list:
-    """The model of every spiral in the library, twins included."""
-    return [cell.model() for cell in cells() if isinstance(cell, SpiralCell)]
+    """The model of every spiral in the library, twins included, and the lna's."""
+    lna = lna_cell()
+    return [cell.model() for cell in cells() if isinstance(cell, SpiralCell)] + [lna.ls.model(), lna.ld.model()]
+
+
+# The lna's own divider and Cex are drawn to their whole described values: the wiring that the standalone
+# cells are drawn short of is measured there, and the lna's own is known only from its extraction.
+LNA_WIRING = {"CEX": 0.0, "C1": 0.0, "C2": 0.0}
+
+
+def described_spiral(name: str, section: str, path: Path | None = None) -> Spiral:
+    """Ls or Ld as the sizing left them in the description."""
+    path = path or DESCRIPTION
+    try:
+        turns = tomllib.loads(Path(path).read_text())[section]["turns"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    except KeyError:
+        raise ParameterError(f"{path}: no {section}.turns") from None
+    return Spiral(name=name, width=Q_(described(section, "width", "um", path), "um"),
+                  spacing=Q_(described(section, "spacing", "um", path), "um"),
+                  diameter=Q_(described(section, "diameter", "um", path), "um"), turns=turns)
+
+
+def described_fingers(path: Path | None = None) -> tuple[int, int]:
+    path = path or DESCRIPTION
+    try:
+        devices = tomllib.loads(Path(path).read_text())["devices"]
+        return devices["fingers_m1"], devices["fingers_m1p"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    except KeyError as missing:
+        raise ParameterError(f"{path}: no devices.{missing.args[0]}") from None
+
+
+def lna_cell() -> LnaCell:
+    """The LNA from the description and the drawn cells."""
+    m1, m1p = described_fingers()
+    pair = m1_pair(m1, Fraction(m1, m1p))
+    resistor = rb_resistor()
+    bias = BiasCell(name="lna_bias", rb_value=resistor.value, rb_width=resistor.width, rb_segments=resistor.segments)
+    cex = mim_array("lna_cex_array", [("CEX", "capacitors.cex", "G", "S")], wiring=LNA_WIRING)
+    cout = mim_array("lna_cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],
+                     accept=0.01, wiring=LNA_WIRING)
+    return LnaCell(name="lna", bias=bias, pair=GmCell(name="lna_pair", pair=pair, isolated=True),
+                   ls=SpiralCell(name="lna_ls", spiral=described_spiral("lna_ls_spiral", "ls")),
+                   ld=SpiralCell(name="lna_ld", spiral=described_spiral("lna_ld_spiral", "ld")),
+                   cex=MimCell(name="lna_cex", array=cex), cout=MimCell(name="lna_cout", array=cout),
+                   decap=MimCell(name="lna_decap", array=decap_array()),
+                   steer=SteeringCell(name="lna_steer", resistor=steer_resistor(), array=steer_array()),
+                   decaps=DECAP_ARRAYS)
