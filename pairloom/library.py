@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import tomllib
-from fractions import Fraction
 from dataclasses import replace
 from pathlib import Path
 
@@ -28,9 +27,9 @@ from .primitives.spiral import Spiral
 DESCRIPTION = Path(__file__).resolve().parent.parent / "lna" / "description.toml"
 
 
-def m1_pair(fingers: int = 30, ratio=3) -> RatioedPair:
+def m1_pair() -> RatioedPair:
     """M1 (30 fingers) and M1' (10 fingers) of 1.4/0.13 um."""
-    return RatioedPair(name="gm_pair", fingers_a=fingers, ratio=ratio, finger_width="1.4 um", length="0.13 um",
+    return RatioedPair(name="gm_pair", fingers_a=30, ratio=3, finger_width="1.4 um", length="0.13 um",
                        device_a="M1", device_b="M1P", drain_a="D1", drain_b="D1P")
 
 
@@ -88,11 +87,11 @@ WIRING = {"CEX": 0.5, "C1": 7.7, "C2": 26.6, "CDEC": 40.9, "CSTEER": 46.6}
 
 def mim_array(name: str, capacitors: list[tuple[str, str, str, str]], columns: int | None = None,
               accept: float = 0.005, counts: tuple | None = None, side: float | None = None,
-              runner=None, wiring: dict | None = None) -> MimArray:
+              runner=None, wiring: dict | None = None, path: Path | None = None) -> MimArray:
     """An array of the described values (device, description key, top, bottom), less their wiring, on a unit
     that gives them all within `accept`, in `counts` units where they are given, or of `side` um."""
     wiring = WIRING if wiring is None else wiring
-    values = [described(*key.split("."), "fF") for _, key, _, _ in capacitors]
+    values = [described(*key.split("."), "fF", path) for _, key, _, _ in capacitors]
     drawn = [value - wiring[device] for (device, _, _, _), value in zip(capacitors, values)]
     unit = Q_(side, "um") if side is not None else plan_units(drawn, accept=accept, counts=counts)[0]
     entries = tuple(Capacitor(device, Q_(value, "fF"), top, bottom, Q_(wiring[device], "fF"))
@@ -221,19 +220,19 @@ def described_fingers(path: Path | None = None) -> tuple[int, int]:
         raise ParameterError(f"{path}: no devices.{missing.args[0]}") from None
 
 
-def lna_cell() -> LnaCell:
+def lna_cell(path: Path | None = None) -> LnaCell:
     """The LNA from the description and the drawn cells."""
-    m1, m1p = described_fingers()
-    pair = m1_pair(m1, Fraction(m1, m1p))
-    resistor = rb_resistor()
+    m1, m1p = described_fingers(path)
+    resistor = rb_resistor(path)
     bias = BiasCell(name="lna_bias", rb_value=resistor.value, rb_width=resistor.width, rb_segments=resistor.segments)
-    cex = mim_array("lna_cex_array", [("CEX", "capacitors.cex", "G", "S")], wiring=LNA_WIRING)
+    cex = mim_array("lna_cex_array", [("CEX", "capacitors.cex", "G", "S")], wiring=LNA_WIRING, path=path)
     cout = mim_array("lna_cout_array", [("C1", "capacitors.c1", "OUT", "RFOUT"), ("C2", "capacitors.c2", "RFOUT", "VSS")],
-                     accept=0.01, wiring=LNA_WIRING)
-    return LnaCell(name="lna", bias=bias, pair=GmCell(name="lna_pair", pair=pair, isolated=True),
-                   ls=SpiralCell(name="lna_ls", spiral=described_spiral("lna_ls_spiral", "ls")),
-                   ld=SpiralCell(name="lna_ld", spiral=described_spiral("lna_ld_spiral", "ld")),
+                     accept=0.01, wiring=LNA_WIRING, path=path)
+    # the ring is the gm cell's, whose pair a test holds to the described finger counts
+    return LnaCell(name="lna", bias=bias, pair=GmCell(name="lna_pair", pair=m1_pair(), isolated=True),
+                   ls=SpiralCell(name="lna_ls", spiral=described_spiral("lna_ls_spiral", "ls", path)),
+                   ld=SpiralCell(name="lna_ld", spiral=described_spiral("lna_ld_spiral", "ld", path)),
                    cex=MimCell(name="lna_cex", array=cex), cout=MimCell(name="lna_cout", array=cout),
                    decap=MimCell(name="lna_decap", array=decap_array()),
                    steer=SteeringCell(name="lna_steer", resistor=steer_resistor(), array=steer_array()),
-                   decaps=DECAP_ARRAYS)
+                   fingers_m1=m1, fingers_m1p=m1p, decaps=DECAP_ARRAYS)

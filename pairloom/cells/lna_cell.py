@@ -45,11 +45,16 @@ class LnaCell:
     cout: MimCell
     decap: MimCell
     steer: SteeringCell
+    fingers_m1: int = 30
+    fingers_m1p: int = 10
     decaps: int = 8
 
     def __post_init__(self):
         if self.decaps < 1:
             raise ParameterError(f"{self.name}: decaps {self.decaps} must be 1 or more")
+        for key in ("fingers_m1", "fingers_m1p"):
+            if not isinstance(getattr(self, key), int) or getattr(self, key) < 1:
+                raise ParameterError(f"{self.name}: {key} {getattr(self, key)!r} must be a whole number of 1 or more")
         for part, ports in (("cex", ("G", "S", "VSS")), ("cout", ("OUT", "RFOUT", "VSS")), ("decap", ("VDD", "VSS")),
                             ("steer", ("EN", "GATE", "VSS")), ("bias", ("RFIN", "VDD", "VSS")),
                             ("ls", ("LA", "LB", "VSS")), ("ld", ("LA", "LB", "VSS"))):
@@ -61,14 +66,13 @@ class LnaCell:
         return list(PORTS)
 
     def stages(self) -> list[Stage]:
-        pair = self.pair.pair
-        m1, m1p = pair.fingers_a, pair.fingers_b
+        m1, m1p = self.fingers_m1, self.fingers_m1p
         return [Stage("M1", "X1", "RFIN", "S", m1), Stage("M1P", "X2", "RFIN", "S", m1p),
                 Stage("M2", "OUT", "VDD", "X1", m1), Stage("M3", "OUT", "HG", "X2", m1p),
                 Stage("M4", "VDD", "LG", "X2", m1p)]
 
     def isolation(self) -> list[str]:
-        """The pair's ring as drawn: its isolbox, on the nets of the lna."""
+        """The ring of the pair's cell as drawn: its isolbox, on the nets of the lna."""
         lines = [line for line in self.pair.devices() if " isolbox " in line]
         if len(lines) != 1:
             raise ParameterError(f"{self.name}: the pair's cell holds {len(lines)} isolbox devices, not 1")
