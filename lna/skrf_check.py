@@ -32,6 +32,8 @@ MODES = {"mg": (0, 0), "hg": (1, 0), "lg": (0, 1)}
 PORTS = ("p1", "rfout")
 Z0 = 50.0
 TOLERANCE = 0.1
+# the voltage matrix of the lna has a condition number near 10
+CONDITION = 1e6
 BAND = SWEEPS["band"]
 # the bench's lines that feed the lna and set its mode, taken as they stand
 FEED = ("Vdd", "Lbond", "Rbond", "Vhg", "Vlg", "Xdut")
@@ -127,10 +129,10 @@ def network(first: np.ndarray, second: np.ndarray, frequencies=BAND) -> skrf.Net
     """
     voltages = np.stack([first[:, [0, 2]], second[:, [0, 2]]], axis=2)
     currents = np.stack([first[:, [1, 3]], second[:, [1, 3]]], axis=2)
-    try:
-        admittance = currents @ np.linalg.inv(voltages)
-    except np.linalg.LinAlgError:
-        raise CheckError("the two runs' port voltages are not independent") from None
+    # the runs' voltages must span both ports; rounding keeps inv() from raising on a singular pair
+    if not np.all(np.linalg.cond(voltages) < CONDITION):
+        raise CheckError("the two runs' port voltages are not independent")
+    admittance = currents @ np.linalg.inv(voltages)
     if not np.all(np.isfinite(admittance)):
         raise CheckError("the admittance matrix is not finite")
     frequency = skrf.Frequency.from_f(np.asarray(frequencies, dtype=float), unit="Hz")
