@@ -105,6 +105,9 @@ def deck(body: str, drive: int) -> str:
 def simulate(bodies: dict, work: Path) -> dict:
     """Both runs of every body, {key: (port 1 driven, port 2 driven)}, each a table of V1, I1, V2, I2."""
     decks = {f"{key}_port{drive}": deck(body, drive) for key, body in bodies.items() for drive in (1, 2)}
+    # a table left by an earlier run must not stand in for one that this run failed to write
+    for name in decks:
+        (Path(work) / name / TABLE).unlink(missing_ok=True)
     try:
         run_many(decks, work, logs=True)
     except (SpiceError, KitError) as error:

@@ -218,3 +218,12 @@ def test_a_bench_that_cannot_be_read_fails(tmp_path, edit, match):
     bench.write_text(edit(skrf_check.BENCH.read_text()))
     with pytest.raises(CheckError, match=match):
         skrf_check.circuit("mg", tmp_path / "lna.spice", bench)
+
+
+def test_a_table_from_an_earlier_run_is_not_read(tmp_path):
+    body = "* series resistor\nR1 p1 rfout 50\n"
+    skrf_check.simulate({"known": body}, tmp_path)
+    # a first control block that ends ngspice, without an error, before the deck's own writes its table
+    quits = body + ".control\nset num_threads=1\nquit\n.endc\n"
+    with pytest.raises(CheckError, match="No such file"):
+        skrf_check.simulate({"known": quits}, tmp_path)
