@@ -117,7 +117,7 @@ def bias_supply_devices(netlist: str) -> tuple[str, list[str]]:
 
 def operating_deck(typical, bench: str, netlist: Path) -> str:
     """The sp bench's circuit on the netlist, with an operating point in each mode in place of its sweeps."""
-    title, *lines = bench.splitlines()
+    lines = bench.splitlines()[1:]
     if ".control" not in lines:
         raise ComparisonError("the bench has no .control block")
     body = lines[:lines.index(".control")]
