@@ -22,7 +22,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SOURCES := $(wildcard pairloom/*.py pairloom/*/*.py) pyproject.toml lna/description.toml
 
-.PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs mim-hand
+.PHONY: all views extracted sizing sensitivity test unit signoff doc clean commit-views check-layout kit-lvs mim-hand \
+  skrf-check
 
 all: views extracted sizing sensitivity
 
@@ -97,7 +98,12 @@ mim-hand:
 	$(BIN)/python -m pairloom.checks.mim_hand --report build/signoff/primitives/report.json \
 	  --figure spec.decap_cell_cdec_typ --units 6 --side 23.42
 
-test: unit check-layout kit-lvs signoff mim-hand
+# S21 and S11 of the lna at tt again, from raw .ac port voltages and currents through scikit-rf, against the sp
+# bench's figures in signoff's last run
+skrf-check: views
+	$(BIN)/python -m lna.skrf_check --values build/signoff/lna/spec/values.csv
+
+test: unit check-layout kit-lvs signoff mim-hand skrf-check
 
 doc: views
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
@@ -113,7 +119,7 @@ clean:
 # committed copies of the small views, compared by signoff's rebuilt check, the spiral model for the
 # library's spirals, compared by tests/test_spiral_model.py, the sizing's description and tables, and the
 # bias cell's copy-current window (its rows in signoff/primitives.toml and its table), and RFIN's load in the
-# start-up bench, compared by tests
+# start-up bench and the board's parts in the lna's benches, compared by tests
 commit-views: views sizing sensitivity
 	cp build/lef/*.lef views/lef/
 	$(PAIRLOOM) spiral-model models/spiral.lib
@@ -123,3 +129,4 @@ commit-views: views sizing sensitivity
 	$(BIN)/python -m lna.window --rows --table doc/bias_window.inc
 	$(BIN)/python -m pairloom.mim_bench --deck benches/mim_ac.sp --rows
 	$(BIN)/python -m lna.rfin_load --bench benches/bias_startup.sp
+	$(BIN)/python -m lna.board --bench benches/lna_sp.sp --bench benches/lna_noise.sp
