@@ -24,7 +24,9 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
        constant-gm reference, and Ld can use TopMetal1 and TopMetal2 in parallel. Every binding corner takes the
        target TopMetal sheet resistance, and the spread moves to the crossing runs, where a miss becomes a row or
        is listed.
-     - Not written yet: the s21_mg row at ss_hot in signoff/lna.toml, and a sizing test of MG-LP gain at ss_hot.
+     - The s21_mg row of signoff/lna.toml at every corner on the schematic (8.08 dB at ss_fastpass, 8.15 dB at
+       ss_hot, in the signoff run of 2026-12-24 that doc/lna.rst names), and the sizing's test of MG-LP gain
+       at ss_hot.
    * - 2
      - high
      - Supply current at ff, 85 C, fast rppd (bcs) and 1.2 V with the resistor mirror was 0.591 mA in MG-LP and
@@ -42,8 +44,8 @@ the pairloom plan" is kept here with its fix, now part of the plan, and with the
        two-port NF of 2.98 dB.
      - The noise bench gives the two-port NF. The output termination is noiseless (or its share is subtracted),
        the source is referred to 290 K, and the whole MG-LP circuit is simulated with M1', M3, M4 and the bias.
-     - Not written yet: a unit test of the noise bench on a matched 3 dB pad (3.0 dB within 0.1 dB), a Friis
-       hand check at tt, and the nf_mg row in signoff/lna.toml.
+     - ``tests/test_noise_bench.py``: a matched 3 dB pad at 27 and 85 C (3.0856 and 3.4928 dB, as expected) and
+       a Friis check at tt; the nf_mg row of signoff/lna.toml (2.95 dB at ss_hot).
    * - 4
      - high
      - A spiral drawn as a single TopMetal2 track with one underpass (3 turns, w 5 um, s 2 um, 3.37 nH as drawn)
@@ -261,13 +263,13 @@ benches and the bias cell, which the next steps build.
    * - 20
      - high
      - The KLayout-PEX netlists give every finger rfmode=0, which leaves out the RF model's gate resistance (rgo and rshg scale with rfmode). With the sized parts and rfmode=0 on every finger, the worst in-band S11 is -8.84 dB (MG-LP at ss_fastpass), and -9.10 dB with the extraction's shared-diffusion areas as well.
-     - The sizing assumes the kit's RF model, so every netlist of the LNA that is simulated must carry rfmode=1 on each sg13_lv_nmos finger. Open until the netlist lands.
-     - A test on the LNA netlist and its extraction, with the netlist.
+     - The sizing assumes the kit's RF model, so every netlist of the LNA that is simulated must carry rfmode=1 on each sg13_lv_nmos finger. The schematic does; the extraction of the layout issue must too.
+     - ``tests/test_lna_netlist.py`` on the schematic; open for the extraction.
    * - 21
      - high
      - A netlist that writes M1 as one instance with ng=30 gets the RF model's per-instance gate resistance (40 ohm) once instead of 30 times in parallel: S11 misses -10 dB at six corners (worst -6.72 dB) and MG-LP falls to 7.88 dB at ss_fastpass.
-     - Every netlist writes one instance a finger, as the extraction does and the schematic-level decks already do. Open until the netlist lands.
-     - A test that fails on ng above 1 in M1, M1', M2, M3 or M4, with the netlist.
+     - Every netlist writes one instance a finger, as the extraction does and the schematic-level decks already do.
+     - ``tests/test_lna_netlist.py`` fails on any M1, M1', M2, M3 or M4 finger that is not one instance of ng=1 with rfmode=1.
    * - 22
      - high
      - The bias mirror is one finger, whose threshold spread (about 9 mV, one sigma) moves M1's current by about 10 percent. In 40 mismatch samples with the plain reference, 13 put the HG current above 0.75 mA at ff_hot and 9 put MG-LP below 8 dB at ss_hot. The specification's Monte Carlo rows hold only the gain steps, which stay inside their window, so signoff would not see it.
@@ -276,8 +278,8 @@ benches and the bias cell, which the next steps build.
    * - 23
      - medium
      - The stability row is decided by rounding at its lower edge: mu_min is 1.00042 at 0.5 GHz at ff_cold, because the divider leaves RFOUT almost lossless there (S22 magnitude 0.99957).
-     - A lossy path at RFOUT at low frequency, or a margin on mu in the sizing. Open until the sp bench lands.
-     - The stability row of the sp bench.
+     - A lossy path at RFOUT at low frequency, or a margin on mu in the sizing. Not done yet: on the schematic the sp bench reads 1.00043 at ff_cold, so the row still passes by its rounding. Open.
+     - The stability row of signoff/lna.toml.
    * - 24
      - medium
      - Little S11 margin was left at the low end of the pad's range (-10.01 dB at 86.4 fF), and Rb as the kit's rppd (with its capacitance at RFIN) took another 1.1 dB of S11 that the ideal Rb of the model did not show.
@@ -296,7 +298,7 @@ benches and the bias cell, which the next steps build.
    * - 27
      - low
      - In ngspice-45 a 290 K source written as a resistor with temp=16.85 gives a noise figure of 0.387 dB on a plain through with a noiseless load, where 0 dB is right.
-     - The noise bench subtracts the source's own noise at the circuit temperature instead (3.0856 dB on a matched 3 dB pad, as expected). Open until the noise bench lands.
+     - The noise bench subtracts the source's own noise at the circuit temperature instead (3.0856 dB on a matched 3 dB pad, as expected).
      - The noise bench's unit test on a matched 3 dB pad.
 
 Checked and closed: the model against ngspice at every corner and mode (S21 and S11 within 0.03 dB),
@@ -400,8 +402,11 @@ built, and the LNA's steering gates and VDD were loaded at schematic level with 
        bcs and takes up to 0.24 dB of S21 at ff_cold in the study of 2026-12-23.
      - None in the arrays: no on-chip decoupling reaches it. The repair of the sizing (rows 37 to 40) left the
        supply's impedance out of the sizing's model, because it depends on the supply feed that the netlist's
-       benches will define. Those benches must carry the decoupling and the feed, and the sizing follows.
-     - doc/steering.inc; open.
+       benches will define. The sp and noise benches now feed VDD through a bond wire of 1 nH and 0.1 ohm, with
+       the lna's eight decoupling arrays on chip. At tt that costs 0.09, 0.06 and 0.12 dB of S21 in MG-LP, HG
+       and LG against an ideal supply, and every row still holds at every corner on the schematic. The sizing's
+       model still leaves the supply out, which is most of its lead over the bench (doc/lna.rst).
+     - doc/steering.inc; the sp and noise benches; open for the sizing.
    * - 35
      - medium
      - One array of the 40 pF VDD decoupling resonates with its own paths near 2.4 GHz by the path inductance
@@ -489,5 +494,56 @@ build the Monte Carlo rows and the noise bench.
      - medium
      - ngspice's own ``sp`` noise figure takes the source at the circuit's temperature, which reads 0.4 dB low
        at 85 C.
-     - Carried by the netlist issue's noise bench, which takes the two-port noise figure with a 290 K source.
-     - Open.
+     - The noise bench takes the two-port noise figure with a 290 K source and a noiseless load, and says in the
+       deck why ngspice's own figure is not used.
+     - ``tests/test_noise_bench.py`` (3.49 dB on a 3 dB pad at 85 C, where the circuit's temperature would read
+       3.01 dB).
+
+Review of the netlist
+---------------------
+
+When the lna's netlist and its sp and noise benches landed, the faults, the pad range and a few variants were run
+on the schematic. The failing cases give the figures of those runs (doc/lna.rst names them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 43
+     - medium
+     - One turn fewer on Ls (two in place of three, at the same diameter) leaves every S11 row met (worst
+       -12.49 dB at ff_slowpass) and raises the MG-LP gain by 1.6 to 2.2 dB. The plan expected the S11 rows to
+       catch it. The MG-LP over LG step falls to 0.61 dB at ss_hot and is under its window at six corners.
+     - The fault's entry in signoff/lna.toml names the step row that catches it. The S11 rows are no guard
+       against a wrong Ls, which the sizing's step margin is.
+     - The faults check of signoff/lna.toml.
+   * - 44
+     - low
+     - With M1' at 15 fingers against M1's 30 the gain steps stay inside their window at every corner (at most
+       2.25 and 1.26 dB), as the plan's review found. Only idd_ratio (1.46 to 1.47) catches the 2:1 fault.
+     - Listed under miss:, the design unchanged.
+     - ``tests/test_lna_variants.py`` (an expected failure); the faults check.
+   * - 45
+     - medium
+     - At the low end of the pad's stated range (86.4 fF at RFIN) S11 in LG at ss_fastpass is -10.001 dB, on the
+       limit. The stated range holds with no margin at that end.
+     - None yet. The re-tune from extraction must keep the range or state a narrower one.
+     - ``tests/test_lna_variants.py`` at every corner.
+   * - 46
+     - medium
+     - The lna draws Cex, C1 and C2 as whole units of their full described values, because the wiring that the
+       standalone cells are drawn short of (7.7 fF on C1, 26.6 fF on C2) belongs to their own layout. The lna's
+       extraction will add its own wiring on top, so the post-layout figures will sit below the schematic's.
+     - The re-tune from extraction of the layout issue, as the plan's parasitic budget describes.
+     - Open for the layout.
+   * - 47
+     - low
+     - The S22 stretch rows miss at four corners (-4.35 dB in MG-LP at ff_cold). The divider is sized for gain,
+       not for S22.
+     - None; the rows are stretch rows.
+     - The s22 rows of signoff/lna.toml, printed in every run.

@@ -15,7 +15,7 @@ make          # creates .venv and .venv-pex, builds every view into build/ (SPIC
 make test     # the sizing, unit tests, the layout check, the kit-LVS stand-in, then `signoff run` on every configuration
 ```
 
-After `make`, `signoff run signoff/primitives.toml` finds every file it reads. make looks for Python 3.11 (.venv)
+After `make`, `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` find every file they read. make looks for Python 3.11 (.venv)
 and Python 3.12 (.venv-pex, for KLayout-PEX) as python3.11 and python3.12 on PATH and then among the pyenv
 versions, and stops with a message when one is missing. Either can be named on the command line, for example
 `make PYTHON312=/path/to/python3.12`.
@@ -38,11 +38,15 @@ LVS on the cells that hold an isolbox, and `make sizing` sizes the LNA for its w
 LEF views into views/lef, writes models/spiral.lib for the library's spirals, and copies the sizing's description
 and tables and the sensitivity table to lna/ and doc/, writes the bias cell's copy-current window (its rows in
 signoff/primitives.toml and doc/bias_window.inc) with `python -m lna.window`, and writes the MIM cells' bench
-and rows with `python -m pairloom.mim_bench` and RFIN's load in the start-up bench with `python -m lna.rfin_load`.
+and rows with `python -m pairloom.mim_bench`, RFIN's load in the start-up bench with `python -m lna.rfin_load`
+and the board's parts in the lna's sp and noise benches with `python -m lna.board`.
 Two studies run outside `make`, each writing a table that doc/ includes: `python -m lna.feeds --out
 doc/feeds.inc` compares gate feeds for Rb, and `python -m lna.startup_blocks --out doc/startup_blocks.inc --work
 DIR` gives the bias cell's start-up time against the DC block at RFIN. `make mim-hand`, the last step of `make test`, holds one
-decoupling array's capacitance by hand against the bench's figure in the last signoff run.
+decoupling array's capacitance by hand against the bench's figure in the last signoff run, and `make skrf-check`,
+after it, recomputes the lna's S21 and S11 at tt through scikit-rf and holds them against the sp bench's figures
+in the last run of signoff/lna.toml. `python -m lna.rows_table --run "..." --out doc/lna_rows.inc` writes the
+table of every lna row at every corner beside the sizing's model, from that run.
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test` with an empty HOME, prints
 `signoff/pending` and fails when a test or a signoff run fails. `make doc` renders the layout pictures of the
@@ -67,15 +71,15 @@ met or not built yet stands in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | pairloom/ | the library (library.py), which lists every cell that the build writes with its parameters, and what reads that list: the command line (cli.py) and the MIM cells' bench (mim_bench.py) |
-| pairloom/cells/ | the cells that are signed off, each a primitive or the bias in its guard ring, and their PCell twins |
+| pairloom/cells/ | the cells that are signed off, each a primitive or the bias in its guard ring, and their PCell twins, and the lna's schematic (lna_cell.py), which the build writes into build/spice/lna.spice |
 | pairloom/checks/ | the layout check, the spiral model's check against a measured spiral, the kit-LVS stand-in, the hand check of a decoupling array, and the KLayout-PEX extraction |
 | pairloom/primitives/ | the Primitive base, the primitives (pair, mirror, rppd resistor, guard ring, spiral, MIM array) and the spiral model |
 | pairloom/base/ | units, technology data read from the kit, the PCell runner, and the writers of the SPICE, GDS and LEF views |
-| lna/ | the LNA's description, its small-signal model, the steering gates' and VDD's study of tolerated impedance, the device data and bias laws it reads, the pad and ESD capacitance, the sizing, the gate-feed and sensitivity studies, the bias cell's copy-current window, RFIN's load in its start-up bench, the reading of that bench and its start-up time against the DC block, and the hand calculation of its reference |
+| lna/ | the LNA's description, its small-signal model, the steering gates' and VDD's study of tolerated impedance, the device data and bias laws it reads, the pad and ESD capacitance, the sizing, the gate-feed and sensitivity studies, the bias cell's copy-current window, RFIN's load in its start-up bench, the reading of that bench and its start-up time against the DC block, the hand calculation of its reference, the board's parts and the post scripts of the lna's sp and noise benches, the scikit-rf check and the table of the lna's rows |
 | models/ | the spiral's SPICE model for the library's spirals, written by `pairloom spiral-model` |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
+| benches/ | ngspice decks that signoff runs on the extracted cells and on the lna's schematic |
 | signoff/ | the configurations, the copy of the locked specification and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | design notes (the primitives, the sizing, the lna at schematic level) and the design review table |
 | tests/ | unit tests; tests/cases holds inputs we write, tests/fixtures files taken from elsewhere (the measured SG13G2 spiral among them), tests/faults planted bugs |
 
 The four rooms of pairloom/ are layered in the order of the table: a module imports only from its own room and
