@@ -112,6 +112,7 @@ doc: views
 	  -rd gds=build/gds/bias_cell.gds -rd png=doc/img/bias_cell.png -rd size=800x1300
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
 	  -rd gds=build/gds/cout_cell.gds -rd png=doc/img/cout_cell.png -rd size=1400x700
+	$(BIN)/python doc/draw_lna.py --netlist build/spice/lna.spice --bench benches/lna_sp.sp --png doc/img/lna.png
 
 clean:
 	rm -rf build

@@ -59,7 +59,8 @@ def parameters(table: np.ndarray) -> dict:
 
 
 def db(values) -> np.ndarray:
-    return 20 * np.log10(np.abs(values))
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
 
 
 def mu(s: dict) -> np.ndarray:
@@ -89,6 +90,9 @@ def figures(folder: Path) -> dict:
         result[f"s22_{mode}_db"] = float(np.max(db(s["s22"])))
     result["s12_db"] = max(float(np.max(db(parameters(band[mode])["s12"]))) for mode in MODES)
     result["mu_min"] = min(float(np.min(mu(parameters(table[mode])))) for table in (band, wide) for mode in MODES)
+    strange = [name for name, value in result.items() if not math.isfinite(value)]
+    if strange:
+        raise PostError(f"{', '.join(strange)} not a finite number (a parameter of magnitude 0)")
     return result
 
 

@@ -35,7 +35,7 @@ def supply_currents(log: str) -> dict:
     """{mode: supply current (A)} from the bench's idd_<mode>_ma lines."""
     found = {}
     for line in log.splitlines():
-        if not line.startswith("idd_"):
+        if not line.startswith("idd_") or line.startswith("idd_ratio "):
             continue
         match = re.fullmatch(r"idd_(\w+)_ma = (\S+)", line.strip())
         if not match or match.group(1) not in MODES:
@@ -297,7 +297,7 @@ def test_the_current_is_judged_against_the_bench():
 
 # Reading the bench
 
-LOG = "idd_mg_ma = 0.444188\nidd_hg_ma = 0.581973\nidd_lg_ma = 0.582016\n"
+LOG = "idd_mg_ma = 0.444188\nidd_hg_ma = 0.581973\nidd_lg_ma = 0.582016\nidd_ratio = 1.3102\n"
 
 
 def test_supply_currents_from_the_log():

@@ -71,14 +71,19 @@ def test_the_isolation_is_the_worst_of_the_modes(tmp_path, worst):
 
 
 def test_mu_by_hand_and_its_least_over_modes_and_sweeps(tmp_path):
-    # a unilateral two-port: delta is S11 S22, so mu is 1 / |S22|
-    changes = {("hg", "wide"): table(SWEEPS["wide"], s11=0.5, s12=0, s22=0.8)}
+    # nearly unilateral: delta is S11 S22, so mu is 1 / |S22|
+    changes = {("hg", "wide"): table(SWEEPS["wide"], s11=0.5, s12=1e-9, s22=0.8)}
     found = sp_post.figures(folder_with(tmp_path, changes))
-    assert found["mu_min"] == pytest.approx(1 / 0.8, rel=1e-9)
+    assert found["mu_min"] == pytest.approx(1 / 0.8, rel=1e-6)
     # the same unit with the least mu in another mode's band sweep
-    changes[("mg", "band")] = table(SWEEPS["band"], s11=0.6, s12=0, s22=0.9)
+    changes[("mg", "band")] = table(SWEEPS["band"], s11=0.6, s12=1e-9, s22=0.9)
     found = sp_post.figures(folder_with(tmp_path, changes))
-    assert found["mu_min"] == pytest.approx(1 / 0.9, rel=1e-9)
+    assert found["mu_min"] == pytest.approx(1 / 0.9, rel=1e-6)
+
+
+def test_a_parameter_of_magnitude_zero_fails(tmp_path):
+    with pytest.raises(PostError, match="s21_mg_db, step_hg_mg_db, step_mg_lg_db not a finite number"):
+        sp_post.figures(folder_with(tmp_path, {("mg", "band"): table(SWEEPS["band"], s21=0)}))
 
 
 def test_a_potentially_unstable_two_port_reads_under_one(tmp_path):
