@@ -9,14 +9,12 @@ two-port adds. With the source at 290 K instead,
 
 from __future__ import annotations
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .sp_post import PostError, read_table
+from .sp_post import PostError, read_table, run
 
 BOLTZMANN = 1.380649e-23
 REFERENCE = 290.0
@@ -73,21 +71,7 @@ def figures(folder: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m lna.noise_post", description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", type=Path, default=None, help="the run's folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("lna.noise_post: no --dir and no SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    try:
-        found = figures(Path(folder))
-    except PostError as error:
-        print(f"lna.noise_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("lna.noise_post", __doc__.splitlines()[0], figures, argv)
 
 
 if __name__ == "__main__":

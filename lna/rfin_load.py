@@ -102,26 +102,28 @@ def replace_block(text: str, block: str) -> str:
     return generated.replace(text, BEGIN, END, block, "RFIN's load", LoadError, holder="bench")
 
 
+def publish(program: str, make, benches: list, begin: str, end: str, what: str) -> int:
+    """The block that `make` gives, written into each bench, or printed where no bench is named."""
+    try:
+        block = make()
+        for bench in benches:
+            generated.rewrite(bench, begin, end, block, what, LoadError, holder="bench")
+    except LoadError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    if not benches:
+        print(block, end="")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m lna.rfin_load",
                                      description="RFIN's load in the start-up bench, from the LNA's description")
     parser.add_argument("--description", type=Path, default=DESCRIPTION, help="default lna/description.toml")
     parser.add_argument("--bench", type=Path, help="rewrite the block in this bench (benches/bias_startup.sp)")
     arguments = parser.parse_args(argv)
-    try:
-        block = block_text(load(arguments.description))
-        if arguments.bench:
-            try:
-                text = arguments.bench.read_text()
-            except OSError as error:
-                raise LoadError(f"{arguments.bench}: {error.strerror}") from None
-            arguments.bench.write_text(replace_block(text, block))
-    except LoadError as error:
-        print(f"lna.rfin_load: {error}", file=sys.stderr)
-        return 1
-    if not arguments.bench:
-        print(block, end="")
-    return 0
+    return publish("lna.rfin_load", lambda: block_text(load(arguments.description)),
+                   [arguments.bench] if arguments.bench else [], BEGIN, END, "RFIN's load")
 
 
 if __name__ == "__main__":

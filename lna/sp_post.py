@@ -96,22 +96,27 @@ def figures(folder: Path) -> dict:
     return result
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m lna.sp_post", description=__doc__)
+def run(program: str, description: str, reader, argv=None) -> int:
+    """A post script's command line: the figures that `reader` takes from the run's folder, one a line."""
+    parser = argparse.ArgumentParser(prog=f"python -m {program}", description=description)
     parser.add_argument("--dir", type=Path, default=None, help="the run's folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("lna.sp_post: no --dir and no SIGNOFF_DIR", file=sys.stderr)
+        print(f"{program}: no --dir and no SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        found = figures(Path(folder))
+        found = reader(Path(folder))
     except PostError as error:
-        print(f"lna.sp_post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None) -> int:
+    return run("lna.sp_post", __doc__, figures, argv)
 
 
 if __name__ == "__main__":

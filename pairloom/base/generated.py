@@ -37,3 +37,12 @@ def replace(text: str, begin: str, end: str, block: str, what: str, error: type[
     if replaced is None:
         raise error(f"the {holder} must hold one block of {what} to replace")
     return replaced
+
+
+def rewrite(path, begin: str, end: str, block: str, what: str, error: type[Exception], holder: str = "file"):
+    """The file at `path` with its one block of `what` replaced by `block`, written in place."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror or problem}") from None
+    Path(path).write_text(replace(text, begin, end, block, what, error, holder))
