@@ -15,10 +15,10 @@ make          # creates .venv and .venv-pex, builds every view into build/ (SPIC
 make test     # the sizing, unit tests, the layout check, the kit-LVS stand-in, then `signoff run` on every configuration
 ```
 
-After `make`, `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` find every file they read. make looks for Python 3.11 (.venv)
-and Python 3.12 (.venv-pex, for KLayout-PEX) as python3.11 and python3.12 on PATH and then among the pyenv
-versions, and stops with a message when one is missing. Either can be named on the command line, for example
-`make PYTHON312=/path/to/python3.12`.
+After `make`, `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` find every file they
+read. make looks for Python 3.11 (.venv) and Python 3.12 (.venv-pex, for KLayout-PEX) as python3.11 and
+python3.12 on PATH and then among the pyenv versions, and stops with a message when one is missing. Either can
+be named on the command line, for example `make PYTHON312=/path/to/python3.12`.
 
 Both environments are installed from PyPI with the pins in constraints.txt, every package and its dependencies
 included. The one file serves both Pythons, so a package that needs another version on 3.12 has two pins with
