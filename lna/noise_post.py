@@ -14,16 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .sp_post import PostError, read_table, run
+from .circuit import BOLTZMANN, Z0
+from .circuit import REFERENCE_TEMPERATURE as REFERENCE
+from .sp_post import SWEEPS, PostError, read_table, run
 
-BOLTZMANN = 1.380649e-23
-REFERENCE = 290.0
-SOURCE = 50.0
 TABLE = "noise_mg_band.txt"
 COLUMNS = ("frequency", "inoise_spectrum")
 TEMPERATURE = "noise_temperature.txt"
-# the deck's sweep: lin 16 from 2.405 to 2.48 GHz
-FREQUENCIES = np.linspace(2.405e9, 2.48e9, 16)
+# the deck's sweep, the sp bench's band
+FREQUENCIES = SWEEPS["band"]
 # A two-port never has a noise factor under 1, so a lower one means a model with negative noise; a little
 # rounding on a lossless path is let through.
 FLOOR_DB = -0.01
@@ -56,7 +55,7 @@ def noise_figures(folder: Path) -> np.ndarray:
     density = table[:, 1]
     if np.any(density <= 0):
         raise PostError(f"{Path(folder) / TABLE}: a noise density that is not positive")
-    factor = density ** 2 / (4 * BOLTZMANN * REFERENCE * SOURCE) - (kelvin - REFERENCE) / REFERENCE
+    factor = density ** 2 / (4 * BOLTZMANN * REFERENCE * Z0) - (kelvin - REFERENCE) / REFERENCE
     if np.any(factor <= 0):
         raise PostError(f"{Path(folder) / TABLE}: a noise factor that is not positive")
     figure = 10 * np.log10(factor)

@@ -21,34 +21,50 @@ SIGNOFF_ONLY = (("stability", "", 4), ("s22_hg", "dB", 1), ("s22_mg", "dB", 1), 
                 ("isolation", "dB", 1))
 
 
+HEADER = ("row", "where", "value", "unit", "netlist")
+
+
 class TableError(ValueError):
     pass
 
 
-def signoff_values(path: Path, names) -> dict:
-    """{(row, corner): value} of the schematic items in signoff's values.csv; every row at every corner."""
+def read_values(path: Path) -> dict:
+    """{(row, where, netlist): (value, unit)} of signoff's values.csv, every line read or an error."""
     try:
-        with Path(path).open() as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise TableError(f"{path}: header {reader.fieldnames}, not row,where,value,unit,netlist")
-            found = {}
-            for number, row in enumerate(reader, start=2):
-                if row["netlist"] != "schematic" or row["row"] not in names:
-                    continue
-                try:
-                    value = float(row["value"])
-                except (TypeError, ValueError):
-                    raise TableError(f"{path}: line {number}: can't read {row['value']!r}") from None
-                if not math.isfinite(value):
-                    raise TableError(f"{path}: line {number}: {row['value']} is not a finite number")
-                # a row at 1.2 V is filed as "corner vdd=1.2"
-                key = (row["row"], row["where"].split()[0] if row["where"] else "")
-                if key in found:
-                    raise TableError(f"{path}: line {number}: a second value of {key[0]} at {key[1]}")
-                found[key] = value
+        text = Path(path).read_text()
     except OSError as error:
         raise TableError(f"{path}: {error.strerror or error}") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or tuple(lines[0]) != HEADER:
+        raise TableError(f"{path}: header {','.join(lines[0]) if lines else '(none)'}, not {','.join(HEADER)}")
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise TableError(f"{path}: line {number}: {len(fields)} fields, not {len(HEADER)}")
+        row, where, value, unit, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise TableError(f"{path}: line {number}: value {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise TableError(f"{path}: line {number}: value {value!r} is not finite")
+        if (row, where, netlist) in values:
+            raise TableError(f"{path}: line {number}: {row} at {where} on the {netlist} a second time")
+        values[row, where, netlist] = (number_value, unit)
+    return values
+
+
+def signoff_values(path: Path, names) -> dict:
+    """{(row, corner): value} of the schematic items in signoff's values.csv; every row at every corner."""
+    found = {}
+    for (row, where, netlist), (value, _) in read_values(path).items():
+        if netlist != "schematic" or row not in names:
+            continue
+        # a row at 1.2 V is filed as "corner vdd=1.2"
+        key = (row, where.split()[0] if where else "")
+        if key in found:
+            raise TableError(f"{path}: a second value of {row} at {key[1]}")
+        found[key] = value
     wanted = [(name, corner.name) for name in names for corner in corners()]
     missing = [key for key in wanted if key not in found]
     if missing:

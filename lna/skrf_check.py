@@ -4,7 +4,6 @@ the sp bench's figures in signoff's values.csv."""
 from __future__ import annotations
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -18,6 +17,7 @@ from .board import committed_block
 from .corners import CornerError, corner
 from .ngspice import SpiceError, run_many
 from .rfin_load import LoadError
+from .rows_table import TableError, read_values
 from .sp_post import CENTRE, FREQUENCY_TOLERANCE, SWEEPS, PostError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,7 +39,6 @@ BAND = SWEEPS["band"]
 FEED = ("Vdd", "Lbond", "Rbond", "Vhg", "Vlg", "Xdut")
 COLUMNS = ("frequency", "v1_re", "v1_im", "i1_re", "i1_im", "v2_re", "v2_im", "i2_re", "i2_im")
 TABLE = "vi.txt"
-HEADER = ("row", "where", "value", "unit", "netlist")
 ROWS = ("s21_mg", "step_hg_mg", "step_mg_lg", "s11_hg", "s11_mg", "s11_lg")
 FIGURES = tuple(f"{kind}_{mode}" for kind in ("s21", "s11") for mode in MODES)
 
@@ -161,26 +160,9 @@ def figures(runs: dict) -> dict:
 def bench_figures(path: Path) -> dict:
     """S21 and S11 of every mode at tt on the schematic, from signoff's values.csv."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror or error}") from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or tuple(lines[0]) != HEADER:
-        raise CheckError(f"{path}: header {','.join(lines[0]) if lines else '(none)'}, not {','.join(HEADER)}")
-    values = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise CheckError(f"{path}: line {number}: {len(fields)} fields, not {len(HEADER)}")
-        row, where, value, unit, netlist = fields
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise CheckError(f"{path}: line {number}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise CheckError(f"{path}: line {number}: value {value!r} is not finite")
-        if (row, where, netlist) in values:
-            raise CheckError(f"{path}: line {number}: {row} at {where} on the {netlist} a second time")
-        values[row, where, netlist] = (number_value, unit)
+        values = read_values(path)
+    except TableError as error:
+        raise CheckError(str(error)) from None
     taken = {}
     for row in ROWS:
         if (row, CORNER, "schematic") not in values:

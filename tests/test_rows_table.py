@@ -31,7 +31,7 @@ def test_the_difference_is_signoff_less_the_model():
 
 @pytest.mark.parametrize("case, message", [("missing_row.csv", "nf_mg at ff_hot"), ("garbled.csv", "line"),
                                            ("no_header.csv", "header"), ("absent.csv", "absent.csv"),
-                                           ("twice.csv", "a second value of s21_mg at tt")])
+                                           ("twice.csv", "s21_mg at tt on the schematic a second time")])
 def test_a_missing_or_garbled_input_fails(case, message):
     with pytest.raises(TableError, match=message):
         rows_table.signoff_values(CASES / case, NAMES)
