@@ -1,0 +1,12 @@
+# RFOUT's pad with a number after its unit
+[lg]
+inductance = "16.97 nH"
+quality = 40
+resistance = "6.5 ohm"
+
+[bench]
+dc_block = "47 pF"
+
+[pads]
+rfin = "96.2 fF"
+rfout = "99 fF 2"
