@@ -404,7 +404,8 @@ built, and the LNA's steering gates and VDD were loaded at schematic level with 
        supply's impedance out of the sizing's model, because it depends on the supply feed that the netlist's
        benches will define. The sp and noise benches now feed VDD through a bond wire of 1 nH and 0.1 ohm, with
        the lna's eight decoupling arrays on chip. At tt that costs 0.09, 0.06 and 0.12 dB of S21 in MG-LP, HG
-       and LG against an ideal supply, and every row still holds at every corner on the schematic. The sizing's
+       and LG against an ideal supply (runs of copies of the sp bench on 2026-12-24), and every row still holds
+       at every corner on the schematic (doc/lna.rst). The sizing's
        model still leaves the supply out, which is most of its lead over the bench (doc/lna.rst).
      - doc/steering.inc; the sp and noise benches; open for the sizing.
    * - 35

@@ -119,8 +119,8 @@ Both benches hold the board around the lna: a 50 ohm port, the 10 pF DC block, L
 resistance of 6.59 ohm, and the stated pad and ESD capacitance at RFIN (96.2 fF) and RFOUT (99 fF). That block is
 written from the description by ``python -m lna.board``. VDD comes from the board's source through a bond wire of
 1 nH and 0.1 ohm, so that the on-chip decoupling, not the ideal source, is what Ld and M2's gate see at RF.
-Against an ideal supply this costs 0.09, 0.06 and 0.12 dB of S21 at tt in MG-LP, HG and LG. VSS is the bench's
-ground.
+Against an ideal supply this costs 0.09, 0.06 and 0.12 dB of S21 at tt in MG-LP, HG and LG, in runs of copies
+of the sp bench at 2.44 GHz on 2026-12-24 (a 1 fH bond wire in place of the feed). VSS is the bench's ground.
 
 The sp bench (``benches/lna_sp.sp``) runs, in each mode, the operating point and ``sp`` over 16 points from 2.405 to
 2.48 GHz and over 71 points from 0.5 to 7.5 GHz, with the mode bits as parameters (``alterparam``). It prints
@@ -158,7 +158,9 @@ These run in ``make test``. The figures below are those of their runs on 2026-12
 Faults
 ------
 
-Two faults of signoff/lna.toml are patches to the description, applied to a copy and rebuilt there.
+Two faults of signoff/lna.toml are patches to the description, applied to a copy and rebuilt there. The figures
+are those of its faults check in the signoff run named under Results, and of ``tests/test_lna_variants.py`` on
+2026-12-24 for the steps under the 2:1 fault.
 
 .. list-table::
    :header-rows: 1
