@@ -548,3 +548,9 @@ on the schematic. The failing cases give the figures of those runs (doc/lna.rst 
        not for S22.
      - None; the rows are stretch rows.
      - The s22 rows of signoff/lna.toml, printed in every run.
+   * - 48
+     - high
+     - MG-LP gain falls under 8 dB at the crossing ss, 85 C, 1.14 V with bcs passives.
+       Inductance from VSS to board ground adds to Ls and fails the gain, S11 and stability rows.
+     - Stated in doc/lna.rst.
+     - Open.

@@ -34,7 +34,9 @@ Ports and modes
    * - VDD
      - supply, 1.2 V (1.14 to 1.26 V over the corners)
    * - VSS
-     - ground and substrate
+     - ground and substrate. The binding rows of the sp and noise benches are met at the signoff corners with
+       VSS at board ground and no series inductance, as in the benches. A bond wire in VSS fails the S11,
+       MG-LP gain and stability rows, so the die needs a ground of negligible inductance.
 
 .. list-table:: Modes, with the figures at tt from the signoff run named under Results
    :header-rows: 1
@@ -305,5 +307,7 @@ What was not run
 
 The lna has no layout, so its DRC, LVS, extraction, LEF and post-layout rows are open, as is the two-tone bench
 of the IIP3 row. The Monte Carlo rows ran over signoff's 40 samples at tt only; mismatch at ff_hot, where the
-bias mirror spreads the current most (design review, row 41), is the next issue's study. The crossing runs have
-not been run on the lna.
+bias mirror spreads the current most (design review, row 41), is the next issue's study. On the schematic
+MG-LP gain falls under 8 dB at ss, 85 C, 1.14 V with bcs passives, at ss_hot and ss_fastpass with TopMetal at
+its maximum sheet resistance, and at fs, -40 C, 1.14 V with wcs resistors and bcs capacitors, and no other
+crossing has been run on the lna (design review, row 48).
