@@ -17,6 +17,13 @@ export PDK_ROOT ?= /opt/pdk
 # The spiral model's crowding solution is many small matrix solves, which BLAS threads only slow down.
 export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
+# NumPy's and OpenBLAS's kernels at the AVX2 level on every CPU, the level at which the sizing gives the committed
+# description. The sizing's search carries their last-bit rounding into its result. In runs of the sizing of
+# 2026-12-25 on an AVX-512 CPU, Ld came out 20 nm wider and C2 0.2 percent smaller with both free, 10 nm wider
+# with NumPy's AVX-512 paths alone and 30 nm wider with OpenBLAS's AVX-512 kernels alone, and with both held at
+# AVX2 the description and tables were the committed ones. The feature names are NumPy 2.4's.
+export NPY_DISABLE_CPU_FEATURES ?= X86_V4 AVX512_ICL AVX512_SPR
+export OPENBLAS_CORETYPE ?= Haswell
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -64,6 +71,8 @@ LNA_SOURCES := $(wildcard lna/*.py) tests/cases/device_data/sg13_lv_nmos.csv tes
   signoff/lna.limits.toml
 
 build/sizing/description.toml: $(BIN)/pairloom $(LNA_SOURCES) pairloom/primitives/spiral_model.py
+	@grep -qw avx2 /proc/cpuinfo && grep -qw fma /proc/cpuinfo || { echo "the sizing needs a CPU with AVX2" \
+	  "and FMA: the committed description was sized with NumPy's and OpenBLAS's AVX2 kernels" >&2; exit 1; }
 	@mkdir -p build/sizing
 	$(BIN)/python -m lna.sizing --description $@ --tables build/sizing/sizing_tables.inc
 

@@ -7,6 +7,8 @@ specification at every corner: S11 over the band in every mode, both current row
 the MG-LP noise figure over the band and both gain steps. The result is written into ``lna/description.toml``,
 which the netlist will read, and the tables below into ``doc/sizing_tables.inc``. Both are generated files,
 committed with their generator, and a test holds the committed description to the one that ``make`` sizes.
+The search carries the last-bit rounding of NumPy's and OpenBLAS's kernels into its result, so ``make`` runs
+both with their AVX2 kernels on every CPU, the level at which the sizing gives the committed description.
 
 Every figure in the tables comes from the run that the include file's first line names. Figures in the text
 name their run where they are given. The sensitivity table of the sized design, against the equations of "Sensitivity
