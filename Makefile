@@ -18,10 +18,9 @@ export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
 # NumPy's and OpenBLAS's kernels at the AVX2 level on every CPU, the level at which the sizing gives the committed
-# description. The sizing's search carries their last-bit rounding into its result. In runs of the sizing of
-# 2026-12-25 on an AVX-512 CPU, Ld came out 20 nm wider and C2 0.2 percent smaller with both free, 10 nm wider
-# with NumPy's AVX-512 paths alone and 30 nm wider with OpenBLAS's AVX-512 kernels alone, and with both held at
-# AVX2 the description and tables were the committed ones. The feature names are NumPy 2.4's.
+# description. The sizing's search carries their last-bit rounding into its result: their AVX-512 paths move Ld by
+# up to 30 nm and C2 by 0.2 percent (runs of the sizing of 2026-12-25 on an AVX-512 CPU). The feature names are
+# NumPy 2.4's.
 export NPY_DISABLE_CPU_FEATURES ?= X86_V4 AVX512_ICL AVX512_SPR
 export OPENBLAS_CORETYPE ?= Haswell
 
@@ -72,7 +71,7 @@ LNA_SOURCES := $(wildcard lna/*.py) tests/cases/device_data/sg13_lv_nmos.csv tes
 
 build/sizing/description.toml: $(BIN)/pairloom $(LNA_SOURCES) pairloom/primitives/spiral_model.py
 	@grep -qw avx2 /proc/cpuinfo && grep -qw fma /proc/cpuinfo || { echo "the sizing needs a CPU with AVX2" \
-	  "and FMA: the committed description was sized with NumPy's and OpenBLAS's AVX2 kernels" >&2; exit 1; }
+	  "and FMA: the committed description is the one that NumPy's and OpenBLAS's AVX2 kernels give" >&2; exit 1; }
 	@mkdir -p build/sizing
 	$(BIN)/python -m lna.sizing --description $@ --tables build/sizing/sizing_tables.inc
 
