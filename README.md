@@ -23,8 +23,9 @@ be named on the command line, for example `make PYTHON312=/path/to/python3.12`.
 make runs NumPy and OpenBLAS with their AVX2 kernels on every CPU (NPY_DISABLE_CPU_FEATURES and
 OPENBLAS_CORETYPE in the Makefile), because the sizing's result moves with their last-bit rounding, and at that
 level it gives the committed description. `make sizing` stops with a message on a CPU without AVX2 and FMA. The
-result also depends on the pinned NumPy and SciPy and on the C library's maths functions: it was reproduced on
-Debian 13 with glibc 2.41 on 2026-12-25, and no other C library has been tried.
+result also depends on the pinned NumPy and SciPy and on the C library's maths functions: `make sizing`
+reproduced it on Debian 13 with glibc 2.41 on 2026-12-25, and no other C library has been tried. A
+`python -m lna.sizing` run outside make uses the CPU's own kernels.
 
 Both environments are installed from PyPI with the pins in constraints.txt, every package and its dependencies
 included. The one file serves both Pythons, so a package that needs another version on 3.12 has two pins with
